@@ -1,10 +1,12 @@
 * HUSK bench models: crystal, pads, host clock and XC load
 
 * 4.000 MHz fundamental crystal, motional arm plus shunt capacitance
-.subckt crystal XA XB rm=35 cm=5f c0=3p fs=4e6
-Lm XA m1 {1/((2*pi*fs)**2*cm)}
-Cm m1 m2 {cm}
-Rm m2 XB {rm}
+* im0 seeds the motional current at its peak (used with uic); Vm reads it
+.subckt crystal XA XB rm=35 cm=5f c0=3p fs=4e6 im0=0
+Lm XA m1 {1/(39.4784176*fs*fs*cm)} ic={im0}
+Cm m1 m2 {cm} ic=0
+Vm m2 m3 0
+Rm m3 XB {rm}
 C0 XA XB {c0}
 .ends crystal
 

@@ -1,0 +1,60 @@
+* HUSK Pierce amplifier: current-starved inverter with binary trim
+.subckt husk_amp VDD VSS XP XO PBIAS EN TRIM0 TRIM1 TRIM2
+
+* mode and trim decode
+Xen_n ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xen_p ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+Xsel0_na SEL0B EN s0 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xsel0_nb s0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xsel0_pa SEL0B EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+Xsel0_pb SEL0B TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+Xsel1_na SEL1B EN s1 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xsel1_nb s1 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xsel1_pa SEL1B EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+Xsel1_pb SEL1B TRIM1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+Xsel2_na SEL2B EN s2 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xsel2_nb s2 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xsel2_pa SEL2B EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+Xsel2_pb SEL2B TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* current DAC, unit = bias mirror device (w=2u l=2u)
+Xdac_off d_off PBIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=8   ; offset leg I0, 8 units, about 4 uA at tt
+Xdac_1x d_1x PBIAS VDD VDD sg13_lv_pmos w=6u l=2u ng=3      ; 1x leg Ilsb, 3 units, about 1.5 uA
+Xdac_2x d_2x PBIAS VDD VDD sg13_lv_pmos w=12u l=2u ng=6     ; 2x leg, 6 units
+Xdac_4x d_4x PBIAS VDD VDD sg13_lv_pmos w=24u l=2u ng=12    ; 4x leg, 12 units
+Xsw_off VRAIL ENB d_off VDD sg13_lv_pmos w=1u l=0.13u
+Xsw_1x VRAIL SEL0B d_1x VDD sg13_lv_pmos w=1u l=0.13u
+Xsw_2x VRAIL SEL1B d_2x VDD sg13_lv_pmos w=1u l=0.13u
+Xsw_4x VRAIL SEL2B d_4x VDD sg13_lv_pmos w=1u l=0.13u
+
+* rail bypass: at least 3 gm_p/omega, NMOS in inversion
+Xbyp1 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2   ; about 1.3 pF each at 1 V gate
+Xbyp2 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+Xbyp3 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+Xbyp4 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+Xbyp5 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+Xbyp6 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+Xbyp7 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+Xbyp8 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+Xbyp9 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+Xbyp10 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+Xbyp11 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+Xbyp12 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+Xbyp13 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+Xbyp14 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+
+* gain pair, weak inversion at I0 for gm/I near its maximum
+Xmn XO XP VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4
+Xmp XO XP VRAIL VRAIL sg13_lv_pmos w=40u l=0.5u ng=8
+
+* feedback bias, about 2 MOhm, opened in receive mode
+Xrf1 XP rf1 VSS rhigh w=0.5u l=184u
+Xrf2 rf1 rf2 VSS rhigh w=0.5u l=184u
+Xrf3 rf2 rf3 VSS rhigh w=0.5u l=184u
+Xrf4 rf3 RFO VSS rhigh w=0.5u l=184u
+Xrf_n RFO EN XO VSS sg13_lv_nmos w=0.5u l=0.13u
+Xrf_p RFO ENB XO VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* XO held low in receive mode
+Xhold XO ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends husk_amp

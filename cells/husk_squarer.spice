@@ -1,0 +1,52 @@
+* HUSK squaring buffer: AC-coupled starved NAND with replica bias, inverter to XC
+.subckt husk_squarer VDD VSS XP XCEN EN PBIAS XC
+
+* mode decode: ENB, self-bias on (EN and XCEN), input hold (EN and not XCEN)
+Xen_n ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xen_p ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+Xsb_na SBB EN sb1 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xsb_nb sb1 XCEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xsb_pa SBB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+Xsb_pb SBB XCEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+Xsbi_n SB SBB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xsbi_p SB SBB VDD VDD sg13_lv_pmos w=1u l=0.13u
+Xhd_na HOLD ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xhd_nb HOLD XCEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xhd_pa HOLD ENB hd1 VDD sg13_lv_pmos w=1u l=0.13u
+Xhd_pb hd1 XCEN VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* input coupling, about 0.5 pF MIM, and receive-mode bypass
+Xcc XP SQIN cap_cmim w=18u l=18u
+Xbp_n XP ENB SQIN VSS sg13_lv_nmos w=2u l=0.13u
+Xbp_p XP EN SQIN VDD sg13_lv_pmos w=4u l=0.13u
+
+* input held at VSS when XC is gated off in oscillation mode, a few kOhm
+Xhold SQIN HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* replica of the starved NAND at half size, input tied to output, gives the trip point
+Xrep_src rs PBIAS VDD VDD sg13_lv_pmos w=2u l=2u             ; 1 unit, about 0.5 uA
+Xrep_pa VREF VREF rs VDD sg13_lv_pmos w=1u l=0.13u
+Xrep_pb VREF VDD rs VDD sg13_lv_pmos w=1u l=0.13u
+Xrep_na VREF VREF rn VSS sg13_lv_nmos w=1u l=0.13u
+Xrep_nb rn VDD VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* self-bias through about 2 MOhm, corner near 160 kHz with the 0.5 pF
+Xrb1 VREF rb1 VSS rhigh w=0.5u l=184u
+Xrb2 rb1 rb2 VSS rhigh w=0.5u l=184u
+Xrb3 rb2 rb3 VSS rhigh w=0.5u l=184u
+Xrb4 rb3 RBO VSS rhigh w=0.5u l=184u
+Xrb_n RBO SB SQIN VSS sg13_lv_nmos w=0.5u l=0.13u
+Xrb_p RBO SBB SQIN VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* starved NAND (SQIN, XCEN), starving bypassed in receive mode
+Xnd_src vs PBIAS VDD VDD sg13_lv_pmos w=4u l=2u ng=2          ; 2 units, about 1 uA
+Xnd_byp vs EN VDD VDD sg13_lv_pmos w=4u l=0.13u              ; full drive for 20 MHz receive
+Xnd_pa NDO SQIN vs VDD sg13_lv_pmos w=2u l=0.13u
+Xnd_pb NDO XCEN vs VDD sg13_lv_pmos w=2u l=0.13u
+Xnd_na NDO SQIN nd1 VSS sg13_lv_nmos w=2u l=0.13u
+Xnd_nb nd1 XCEN VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* output inverter to XC
+Xout_n XC NDO VSS VSS sg13_lv_nmos w=1u l=0.13u
+Xout_p XC NDO VDD VDD sg13_lv_pmos w=2u l=0.13u
+.ends husk_squarer
