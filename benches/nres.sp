@@ -24,7 +24,7 @@ Itest PXO PXI dc 0 ac 1
 
 .control
 op
-print v(xi) v(xo) v(xdut.xp) i(vdd)
+print v(xi) v(xo) v(xdut.xp) v(xdut.xamp.vrail) v(xdut.pbias) v(xdut.xsquarer.vref) v(xdut.xsquarer.sqin) v(xdut.xsquarer.ndo) v(xc) i(vdd)
 ac lin 41 3.9e6 4.1e6
 write nres.raw v(pxi) v(pxo)
 .endc

@@ -127,8 +127,8 @@ def whole_cycles(time, value, cycles, period):
 
 def arm_resistance(im, voltages):
     """Large-signal negative resistance at motional current amplitude im."""
-    # cosine phase: the pads start at their mean, as in the steady state
-    arm = f"Iarm PXI PXO sin(0 {im:.6g} {F_PULLED:.9g} 0 0 90)"
+    # a cosine switched on after the operating point: the pads start at their mean, as in the steady state
+    arm = f"Barm PXI PXO I={im:.6g}*cos({2 * math.pi * F_PULLED:.9g}*time)*u(time-1e-12)"
     stop = BALANCE_CYCLES / F_PULLED
     name = f"balance_{im * 1e6:.0f}u"
     simulate(name, fixture(arm) + ic_lines(voltages),

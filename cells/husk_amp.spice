@@ -43,9 +43,9 @@ Xbyp12 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 Xbyp13 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 Xbyp14 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 
-* gain pair, weak inversion at I0 for gm/I near its maximum
-Xmn XO XP VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4
-Xmp XO XP VRAIL VRAIL sg13_lv_pmos w=40u l=0.5u ng=8
+* gain pair
+Xmn XO XP VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2      ; short L for its higher threshold: XP sits near 0.4 V, so the sine clears VSS
+Xmp XO XP VRAIL VRAIL sg13_lv_pmos w=20u l=0.13u ng=8   ; weak inversion at I0, gm adds to the NMOS's through the rail bypass
 
 * feedback bias, about 2 MOhm, opened in receive mode
 Xrf1 XP rf1 VSS rhigh w=0.5u l=184u
