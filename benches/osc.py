@@ -150,15 +150,27 @@ def steady_amplitude(voltages):
         resistance = arm_resistance(im, voltages)
         points.append((im, resistance))
         print(f"balance: im {im * 1e6:.1f} uA, negative resistance {resistance:.1f} ohm")
-        if resistance < RM:
+        if len(points) > 1 and (points[-2][1] >= RM) != (resistance >= RM):
             break
-        im *= 2
-    points.sort()
-    for (im_low, r_low), (im_high, r_high) in zip(points, points[1:]):
-        if r_low >= RM > r_high:
-            share = (r_low - RM) / (r_low - r_high)
-            return math.exp(math.log(im_low) + share * math.log(im_high / im_low)), points
-    raise SimulationError(f"no amplitude brackets Rm: {points}")
+        im = im * 2 if resistance >= RM else im / 2
+    else:
+        raise SimulationError(f"no amplitude brackets Rm: {points}")
+
+    # one more run at the first estimate, then the tighter bracket
+    first, second = points[-2], points[-1]
+    im = bracket_estimate(first, second)
+    middle = (im, arm_resistance(im, voltages))
+    print(f"balance: im {im * 1e6:.1f} uA, negative resistance {middle[1]:.1f} ohm")
+    if (middle[1] >= RM) == (first[1] >= RM):
+        return bracket_estimate(middle, second)
+    return bracket_estimate(first, middle)
+
+
+def bracket_estimate(first, second):
+    """Interpolate log(Im) linearly in resistance between two balance points on either side of Rm."""
+    (im_a, r_a), (im_b, r_b) = first, second
+    share = (r_a - RM) / (r_a - r_b)
+    return math.exp(math.log(im_a) + share * math.log(im_b / im_a))
 
 
 def crossings(time, value, level, rising):
@@ -247,7 +259,7 @@ def main():
     if not (HEADER and NETLIST):
         sys.exit("osc: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     voltages = operating_point()
-    im, points = steady_amplitude(voltages)
+    im = steady_amplitude(voltages)
     figures = seeded_run(im, voltages)
     figures["balance_im_ua"] = im * 1e6
     figures["xtal_loss_ohm"] = crystal_loss(im)

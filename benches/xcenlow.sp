@@ -19,9 +19,10 @@ Cload_xi PXI 0 20p
 Cload_xo PXO 0 20p
 Xload XC VDD VSS xc_load
 
-* motional current held at 400 uA, above the steady amplitude at code 7; a cosine switched
-* on after the operating point, so the pads start at their mean as in the steady state
-Barm PXI PXO I=400u*cos(6.28318531*4.0007e6*time)*u(time-1e-12)
+* motional current held at 470 uA, just above the steady amplitude that the osc bench finds at
+* code 7, ff_hot; a cosine switched on after the operating point, so the pads start at their
+* mean as in the steady state
+Barm PXI PXO I=470u*cos(6.28318531*4.0007e6*time)*u(time-1e-12)
 
 .control
 option method=trap
