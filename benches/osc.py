@@ -33,15 +33,18 @@ LM = 1 / ((2 * math.pi * FS) ** 2 * CM)
 C_BOARD = 20e-12 + 1e-12
 F_PULLED = FS * (1 + CM / (2 * (C0 + C_BOARD / 2)))
 
-# integration: trapezoidal, step capped at a 300th of a period
+# integration: trapezoidal, step capped at a 300th of a period where the crystal is simulated;
+# the balance runs have no motional arm to damp and take a 100th
 PERIOD = 1 / FS
 STEP = PERIOD / 300
-BALANCE_CYCLES = 48
-SEEDED_CYCLES = 60
+BALANCE_STEP = PERIOD / 100
+BALANCE_CYCLES = 30
+BALANCE_MEASURE_CYCLES = 12
+SEEDED_CYCLES = 40
 MEASURE_CYCLES = 20
 
 # amplitude search, bounded by count
-FIRST_IM = 50e-6
+FIRST_IM = 200e-6
 MAX_BALANCE_RUNS = 6
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -132,14 +135,14 @@ def arm_resistance(im, voltages):
     stop = BALANCE_CYCLES / F_PULLED
     name = f"balance_{im * 1e6:.0f}u"
     simulate(name, fixture(arm) + ic_lines(voltages),
-             f"option method=trap\ntran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}\n"
+             f"option method=trap\ntran {BALANCE_STEP:.4g} {stop:.6g} 0 {BALANCE_STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"
              f"linearize v(pxi) v(pxo)\nwrdata {name}.txt v(pxi) v(pxo)")
     data = read_columns(RUN_DIR / f"{name}.txt")
     time = data["time"]
     current = im * np.cos(2 * math.pi * F_PULLED * time)
     power = (data["v(pxi)"] - data["v(pxo)"]) * current
-    return 2 * whole_cycles(time, power, MEASURE_CYCLES, 1 / F_PULLED) / im ** 2
+    return 2 * whole_cycles(time, power, BALANCE_MEASURE_CYCLES, 1 / F_PULLED) / im ** 2
 
 
 def steady_amplitude(voltages):
