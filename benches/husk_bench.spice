@@ -1,10 +1,12 @@
 * HUSK bench models: crystal, pads, host clock and XC load
 
 * 4.000 MHz fundamental crystal, motional arm plus shunt capacitance
-* im0 seeds the motional current at its peak (used with uic); Vm reads it
+* im0 seeds the motional current: the source circulates through Lm in the operating point and
+* is removed 1 ps into the run, which leaves Lm carrying im0. Vm reads the motional current.
 .subckt crystal XA XB rm=35 cm=5f c0=3p fs=4e6 im0=0
-Lm XA m1 {1/(39.4784176*fs*fs*cm)} ic={im0}
-Cm m1 m2 {cm} ic=0
+Lm XA m1 {1/(39.4784176*fs*fs*cm)}
+Bseed XA m1 I={im0}*(1-u(time-1e-12))
+Cm m1 m2 {cm}
 Vm m2 m3 0
 Rm m3 XB {rm}
 C0 XA XB {c0}

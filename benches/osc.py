@@ -103,24 +103,6 @@ def read_columns(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def operating_point():
-    """Node voltages of the DC state, the seed of every transient."""
-    log = simulate("op", fixture("Xcrystal PXI PXO crystal"), "op\nprint all")
-    voltages = {}
-    for name, value in re.findall(r"^(\S+)\s+=\s+(\S+)\s*$", log, re.M):
-        if "#" in name or name.startswith(("i(", "@")):
-            continue
-        node = name[2:-1] if name.startswith("v(") else name
-        voltages[node] = float(value)
-    if "xdut.xp" not in voltages:
-        raise SimulationError("operating point: node xdut.xp missing from the log")
-    return voltages
-
-
-def ic_lines(voltages):
-    return "\n".join(f".ic v({node})={value:.6g}" for node, value in voltages.items())
-
-
 def whole_cycles(time, value, cycles, period):
     """Average of value over the last whole cycles of the run."""
     start = time[-1] - cycles * period
@@ -128,13 +110,13 @@ def whole_cycles(time, value, cycles, period):
     return np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0])
 
 
-def arm_resistance(im, voltages):
+def arm_resistance(im):
     """Large-signal negative resistance at motional current amplitude im."""
     # a cosine switched on after the operating point: the pads start at their mean, as in the steady state
     arm = f"Barm PXI PXO I={im:.6g}*cos({2 * math.pi * F_PULLED:.9g}*time)*u(time-1e-12)"
     stop = BALANCE_CYCLES / F_PULLED
     name = f"balance_{im * 1e6:.0f}u"
-    simulate(name, fixture(arm) + ic_lines(voltages),
+    simulate(name, fixture(arm),
              f"option method=trap\ntran {BALANCE_STEP:.4g} {stop:.6g} 0 {BALANCE_STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"
              f"linearize v(pxi) v(pxo)\nwrdata {name}.txt v(pxi) v(pxo)")
@@ -145,12 +127,12 @@ def arm_resistance(im, voltages):
     return 2 * whole_cycles(time, power, BALANCE_MEASURE_CYCLES, 1 / F_PULLED) / im ** 2
 
 
-def steady_amplitude(voltages):
+def steady_amplitude():
     """Motional current amplitude where the core's negative resistance falls to Rm."""
     points = []
     im = FIRST_IM
     for _ in range(MAX_BALANCE_RUNS):
-        resistance = arm_resistance(im, voltages)
+        resistance = arm_resistance(im)
         points.append((im, resistance))
         print(f"balance: im {im * 1e6:.1f} uA, negative resistance {resistance:.1f} ohm")
         if len(points) > 1 and (points[-2][1] >= RM) != (resistance >= RM):
@@ -162,7 +144,7 @@ def steady_amplitude(voltages):
     # one more run at the first estimate, then the tighter bracket
     first, second = points[-2], points[-1]
     im = bracket_estimate(first, second)
-    middle = (im, arm_resistance(im, voltages))
+    middle = (im, arm_resistance(im))
     print(f"balance: im {im * 1e6:.1f} uA, negative resistance {middle[1]:.1f} ohm")
     if (middle[1] >= RM) == (first[1] >= RM):
         return bracket_estimate(middle, second)
@@ -196,12 +178,12 @@ def envelope_growth(time, current):
     return math.log(late / early) / (time[-1] - 5 * PERIOD - 10 * PERIOD)
 
 
-def seeded_run(im, voltages):
+def seeded_run(im):
     """The real crystal seeded at amplitude im; duty, frequency, power and drift."""
     arm = f"Xcrystal PXI PXO crystal im0={im:.6g}"
     stop = SEEDED_CYCLES * PERIOD
-    simulate("seeded", fixture(arm) + ic_lines(voltages),
-             f"option method=trap\ntran {STEP:.4g} {stop:.6g} 0 {STEP:.4g} uic\n"
+    simulate("seeded", fixture(arm),
+             f"option method=trap\ntran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"
              f"linearize v(xc) i(vdd) i(v.xcrystal.vm) v(xi) v(xdut.xp)\n"
              f"wrdata seeded.txt v(xc) i(vdd) i(v.xcrystal.vm) v(xi) v(xdut.xp)")
@@ -250,7 +232,7 @@ def crystal_loss(im):
             f"Xcrystal A 0 crystal im0={im:.6g}\nRa A 0 1e9\n")
     stop = SEEDED_CYCLES * PERIOD
     simulate("crystal_alone", body,
-             f"option method=trap\ntran {STEP:.4g} {stop:.6g} 0 {STEP:.4g} uic\n"
+             f"option method=trap\ntran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"
              f"linearize i(v.xcrystal.vm)\nwrdata crystal_alone.txt i(v.xcrystal.vm)")
     data = read_columns(RUN_DIR / "crystal_alone.txt")
@@ -261,9 +243,8 @@ def crystal_loss(im):
 def main():
     if not (HEADER and NETLIST):
         sys.exit("osc: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    voltages = operating_point()
-    im = steady_amplitude(voltages)
-    figures = seeded_run(im, voltages)
+    im = steady_amplitude()
+    figures = seeded_run(im)
     figures["balance_im_ua"] = im * 1e6
     figures["xtal_loss_ohm"] = crystal_loss(im)
     for name, value in figures.items():

@@ -1,33 +1,43 @@
-"""Post script: terminal-stress margin of each raw file a deck wrote.
+"""Post script: terminal-stress margin of each raw file that a deck wrote.
 
-Arguments are RAW=FIGURE or RAW=FIGURE@INSTANCE; each prints FIGURE = (VDD + 100 mV - worst
-pair) in mV for the netlist that signoff simulated in $SIGNOFF_DIR, over the devices at or
-below INSTANCE where one is given.
+Arguments are RAW=FIGURE or RAW=FIGURE@INSTANCE. Each prints FIGURE = (VDD + 100 mV less
+the worst terminal pair) in mV, over the macro's devices (those under xdut) or over those
+under INSTANCE, for the netlist that signoff simulated in $SIGNOFF_DIR. The worst device of
+the whole deck, which includes the bench's own XC load, is printed as a note.
 """
 
 import os
 import sys
 from pathlib import Path
 
-from husk import stress
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from husk import stress  # noqa: E402
 
 LIMIT_ABOVE_VDD = 0.1
+MACRO = "xdut"
+
+
+def describe(record):
+    return f"{record.device} {record.pair} {record.worst_v:.4f} V at {record.time_s * 1e9:.2f} ns"
 
 
 def main(pairs):
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = run_dir / "run.sp"
+
     for pair in pairs:
         raw_name, figure = pair.split("=")
         figure, _, instance = figure.partition("@")
-        records = stress.extract(run_dir / raw_name, netlist, top=instance or None)
-        top = stress.worst(records)
-        print(f"worst for {figure}: {top.device} {top.pair} {top.worst_v:.4f} V at {top.time_s * 1e9:.2f} ns")
-        print(f"{figure} = {(vdd + LIMIT_ABOVE_VDD - top.worst_v) * 1e3:.1f}")
+        records = stress.extract(run_dir / raw_name, netlist)
+        judged = stress.worst(stress.extract(run_dir / raw_name, netlist, top=instance or MACRO))
+        print(f"worst under {instance or MACRO} in {raw_name}: {describe(judged)}")
+        print(f"worst in the whole deck in {raw_name}: {describe(stress.worst(records))}")
+        print(f"{figure} = {(vdd + LIMIT_ABOVE_VDD - judged.worst_v) * 1e3:.1f}")
 
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
-        sys.exit("usage: stress_margin.py RAW=FIGURE ...")
+        sys.exit("usage: stress_margin.py RAW=FIGURE[@INSTANCE] ...")
     main(sys.argv[1:])

@@ -27,8 +27,8 @@ Xsw_1x VRAIL SEL0B d_1x VDD sg13_lv_pmos w=1u l=0.13u
 Xsw_2x VRAIL SEL1B d_2x VDD sg13_lv_pmos w=1u l=0.13u
 Xsw_4x VRAIL SEL2B d_4x VDD sg13_lv_pmos w=1u l=0.13u
 
-* rail bypass: at least 3 gm_p/omega, NMOS in inversion
-Xbyp1 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2   ; about 1.3 pF each at 1 V gate
+* rail bypass, 17 pF: at least 3 gm_p/omega at tt and ss_cold, about 1.7 at ff_hot
+Xbyp1 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2   ; 1.2 pF each with the rail at 0.75 V
 Xbyp2 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 Xbyp3 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 Xbyp4 VSS VRAIL VSS VSS sg13_lv_nmos w=10u l=10u ng=2
