@@ -43,9 +43,11 @@ BALANCE_MEASURE_CYCLES = 12
 SEEDED_CYCLES = 40
 MEASURE_CYCLES = 20
 
-# amplitude search, bounded by count
+# amplitude search, bounded by count; steps of 1.5, since forcing twice the steady current
+# drives the pads' ESD diodes hard enough to stop the run
 FIRST_IM = 200e-6
-MAX_BALANCE_RUNS = 6
+IM_STEP = 1.5
+MAX_BALANCE_RUNS = 7
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"interrupted due to error|unable to open|could not find", re.I | re.M)
@@ -137,7 +139,7 @@ def steady_amplitude():
         print(f"balance: im {im * 1e6:.1f} uA, negative resistance {resistance:.1f} ohm")
         if len(points) > 1 and (points[-2][1] >= RM) != (resistance >= RM):
             break
-        im = im * 2 if resistance >= RM else im / 2
+        im = im * IM_STEP if resistance >= RM else im / IM_STEP
     else:
         raise SimulationError(f"no amplitude brackets Rm: {points}")
 
