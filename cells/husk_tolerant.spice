@@ -74,10 +74,12 @@ Xwell_vdd FNW XI VDD FNW sg13_lv_pmos w=4u l=0.13u                 ; brings FNW 
 * 0.07 fF/um2 and 0.47 fF/um), 8 fF of area and 21 fF of perimeter.
 Xwell_cap FNW VSS cparasitic c=30f
 
-* gate of MP1: VSS in oscillation, the higher of VDD and XI with RECV
+* gate of MP1: VSS with EN high, the higher of VDD and XI with EN low
+* The pull-up and pull-down follow EN alone. Following RECV, they closed a loop through the
+* host memory's set path that held HOST at mid-rail and XP at VDD with EN high at ss_cold.
 Xtrack GATE VDD XI FNW sg13_lv_pmos w=4u l=0.13u                   ; pulls GATE up with XI once XI passes VDD
 Xgate_sw GATE XI GATE_LOW FNW sg13_lv_pmos w=2u l=0.13u            ; returns GATE to VDD as XI falls
 Xgate_block GATE VDD GATE_LOW VSS sg13_lv_nmos w=1u l=0.13u        ; keeps GATE_LOW at or below VDD
-Xgate_up GATE_LOW RECVB VDD VDD sg13_lv_pmos w=1u l=0.13u          ; holds GATE_LOW at VDD, so Xgate_block sees VDD
-Xgate_down GATE_LOW RECVB VSS VSS sg13_lv_nmos w=0.15u l=10u       ; weak, so Xtrack overrides it
+Xgate_up GATE_LOW EN VDD VDD sg13_lv_pmos w=1u l=0.13u             ; holds GATE_LOW at VDD, so Xgate_block sees VDD
+Xgate_down GATE_LOW EN VSS VSS sg13_lv_nmos w=0.15u l=10u          ; weak, so Xtrack overrides it
 .ends husk_tolerant

@@ -38,10 +38,12 @@ bench, corner and netlist are named.
      - high
      - EN goes high while the host drives XI to 2.64 V at ff_hot. With MP1's gate at VSS,
        XP follows XI and every gate on XP is far over the limit.
-     - MP1's gate and well follow XI whatever EN is, and the keeper also acts on XI high in
-       either mode.
-     - recv bench, EN raised for 1 us during the 2xVDD clock, recv.modechange_margin_mv
-       bounded by a goal
+     - MP1's gate and well follow XI once XI passes VDD whatever EN is, and the keeper also
+       acts on XI high in either mode. This is not enough yet: between edges MP1's gate is
+       pulled to VSS with EN high, so XP follows the next edge above VDD, and the squarer's
+       AC-coupled input takes the full swing of XP. Still open.
+     - recv bench, EN raised for 1 us during the 2xVDD clock, row recv_modechange_stress
+       (pending)
    * - DR4
      - high
      - The beta multiplier stays at zero current, or its start-up branch never turns off,
@@ -54,7 +56,8 @@ bench, corner and netlist are named.
      - medium
      - A 3 pF bypass on the PMOS virtual rail leaves half the PMOS gm in quadrature at
        4 MHz, so neg_res at ss_cold falls to about the limit.
-     - The rail bypass is an NMOS capacitor in inversion of at least 3 gm_p/omega.
+     - The rail bypass is 17 pF of NMOS capacitance in inversion: 3 gm_p/omega or more at tt
+       and ss_cold, and about 1.7 gm_p/omega at ff_hot, where neg_res has the most margin.
      - neg_res at every corner
    * - DR6
      - medium
@@ -100,7 +103,7 @@ bench, corner and netlist are named.
        VDD, and the sine on top of it overstresses the NAND's gate.
      - With EN high and XCEN low the bias path is opened and an NMOS of a few kOhm holds
        the squarer input at VSS. The replica bias also no longer follows the NAND output.
-     - xcenlow bench, goals on xcenlow.squarer_margin_mv and xcenlow.stress_margin_mv
+     - xcenlow bench: sqin_max_mv, and the row xcenlow_stress over the whole core
    * - R3
      - medium
      - The floating well's capacitance to substrate is left out of the runs that judge edge
@@ -109,3 +112,30 @@ bench, corner and netlist are named.
      - An estimated well-to-substrate capacitance from the drawn area and perimeter sits on
        FNW in the schematic.
      - recv_stress at every corner
+   * - R4
+     - high
+     - Found by the xcenlow run. At code 7 the sine's amplitude is rail-limited, about
+       0.5 V at XI at tt and 0.69 V at ff_hot, around a DC level of 0.3 to 0.4 V. XI and XP
+       then swing to -0.27 V, and MN1, MP1's gate switch and every PMOS gate on XP see up to
+       VDD + 0.27 V while oscillating.
+     - The amplifier NMOS was made short-channel, which lifts XP's DC level from 0.23 V to
+       about 0.4 V at tt. That is not enough at code 7. Amplitude regulation is still open.
+     - xcenlow_stress (pending)
+   * - R5
+     - high
+     - Found in an oscillation run whose seeding kicked XI to 1.65 V. Once XI passes VDD by a
+       PMOS threshold with EN high, the tolerant input's host memory is set, the keeper holds
+       XP at VDD, and the crystal's swing pumps XI's DC level up so that the memory stays set.
+       XC stops until EN is cycled.
+     - MP1's gate pull-up and pull-down now follow EN alone, which removed a second form of
+       this state: a mid-rail host memory in the operating point at ss_cold. The seeding was
+       changed so that benches do not start with a kick. A disturbance while oscillating has
+       not been simulated since.
+     - no bench yet (pending)
+   * - R6
+     - medium
+     - A host clock that starts while EN is already high: in a scratch run of the tolerant
+       input (not a project bench) the first edges reached 1.68 to 1.98 V on the squarer's
+       devices before the tolerant input reported the host.
+     - None yet.
+     - no bench yet (pending)

@@ -49,3 +49,95 @@ ngspice parameter expressions
 The crystal model first wrote Lm as 1/((2*pi*fs)**2*cm). ngspice 45 knows neither pi nor
 the ** operator in a subcircuit parameter, and stopped. The expression now uses the number
 4 pi^2.
+
+Seeded run kicked by OSDI internal nodes
+----------------------------------------
+
+The seeded run first used uic with every node voltage of the operating point. The PSP
+devices have internal nodes (gate and source) that the operating point prints with a # in
+the name and that .ic cannot set, so they started at 0 V. The first cycle drew about 1 mA,
+XI jumped to 1.65 V, and that set the tolerant input's host memory: XP was held at VDD and
+XC stopped (osc bench, tt, code 4). The crystal is now seeded without uic. A current source
+across Lm carries the seed in the operating point and is removed 1 ps into the run.
+
+Amplitude search into the ESD diodes
+------------------------------------
+
+The balance search doubled the forced motional current. At tt, code 7 the step from 400 to
+800 uA drove the XO pad's ESD diode into conduction and the run stopped with 'timestep too
+small'. The search now steps by 1.5.
+
+Squarer input with EN raised during a host clock
+------------------------------------------------
+
+Four fixes were tried for the squarer input's overstress when EN is raised during a host
+clock (see the attempt record for recv.modechange_margin_mv). A capacitive divider on the
+squarer input fixed tt and ff_hot but loaded XP enough that MP1 or MN1 was overstressed at
+ss_cold, and at 0.25 pF it moved XC's edges enough to read 4.0045 MHz at ff_hot, code 7.
+Taking the squarer's mode from the tolerant input's receive signal fixed all three corners,
+but that signal settled at mid-rail in the operating point with EN high. The first cut keeps
+the EN-controlled squarer, and the goal is pending.
+
+Bias start-up latch
+-------------------
+
+A cross-coupled latch in the start-up branch was set to 'running' by the ramp's capacitive
+current at ss_cold and had no way back when the loop was dead, which left the bias at 3 nA.
+It was replaced by a sense device ratioed against a weak static pull-up, which holds no
+state.
+
+Bias start-up pull-up
+---------------------
+
+Two 0.15/10 um PMOS in series with their gates at VSS drew 300 nA. Ten 0.15/100 um devices
+draw 4 to 7 nA. With a sense device of a tenth of a unit, the stack's channel charge held the
+start-up node up for over 30 us at ss_cold and the bias ran 5% off for 7 us, so the sense
+device is half a unit. Fed from PBIAS, the stack's channel charge flowed back into PBIAS after
+start and held the bias 5 to 11% low for several microseconds, so it runs from VDD.
+
+Keeper sizing
+-------------
+
+A single 4 um keeper left MN1 at about 1.19 V at ss_cold (limit 1.18 V), and an 8 um keeper
+latched XP at 0.6 V against MN1 at ff_hot, drawing 1 mA. A weak 1 um keeper now works with a
+strong boost that runs only for 1 to 2 ns after the detector trips.
+
+Keeper detector at ss_cold
+--------------------------
+
+With short NMOS the detector hardly moved while XP sat at 0.55 V, and MN1 reached 1.49 V.
+The detector NMOS is now 0.5 um long, and the boost is gated directly from its output.
+
+Coupling and floating nodes in the tolerant input
+-------------------------------------------------
+
+A boost device with its gate on the detector output and its channel on XP dragged that node
+to -0.17 V as XP fell, so it moved to the VDD side of the stack. Series nodes between two
+gates were pushed up to 0.2 V past the rails by gate edges, and each now has a small MOS
+capacitor. Switching the boost off pushed XP 56 mV above VDD at ff_hot until the boost gate's
+rise was slowed. In oscillation mode at ff_hot the boost path leaked about 22 nA into XP
+until its XP-side device was held off outside receive mode.
+
+Host detector on XP's level
+---------------------------
+
+A host detector that looked at XP's level latched the keeper on in oscillation mode at
+ff_hot (XP stuck at VDD, XO at 0) and fired on a large crystal sine. It was replaced by a
+memory that is charged on each boost window and set from MP1's gate. Design review R5 shows
+that a large enough disturbance still sets it.
+
+Pad leakage run
+---------------
+
+An ideal ramp straight onto the pad stopped with 'timestep too small'. The padleak bench
+now drives XI through 50 Ohm.
+
+Host memory at mid-rail with EN high
+------------------------------------
+
+The first full sign-off run found the oscillator dead at ss_cold, code 0: the operating point
+put the tolerant input's host memory at 0.55 V and its receive signal at 0.49 V, with MP1's
+gate pull-up half on, the set path half on, and the keeper holding XP at VDD. The transient
+stayed there. The pull-up and pull-down of MP1's gate now follow EN alone, which breaks the
+loop, and the oscillator runs at ss_cold (53.1% duty, osc bench, schematic). The price is the
+EN-change case of the recv bench, which got worse (see the attempt record).
