@@ -1,7 +1,7 @@
 """HUSK oscillation bench: steady amplitude by energy balance, then a seeded run there.
 
 We cannot afford the crystal's 18 ms envelope settling, so the motional arm is first
-replaced by a sine current source at a few amplitudes. The power the core gives that
+replaced by a cosine current source at a few amplitudes. The power the core gives that
 arm over whole cycles is its large-signal negative resistance, 2 P / Im^2, and the
 steady amplitude is where this equals Rm. The real crystal is then seeded at that
 amplitude, and duty, frequency and power are read over its last 20 cycles.
@@ -96,7 +96,7 @@ def simulate(name, body, control):
 
 
 def read_columns(path):
-    """wrdata output with one scale column and a header of vector names."""
+    """wrdata output at the simulator's own time points, one scale column and a header of names."""
     lines = Path(path).read_text().split("\n")
     names = lines[0].split()
     data = np.loadtxt(lines[1:], ndmin=2)
@@ -121,7 +121,7 @@ def arm_resistance(im):
     simulate(name, fixture(arm),
              f"option method=trap\ntran {BALANCE_STEP:.4g} {stop:.6g} 0 {BALANCE_STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"
-             f"linearize v(pxi) v(pxo)\nwrdata {name}.txt v(pxi) v(pxo)")
+             f"wrdata {name}.txt v(pxi) v(pxo)")
     data = read_columns(RUN_DIR / f"{name}.txt")
     time = data["time"]
     current = im * np.cos(2 * math.pi * F_PULLED * time)
@@ -187,7 +187,6 @@ def seeded_run(im):
     simulate("seeded", fixture(arm),
              f"option method=trap\ntran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"
-             f"linearize v(xc) i(vdd) i(v.xcrystal.vm) v(xi) v(xdut.xp)\n"
              f"wrdata seeded.txt v(xc) i(vdd) i(v.xcrystal.vm) v(xi) v(xdut.xp)")
     data = read_columns(RUN_DIR / "seeded.txt")
     time = data["time"]
@@ -236,7 +235,7 @@ def crystal_loss(im):
     simulate("crystal_alone", body,
              f"option method=trap\ntran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"
-             f"linearize i(v.xcrystal.vm)\nwrdata crystal_alone.txt i(v.xcrystal.vm)")
+             f"wrdata crystal_alone.txt i(v.xcrystal.vm)")
     data = read_columns(RUN_DIR / "crystal_alone.txt")
     time, current = data["time"], data["i(v.xcrystal.vm)"]
     return -2 * LM * envelope_growth(time, current) - RM

@@ -71,4 +71,20 @@ those rules.
 
 ## Not yet met or built
 
-PENDING_TEXT
+signoff/pending is the one list of what is open, and CI prints it. In short:
+
+- The Python model is not built, so model_agreement has no bench, and the stretch row
+  jitter_estimate waits for it.
+- The core is not drawn: every row is judged on the schematic with estimated wire loads,
+  and the layout fault, the core's own analog configuration and the extracted runs come
+  with the drawing.
+- The datasheet is not written.
+- Two rows of the project's own configuration are missed on the schematic. In oscillation
+  at code 7 the sine takes XI and XP below VSS, so several devices see up to VDD + 0.27 V
+  (xcenlow_stress). With EN raised during a 2xVDD host clock, XP follows an edge above VDD
+  and the squarer's input is pumped above VDD (recv_modechange_stress). The attempts are
+  recorded in runs/.
+- Two cases of the design review have no fix or bench yet: a disturbance that sets the
+  tolerant input's host memory while oscillating, and a host clock that starts while EN is
+  high.
+- The crossing runs were made for the bias only.
