@@ -31,7 +31,7 @@ def main(pairs):
         raw_name, figure = pair.split("=")
         figure, _, instance = figure.partition("@")
         records = stress.extract(run_dir / raw_name, netlist)
-        judged = stress.worst(stress.extract(run_dir / raw_name, netlist, top=instance or MACRO))
+        judged = stress.worst([record for record in records if stress.is_under(record.device, instance or MACRO)])
         print(f"worst under {instance or MACRO} in {raw_name}: {describe(judged)}")
         print(f"worst in the whole deck in {raw_name}: {describe(stress.worst(records))}")
         print(f"{figure} = {(vdd + LIMIT_ABOVE_VDD - judged.worst_v) * 1e3:.1f}")

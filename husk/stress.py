@@ -80,8 +80,7 @@ def extract(raw_path, netlist_path, top=None):
     """
     found = devices(read_netlist(netlist_path))
     if top:
-        prefix = top.lower() + "."
-        found = [device for device in found if device.path == top.lower() or device.path.startswith(prefix)]
+        found = [device for device in found if is_under(device.path, top)]
     if not found:
         raise NetlistError(f"{netlist_path}: no MOS device" + (f" under {top}" if top else ""))
 
@@ -99,6 +98,12 @@ def extract(raw_path, netlist_path, top=None):
 
     records = [_device_stress(device, voltages, plot.scale) for device in found]
     return sorted(records, key=lambda record: (-record.worst_v, record.device))
+
+
+def is_under(path, top):
+    """True for an instance path at or below top, such as xdut.xamp.xmn under xdut."""
+    top = top.lower()
+    return path == top or path.startswith(top + ".")
 
 
 def worst(records):
