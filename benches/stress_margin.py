@@ -1,9 +1,9 @@
 """Post script: terminal-stress margin of each raw file that a deck wrote.
 
-Arguments are RAW=FIGURE or RAW=FIGURE@INSTANCE. Each prints FIGURE = (VDD + 100 mV less
-the worst terminal pair) in mV, over the macro's devices (those under xdut) or over those
-under INSTANCE, for the netlist that signoff simulated in $SIGNOFF_DIR. The worst device of
-the whole deck, which includes the bench's own XC load, is printed as a note.
+Arguments are RAW=FIGURE pairs. Each prints FIGURE = (VDD + 100 mV less the worst terminal
+pair) in mV over the macro's devices (those under xdut), for the netlist that signoff
+simulated in $SIGNOFF_DIR. The worst device of the whole deck, which includes the bench's own
+XC load, is printed as a note.
 """
 
 import os
@@ -29,15 +29,14 @@ def main(pairs):
 
     for pair in pairs:
         raw_name, figure = pair.split("=")
-        figure, _, instance = figure.partition("@")
         records = stress.extract(run_dir / raw_name, netlist)
-        judged = stress.worst([record for record in records if stress.is_under(record.device, instance or MACRO)])
-        print(f"worst under {instance or MACRO} in {raw_name}: {describe(judged)}")
+        judged = stress.worst([record for record in records if stress.is_under(record.device, MACRO)])
+        print(f"worst under {MACRO} in {raw_name}: {describe(judged)}")
         print(f"worst in the whole deck in {raw_name}: {describe(stress.worst(records))}")
         print(f"{figure} = {(vdd + LIMIT_ABOVE_VDD - judged.worst_v) * 1e3:.1f}")
 
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
-        sys.exit("usage: stress_margin.py RAW=FIGURE[@INSTANCE] ...")
+        sys.exit("usage: stress_margin.py RAW=FIGURE ...")
     main(sys.argv[1:])
