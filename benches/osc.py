@@ -192,7 +192,7 @@ def seeded_run(im):
     simulate("seeded", fixture(arm),
              f"option method=trap\ntran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"
-             f"wrdata seeded.txt v(xc) i(vdd) i(v.xcrystal.vm) v(xi) v(xdut.xp)")
+             f"wrdata seeded.txt v(xc) i(vdd) i(v.xcrystal.vm) v(xi) v(xdut.xp) v(xo)")
     data = read_columns(RUN_DIR / "seeded.txt")
     time = data["time"]
     window = time[-1] - MEASURE_CYCLES * PERIOD
