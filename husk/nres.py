@@ -9,11 +9,11 @@ import numpy as np
 from husk import raw
 
 
-def three_point_impedance(gm, gds, c1, c2, c3, freq):
-    """Impedance between XI and XO of the three-point network, by nodal analysis.
+def three_point_voltages(gm, gds, c1, c2, c3, freq):
+    """V(XI) and V(XO) of the three-point network for a 1 A test current into XI and out of XO.
 
     gm pulls gm * V(XI) out of XO, gds loads XO, C1 and C2 go from XI and XO to ground
-    and C3 bridges them. A 1 A test current enters XI and leaves XO, so Z = V(XI) - V(XO).
+    and C3 bridges them. gm may be complex.
     """
     s = 2j * math.pi * np.asarray(freq, dtype=float)
     y11 = s * (c1 + c3)
@@ -21,8 +21,12 @@ def three_point_impedance(gm, gds, c1, c2, c3, freq):
     y21 = gm - s * c3
     y22 = s * (c2 + c3) + gds
     determinant = y11 * y22 - y12 * y21
-    v_xi = (y22 + y12) / determinant
-    v_xo = (-y21 - y11) / determinant
+    return (y22 + y12) / determinant, (-y21 - y11) / determinant
+
+
+def three_point_impedance(gm, gds, c1, c2, c3, freq):
+    """Impedance between XI and XO of the three-point network, by nodal analysis."""
+    v_xi, v_xo = three_point_voltages(gm, gds, c1, c2, c3, freq)
     return v_xi - v_xo
 
 

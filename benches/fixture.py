@@ -1,0 +1,258 @@
+"""The core on its pads and board, as the command benches simulate it, and the model's parameter runs."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# benches run as scripts, so the project's package is found from here whether installed or not
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from husk import model, raw  # noqa: E402
+RUN_DIR = Path(os.environ.get("SIGNOFF_DIR", "."))
+HEADER = os.environ.get("SIGNOFF_HEADER")
+NETLIST = os.environ.get("SIGNOFF_NETLIST")
+VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+TEMP = float(os.environ.get("SIGNOFF_TEMP", "27"))
+TRIM = round(float(os.environ.get("SIGNOFF_TRIM", "0")))
+STDCELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+# the crystal and board of benches/husk_bench.spice and the decks
+CRYSTAL = model.Crystal(rm=35.0, cm=5e-15, c0=3e-12, fs=4e6)
+C_BOARD = 20e-12
+FREQ = CRYSTAL.fs
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                   r"interrupted due to error|unable to open|could not find", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def check_environment(bench):
+    if not (HEADER and NETLIST):
+        raise SimulationError(f"{bench}: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+
+
+def trim_bits(code):
+    return [(code >> bit) & 1 for bit in range(3)]
+
+
+def fixture(arm, trim=None, board=True):
+    """The core with pads, pins and XC load; board loads unless board is False; `arm` goes across the pins."""
+    bits = trim_bits(TRIM if trim is None else trim)
+    loads = "Cload_xi PXI 0 20p\nCload_xo PXO 0 20p" if board else ""
+    return f"""
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT / 'benches/husk_bench.spice'}
+.include {STDCELLS}
+
+.param bit0={bits[0]} bit1={bits[1]} bit2={bits[2]}
+Vdd VDD 0 {{vdd}}
+Vss VSS 0 0
+Ven EN 0 {{vdd}}
+Vtrim0 TRIM0 0 {{bit0*vdd}}
+Vtrim1 TRIM1 0 {{bit1*vdd}}
+Vtrim2 TRIM2 0 {{bit2*vdd}}
+Vxcen XCEN 0 {{vdd}}
+
+Xdut VDD VSS XI XO EN TRIM0 TRIM1 TRIM2 XCEN XC husk_core
+Xpad_xi PXI XI VDD VSS pad_xi
+Xpad_xo PXO XO VDD VSS pad_xo
+{loads}
+Xload XC VDD VSS xc_load
+{arm}
+"""
+
+
+def probe(block, net):
+    """A net inside a block, as the netlist in use names it (flat and labelled in the extracted core)."""
+    flat = f"x{block}_{net}"
+    text = Path(NETLIST).read_text().lower()
+    return f"xdut.{flat}" if re.search(rf"\b{flat}\b", text) else f"xdut.x{block}.{net}"
+
+
+def set_trim(code):
+    """Control lines that move the trim pins to code and rebuild the circuit."""
+    bits = trim_bits(code)
+    return f"alterparam bit0={bits[0]}\nalterparam bit1={bits[1]}\nalterparam bit2={bits[2]}\nreset\n"
+
+
+def simulate(name, body, control):
+    deck = RUN_DIR / f"{name}.sp"
+    deck.write_text(f"* HUSK bench run, {name}\n{body}\n.control\n{control}\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN_DIR, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (RUN_DIR / f"{name}.log").write_text(log)
+    if result.returncode != 0 or ERROR.search(log):
+        raise SimulationError(f"{name}: ngspice failed, see {name}.log")
+    return log
+
+
+def read_columns(path):
+    """wrdata output at the simulator's own time points, one scale column and a header of names."""
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: short or malformed data")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_plot(path, kind):
+    """The one plot of a raw file whose scale or title says kind ('frequency', 'operating')."""
+    try:
+        plots = raw.read(RUN_DIR / path)
+    except raw.RawError as error:
+        raise SimulationError(str(error)) from None
+    if len(plots) != 1 or kind not in (plots[0].names[0] + plots[0].name).lower():
+        raise SimulationError(f"{path}: expected one {kind} plot, found {[plot.name for plot in plots]}")
+    return plots[0]
+
+
+# model parameters from the core at this corner
+
+@dataclass(frozen=True)
+class CoreParameters:
+    """Operating point and two-port admittances of the core on its pads, at one trim code, at FREQ."""
+    supply_current: float
+    xp_dc: float
+    xo_dc: float
+    rail: float
+    y11: complex
+    y12: complex
+    y21: complex
+    y22: complex
+    pass_ratio: complex
+    rail_ratio: complex
+    squarer_ratio: complex
+
+    def network(self):
+        """Three-point network with the board loads and the crystal's C0, conductances of RF and
+        of XI's devices left out as the three-point equations have them."""
+        omega = 2 * math.pi * FREQ
+        return model.Network(
+            gm=self.y21 - self.y12,
+            gds=max(float(np.real(self.y22 + self.y12)), 0.0),
+            c1=C_BOARD + float(np.imag(self.y11 + self.y12)) / omega,
+            c2=C_BOARD + float(np.imag(self.y22 + self.y12)) / omega,
+            c3=CRYSTAL.c0 - float(np.imag(self.y12)) / omega,
+        )
+
+    def amplifier_gm(self):
+        """The pair's transadmittance from XP to XO."""
+        return (self.y21 - self.y12) / self.pass_ratio
+
+
+def core_parameters(codes, name="core"):
+    """Each code's operating point, then the two-port's admittances at the pins: XI driven with
+    XO held, then XO driven with XI held. The 1 F couplings leave the operating point alone."""
+    rail_net, squarer_input = probe("amp", "vrail"), probe("squarer", "sqin")
+    ports = ("Cport_xi PXI port_xi 1\nVport_xi port_xi 0 dc 0 ac 1\n"
+             "Cport_xo PXO port_xo 1\nVport_xo port_xo 0 dc 0 ac 0\n")
+    control = ["option sparse"]
+    for code in codes:
+        control += [set_trim(code),
+                    "alter @vport_xi[acmag] = 1", "alter @vport_xo[acmag] = 0",
+                    "op",
+                    f"write {name}_op_{code}.raw v(xi) v(xo) v(xdut.xp) v({rail_net}) i(vdd)",
+                    f"ac lin 1 {FREQ:g} {FREQ:g}",
+                    f"write {name}_xi_{code}.raw v(pxi) v(xdut.xp) v({rail_net}) v({squarer_input}) i(vport_xi) i(vport_xo)",
+                    "alter @vport_xi[acmag] = 0", "alter @vport_xo[acmag] = 1",
+                    f"ac lin 1 {FREQ:g} {FREQ:g}",
+                    f"write {name}_xo_{code}.raw v(pxo) i(vport_xi) i(vport_xo)"]
+    simulate(name, fixture(ports, trim=codes[0], board=False), "\n".join(control))
+
+    parameters = {}
+    for code in codes:
+        op = read_plot(f"{name}_op_{code}.raw", "operating")
+        drive_xi = read_plot(f"{name}_xi_{code}.raw", "frequency")
+        drive_xo = read_plot(f"{name}_xo_{code}.raw", "frequency")
+        at = lambda plot, name: complex(plot.vector(name)[0])
+        v_xi, v_xo = at(drive_xi, "v(pxi)"), at(drive_xo, "v(pxo)")
+        # ngspice's source current flows into its + node, so the current into a pin is -i(V)
+        parameters[code] = CoreParameters(
+            supply_current=-float(np.real(op.vector("i(vdd)")[0])),
+            xp_dc=float(np.real(op.voltage("xdut.xp")[0])),
+            xo_dc=float(np.real(op.voltage("xo")[0])),
+            rail=float(np.real(op.voltage(rail_net)[0])),
+            y11=-at(drive_xi, "i(vport_xi)") / v_xi,
+            y21=-at(drive_xi, "i(vport_xo)") / v_xi,
+            y12=-at(drive_xo, "i(vport_xi)") / v_xo,
+            y22=-at(drive_xo, "i(vport_xo)") / v_xo,
+            pass_ratio=at(drive_xi, "v(xdut.xp)") / v_xi,
+            rail_ratio=at(drive_xi, f"v({rail_net})") / at(drive_xi, "v(xdut.xp)"),
+            squarer_ratio=at(drive_xi, f"v({squarer_input})") / at(drive_xi, "v(xdut.xp)"),
+        )
+    return parameters
+
+
+# gain pair alone, drawn sizes of cells/husk_amp.spice, for the describing function
+NMOS = "sg13_lv_nmos w=5u l=0.13u ng=2"
+PMOS = "sg13_lv_pmos w=20u l=0.13u ng=8"
+GRID = (-2.0, 3.0, 0.025)
+
+
+def device_tables(name="devices"):
+    """Drain current of each gain device on a grid of gate-source and drain-source voltage.
+
+    The PMOS has source and bulk at ground, so its gate and drain sit at minus the
+    source-gate and source-drain voltages the table is read with.
+    """
+    start, stop, step = GRID
+    body = (f".include {HEADER}\n"
+            f"Vgn gn 0 0\nVdn dn 0 0\nXn dn gn 0 0 {NMOS}\n"
+            f"Vgp gp 0 0\nVdp dp 0 0\nXp dp gp 0 0 {PMOS}\n")
+    simulate(name, body,
+             f"option sparse\n"
+             f"dc Vdn {start} {stop} {step} Vgn {start} {stop} {step}\n"
+             f"write {name}_nmos.raw v(gn) v(dn) i(vdn)\n"
+             f"dc Vdp {-start} {-stop} {-step} Vgp {-start} {-stop} {-step}\n"
+             f"write {name}_pmos.raw v(gp) v(dp) i(vdp)")
+    count = round((stop - start) / step) + 1
+    grid = np.linspace(start, stop, count)
+
+    def table(path, gate, drain, current, sign):
+        plot = read_plot(path, "sweep")
+        if plot.points != count * count:
+            raise SimulationError(f"{path}: {plot.points} points, expected {count * count}")
+        vgs = sign * np.real(plot.voltage(gate)).reshape(count, count)
+        vds = sign * np.real(plot.voltage(drain)).reshape(count, count)
+        if not (np.allclose(vgs[:, 0], grid, atol=1e-6) and np.allclose(vds[0, :], grid, atol=1e-6)):
+            raise SimulationError(f"{path}: sweep grid is not the one asked for")
+        return model.DeviceTable(grid, grid, np.real(plot.vector(current)).reshape(count, count))
+
+    # into the NMOS drain is -i(Vdn); out of the PMOS drain into Vdp is +i(Vdp)
+    nmos = table(f"{name}_nmos.raw", "gn", "dn", "i(vdn)", 1)
+    nmos = model.DeviceTable(nmos.vgs, nmos.vds, -nmos.current)
+    pmos = table(f"{name}_pmos.raw", "gp", "dp", "i(vdp)", -1)
+    return nmos, pmos
+
+
+def amplifier(parameters, tables):
+    """The gain pair at this code's operating point, its rail bypass taken from the rail's .ac swing.
+
+    With XO held, the rail's KCL reads s C v(rail) = gm_p (v(XP) - v(rail)) - gds_p v(rail),
+    with the PMOS's gm and gds from its table at the operating point.
+    """
+    nmos, pmos = tables
+    step = 1e-3
+    source_gate = parameters.rail - parameters.xp_dc
+    source_drain = parameters.rail - parameters.xo_dc
+    gm = (pmos(source_gate + step, source_drain) - pmos(source_gate - step, source_drain)) / (2 * step)
+    gds = (pmos(source_gate, source_drain + step) - pmos(source_gate, source_drain - step)) / (2 * step)
+    ratio = parameters.rail_ratio
+    admittance = (gm * (1 - ratio) - gds * ratio) / ratio
+    capacitance = float(np.imag(admittance)) / (2 * math.pi * FREQ)
+    # the tables' own balance, a few millivolts from the circuit's, so that no drift starts the run
+    rail = model.balanced_rail(nmos, pmos, parameters.xp_dc, parameters.xo_dc, VDD)
+    return model.Amplifier(nmos=nmos, pmos=pmos, xp_dc=parameters.xp_dc, xo_dc=parameters.xo_dc,
+                           rail_dc=rail, rail_capacitance=capacitance)
