@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_1v32,ff_hot_1v08,ss_bcs_cold_1v08,ss_bcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32
 CROSSING_BENCHES ?= nres recv recv_edge padleak startup
 
-.PHONY: sim crossings check install test gds signoff pending padleak-devices layout-picture netlists latchup extracted clean
+.PHONY: sim crossings check install test gds signoff pending padleak-devices layout-picture netlists latchup extracted datasheet clean
 
 # main job: oscillation and receive at typical. Both benches always run. A row that misses is
 # listed at the end and leaves the exit status at 0; a run that gives no figure makes it 1.
@@ -89,6 +89,15 @@ extracted:
 	$(SIGNOFF) extract signoff/husk_core.toml -D extracted=
 	$(LAYOUT_PYTHON) layout/well_cap.py build/gds/husk_core.gds husk_core \
 		build/extracted/husk_core.spice build/extracted/husk_core_fnw.spice --net xtolerant_FNW
+
+# the datasheet's plots and tables from a finished run of signoff/husk.toml; CORE_RUN adds the core's
+# row from a run of signoff/husk_core.toml, and SEEDED_RUN takes the oscillation waveform from
+# another osc run. Needs matplotlib: $(PYTHON) -m pip install -e '.[doc]'
+RUN ?= build/signoff/husk
+CORE_RUN ?=
+SEEDED_RUN ?=
+datasheet:
+	$(PYTHON) doc/plots.py $(RUN) $(if $(CORE_RUN),--core $(CORE_RUN)) $(if $(SEEDED_RUN),--seeded $(SEEDED_RUN))
 
 clean:
 	rm -rf build

@@ -1,0 +1,139 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+
+_spec = importlib.util.spec_from_file_location("plots", ROOT / "doc/plots.py")
+plots = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(plots)
+
+
+def edited(tmp_path, case, old, new):
+    text = (CASES / case).read_text()
+    assert old in text
+    path = tmp_path / case
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# bench logs
+
+def test_printed_figure():
+    assert plots.printed_figure(CASES / "plots_command.log", "power_uw") == 16.1135
+    assert plots.printed_figure(CASES / "plots_command.log", "xtal_loss_ohm") == -1.50793
+
+
+def test_printed_figure_missing_line_fails():
+    with pytest.raises(plots.DatasheetError, match="no line 'power_mw = ...'"):
+        plots.printed_figure(CASES / "plots_command.log", "power_mw")
+
+
+@pytest.mark.parametrize("garbled", ["power_uw = 16.11x35", "power_uw =", "power_uw = nan", "power_uw = 16.1 uW"])
+def test_printed_figure_garbled_line_fails(tmp_path, garbled):
+    path = edited(tmp_path, "plots_command.log", "power_uw = 16.1135", garbled)
+    with pytest.raises(plots.DatasheetError):
+        plots.printed_figure(path, "power_uw")
+
+
+def test_printed_figure_twice_fails(tmp_path):
+    path = edited(tmp_path, "plots_command.log", "power_uw = 16.1135", "power_uw = 16.1135\npower_uw = 17.2")
+    with pytest.raises(plots.DatasheetError, match="2 lines"):
+        plots.printed_figure(path, "power_uw")
+
+
+# signoff's values
+
+def test_values():
+    values = plots.read_values(CASES / "plots_values.csv")
+    assert [value.value for value in values["neg_res"]] == [361.766, 262.244]
+    assert values["osc_duty"][0].trim == 0 and values["neg_res_mismatch"][0].sample == 5
+
+
+@pytest.mark.parametrize("old, new", [("unit,netlist", "unit"), ("row,where", "name,where")])
+def test_values_missing_column_fails(tmp_path, old, new):
+    with pytest.raises(plots.DatasheetError, match="no column"):
+        plots.read_values(edited(tmp_path, "plots_values.csv", old, new))
+
+
+@pytest.mark.parametrize("old, new", [("262.244", "262.2.44"), ("262.244", ""), (",ohm,schematic\nosc", ",ohm\nosc"),
+                                      ("tt trim=0", "tt trim=zero")])
+def test_values_garbled_fails(tmp_path, old, new):
+    with pytest.raises(plots.DatasheetError):
+        plots.read_values(edited(tmp_path, "plots_values.csv", old, new))
+
+
+@pytest.mark.parametrize("where, folder", [("ss_cold", "ss_cold"), ("tt trim=4", "tt_trim_4"),
+                                           ("tt trim=4.0", "tt_trim_4.0"), ("tt trim=0 sample 5", "tt_trim_0_sample_5"),
+                                           ("tt sample 8", "tt_sample_8")])
+def test_folder_names(where, folder):
+    assert plots.folder_name(where) == folder
+
+
+# waveform columns
+
+def test_columns():
+    data = plots.read_columns(CASES / "plots_seeded.txt", ["time", "v(xo)"])
+    assert data["time"][1] == pytest.approx(8.333e-12)
+    assert data["v(xo)"][0] == pytest.approx(0.43702430575)
+
+
+def test_missing_column_fails(tmp_path):
+    path = edited(tmp_path, "plots_seeded.txt", "v(xo)", "")
+    with pytest.raises(plots.DatasheetError, match=r"no column v\(xo\)"):
+        plots.read_columns(path, ["time", "v(xi)", "v(xo)", "v(xc)"])
+
+
+@pytest.mark.parametrize("old, new", [("4.3700522393e-01", ""), ("4.3700522393e-01", "4.37005Z2393e-01")])
+def test_garbled_row_fails(tmp_path, old, new):
+    with pytest.raises(plots.DatasheetError):
+        plots.read_columns(edited(tmp_path, "plots_seeded.txt", old, new), ["time", "v(xo)"])
+
+
+# netlist and device classes
+
+def test_extracted_check(tmp_path):
+    (tmp_path / "cells.spice").write_text("* The cells of bench nres\n* husk_core, extracted by the project\n")
+    assert plots.check_extracted(tmp_path) == "extracted"
+    (tmp_path / "cells.spice").write_text("* The cells of bench nres\n* husk_core\n")
+    with pytest.raises(plots.DatasheetError, match="not the extracted core"):
+        plots.check_extracted(tmp_path)
+    with pytest.raises(plots.DatasheetError):
+        plots.check_extracted(tmp_path / "nowhere")
+
+
+@pytest.mark.parametrize("nodes, kind", [
+    (("xi", "vdd", "xdut.xp", "0"), "pass devices MN1, MP1"),
+    (("xdut.xp", "xdut.xtolerant_gate", "xi", "xdut.xtolerant_fnw"), "pass devices MN1, MP1"),
+    (("xdut.xtolerant_fnw", "xi", "vdd", "xdut.xtolerant_fnw"), "well switches"),
+    (("xdut.xtolerant_gate", "xi", "xdut.xtolerant_gate_low", "xdut.xtolerant_fnw"), "MP1 gate switches"),
+    (("xdut.xp", "xdut.xtolerant_keepb", "vdd", "vdd"), "keeper and boost"),
+    (("xdut.xtolerant_detb", "xdut.xtolerant_gate_low", "0", "0"), "arming, detector, host memory"),
+    (("xo", "xdut.xp", "0", "0"), "amplifier and DAC"),
+    (("0", "xdut.xamp_vrail", "0", "0"), "amplifier and DAC"),
+    (("xdut.xp", "xdut.recv", "xdut.xsquarer_sqin", "0"), "squarer"),
+    (("xdut.pbias", "xdut.pbias", "vdd", "vdd"), "bias"),
+    (("xdut.xtolerant.keepb", "xdut.xtolerant.arm", "vdd", "vdd"), "keeper and boost"),
+    (("vdd", "vdd", "vdd", "vdd"), None),
+])
+def test_device_class(nodes, kind):
+    assert plots.device_class(nodes) == kind
+
+
+def test_unknown_net_fails():
+    with pytest.raises(plots.DatasheetError, match="no stress class"):
+        plots.device_class(("xdut.net_186_31_302_64", "vdd", "0", "0"))
+
+
+# the datasheet's blocks
+
+def test_block_markers():
+    start, end = plots.block_markers("printed")
+    text = f"intro\n{start}\nold\n{end}\nafter\n"
+    assert plots.replace_block(text, "printed", ["new"]) == f"intro\n{start}\nnew\n{end}\nafter\n"
+    with pytest.raises(plots.DatasheetError, match="marker lines"):
+        plots.replace_block(text.replace(end, ""), "printed", ["new"])
+    with pytest.raises(plots.DatasheetError, match="marker lines"):
+        plots.replace_block(text, "characteristics", ["new"])
