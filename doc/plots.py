@@ -405,6 +405,19 @@ def device_class(nodes):
     raise DatasheetError(f"no stress class for a device on {drain} {gate} {source} {bulk}")
 
 
+def class_worst(records, where):
+    """Worst terminal-pair voltage of each class over the stress extractor's records."""
+    worst = {}
+    for record in records:
+        kind = device_class(record.nodes)
+        if kind is not None:
+            worst[kind] = max(worst.get(kind, 0.0), record.worst_v)
+    missing = [kind for kind in STRESS_CLASSES if kind not in worst]
+    if missing:
+        raise DatasheetError(f"{where}: no device in class {', '.join(missing)}")
+    return worst
+
+
 def class_margins(folder, vdd):
     """Least margin to VDD + 100 mV of each class in the 2xVDD receive run, in mV.
 
@@ -414,14 +427,7 @@ def class_margins(folder, vdd):
         records = stress.extract(folder / "recv_2x.raw", folder / "run.sp", top=MACRO)
     except (raw.RawError, stress.NetlistError) as error:
         raise DatasheetError(str(error)) from None
-    worst = {}
-    for record in records:
-        kind = device_class(record.nodes)
-        if kind is not None:
-            worst[kind] = max(worst.get(kind, 0.0), record.worst_v)
-    missing = [kind for kind in STRESS_CLASSES if kind not in worst]
-    if missing:
-        raise DatasheetError(f"{folder}: no device in class {', '.join(missing)}")
+    worst = class_worst(records, folder)
     margins = {kind: (vdd + LIMIT_ABOVE_VDD - worst[kind]) * 1e3 for kind in STRESS_CLASSES}
 
     printed = printed_figure(folder / "post.log", "stress_margin_mv")

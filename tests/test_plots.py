@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from husk import stress
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 
@@ -125,6 +127,33 @@ def test_device_class(nodes, kind):
 def test_unknown_net_fails():
     with pytest.raises(plots.DatasheetError, match="no stress class"):
         plots.device_class(("xdut.net_186_31_302_64", "vdd", "0", "0"))
+
+
+def one_of_each_class(worst_v):
+    nodes = [("xi", "vdd", "xdut.xp", "0"), ("xdut.xtolerant_fnw", "xi", "vdd", "xdut.xtolerant_fnw"),
+             ("xdut.xtolerant_gate", "xi", "xdut.xtolerant_gate_low", "xdut.xtolerant_fnw"),
+             ("xdut.xp", "xdut.xtolerant_keepb", "vdd", "vdd"),
+             ("xdut.xtolerant_det", "xdut.xtolerant_detb", "0", "0"), ("xo", "xdut.xp", "0", "0"),
+             ("xc", "xdut.xsquarer_ndo", "0", "0"), ("xdut.pbias", "xdut.pbias", "vdd", "vdd")]
+    return [stress.DeviceStress(f"xdut.x{index}", "sg13_lv_nmos", worst_v, "gs", 0.0, nodes=terminals)
+            for index, terminals in enumerate(nodes)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_class_worst_in_both_orders(order):
+    records = one_of_each_class(1.0)
+    records += [stress.DeviceStress("xdut.x100", "sg13_lv_nmos", 1.25, "gd", 1e-9, nodes=("xo", "xdut.xp", "0", "0")),
+                stress.DeviceStress("xdut.x101", "sg13_lv_pmos", 1.1, "gs", 2e-9,
+                                    nodes=("xo", "xdut.xp", "vdd", "vdd"))]
+    worst = plots.class_worst(records[::order], "case")
+    assert worst["amplifier and DAC"] == 1.25
+    assert worst["squarer"] == 1.0
+
+
+def test_class_worst_missing_class_fails():
+    records = [record for record in one_of_each_class(1.0) if record.nodes[0] != "xc"]
+    with pytest.raises(plots.DatasheetError, match="no device in class squarer"):
+        plots.class_worst(records, "case")
 
 
 # the datasheet's blocks
