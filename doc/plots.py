@@ -596,6 +596,10 @@ PLOTS = (
 
 # tables
 
+def cell(text):
+    return str(text).replace("|", "\\|")
+
+
 def number(value, unit):
     return f"{value:.6g}" if unit == "MHz" else f"{value:.4g}"
 
@@ -680,7 +684,7 @@ def row_lines(config, run, pending, configuration_key):
             else:
                 status, said = "not in this run", "the run folder has no item for this row, so the run predates it"
 
-        lines.append(f"| {name} | {row.about} | {row.limit()} | {least} | {middle} | {greatest} | {row.unit} "
+        lines.append(f"| {name} | {cell(row.about)} | {row.limit()} | {least} | {middle} | {greatest} | {row.unit} "
                      f"| {source} | {status} |")
         if status != "met":
             reason = pending.get(f"{configuration_key}:spec:{row.name}")
@@ -738,7 +742,7 @@ def printed_lines(run):
 
 def pending_lines(pending, keys_shown):
     lines = ["| Entry | Reason |", "|---|---|"]
-    lines += [f"| {key} | {reason} |" for key, reason in pending.items() if key not in keys_shown]
+    lines += [f"| {key} | {cell(reason)} |" for key, reason in pending.items() if key not in keys_shown]
     return lines + ["", "From signoff/pending."]
 
 
