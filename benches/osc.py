@@ -82,7 +82,15 @@ def balance_amplitude(first):
         im = im * factor
     else:
         raise SimulationError(f"no amplitude brackets Rm: {points}")
-    return bracket_estimate(points[-2], points[-1])
+
+    # one more run at the first estimate, then the tighter bracket
+    first, second = points[-2], points[-1]
+    im = bracket_estimate(first, second)
+    middle = (im, arm_resistance(im))
+    print(f"balance: im {im * 1e6:.1f} uA, negative resistance {middle[1]:.1f} ohm")
+    if (middle[1] >= RM) == (first[1] >= RM):
+        return bracket_estimate(middle, second)
+    return bracket_estimate(first, middle)
 
 
 def bracket_estimate(first, second):

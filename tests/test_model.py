@@ -1,0 +1,225 @@
+import cmath
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from husk import model
+
+ROOT = Path(__file__).parent.parent
+FREQ = 4e6
+CRYSTAL = model.Crystal(rm=35, cm=5e-15, c0=3e-12, fs=FREQ)
+
+
+def network(gm=100e-6, gds=0.0, c1=22e-12, c2=22e-12, c3=3.5e-12):
+    return model.Network(gm=gm, gds=gds, c1=c1, c2=c2, c3=c3)
+
+
+# three-point network
+
+def test_complex_gm_without_c3():
+    # With C3 = 0 and gds = 0, Z = 1/(sC1) + 1/(sC2) + gm/(s^2 C1 C2), so -R = Re(gm) / (w^2 C1 C2):
+    # 100 uS at 30 degrees gives 86.60e-6 / (6.3165e14 * 484e-24) = 283.27 Ohm
+    gm = 100e-6 * cmath.exp(1j * math.radians(30))
+    assert model.negative_resistance(network(gm=gm, c3=0), FREQ) == pytest.approx(283.27, rel=0.002)
+    assert model.negative_resistance(network(gm=-gm, c3=0), FREQ) == pytest.approx(-283.27, rel=0.002)
+
+
+def test_real_gm_matches_the_closed_form():
+    # the reference's Section IV.B form at 100 uS, C1 = C2 = 22 pF, C3 = 3.5 pF: 188.16 Ohm
+    assert model.negative_resistance(network(), FREQ) == pytest.approx(188.16, rel=0.005)
+
+
+def test_critical_gm_and_peak():
+    # 18.6 uS reaches 35 Ohm; the peak, C1 C2 / (2 w C3 (C1 C2 + C1 C3 + C2 C3)) = 4312 Ohm,
+    # lies at gm = w (C1 C2 + C1 C3 + C2 C3) / C3 = 4.581 mS
+    assert model.critical_gm(network(), 35, FREQ) == pytest.approx(18.6e-6, rel=0.005)
+    gm_peak, r_max = model.peak_negative_resistance(network(), FREQ)
+    assert r_max == pytest.approx(4312, rel=0.005)
+    assert gm_peak == pytest.approx(4.581e-3, rel=0.01)
+    with pytest.raises(model.ModelError):
+        model.critical_gm(network(), 5000, FREQ)
+
+
+def test_pulling():
+    # C3 + C1 C2 / (C1 + C2) = 14.5 pF, so 5 fF / 29 pF = 172.4 ppm
+    assert model.pulling_ppm(network(), CRYSTAL) == pytest.approx(172.4, rel=0.002)
+    # with a real gm the network's reactance is the load capacitance's, to well within 1%
+    pulled = model.oscillation_frequency(network(), CRYSTAL)
+    assert 1e6 * (pulled / FREQ - 1) == pytest.approx(172.4, rel=0.01)
+
+
+# start-up
+
+def test_envelope_time_constant():
+    # Lm = 1 / ((2 pi 4 MHz)^2 5 fF) = 0.31663 H, so 2 Lm / (135 - 35) = 6.333 ms
+    assert CRYSTAL.lm == pytest.approx(0.31663, rel=1e-4)
+    assert model.envelope_time_constant(135, CRYSTAL) == pytest.approx(6.333e-3, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.envelope_time_constant(30, CRYSTAL)
+
+
+def test_start_up_from_the_noise_seed():
+    # seed sqrt(2 k 300.15 K / Lm) = 0.16179 nA; at a constant 135 Ohm the envelope takes
+    # 6.333 ms * ln(0.9 * 100 uA / 0.16179 nA) = 6.333 ms * 13.229 = 83.77 ms to reach 90%
+    assert model.noise_seed(CRYSTAL, 27) == pytest.approx(1.6179e-10, rel=1e-3)
+    assert model.start_up_time(lambda current: 135, 100e-6, CRYSTAL, 27) == pytest.approx(83.77e-3, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.start_up_time(lambda current: 135 if current < 50e-6 else 30, 100e-6, CRYSTAL, 27)
+
+
+def test_power():
+    assert model.power(12.5e-6, 1.2) == pytest.approx(15e-6)
+    with pytest.raises(model.ModelError):
+        model.power(float("nan"), 1.2)
+
+
+# noise
+
+def test_leeson():
+    # F = 2, Psig = 1 uW, 300.15 K: 2 F k T / Psig = 1.6576e-14. Q = w Lm / Rm = 227364, so at
+    # 10 Hz (f0 / (2 Q df))^2 = 0.7738; with a 100 kHz corner the product is
+    # 1.6576e-14 * 1.7738 * 10001 = 2.940e-10, -95.32 dBc/Hz. At 1 Hz: 77.38 and 100001, -68.86.
+    assert CRYSTAL.q == pytest.approx(227364, rel=1e-4)
+    values = model.phase_noise_dbc([1, 10], FREQ, 2, 1e-6, CRYSTAL.q, 100e3, 27)
+    assert values == pytest.approx([-68.86, -95.32], abs=0.02)
+
+
+def test_noise_factor():
+    # the loop's noise over the motional resistance's own 4 k T Rm = 5.797e-19 V^2/Hz
+    assert model.noise_factor(5.797e-19, CRYSTAL, 27) == pytest.approx(2.0, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.noise_factor(-1e-18, CRYSTAL, 27)
+
+
+def test_oscillator_jitter():
+    # c = (2 F k T / Psig) / (4 Q^2) = 1.6576e-14 / 2.0678e11 = 8.016e-26 s, sqrt(c / f0) = 1.416e-16 s
+    assert model.oscillator_period_jitter(2, 1e-6, CRYSTAL.q, FREQ, 27) == pytest.approx(1.416e-16, rel=1e-3)
+
+
+def test_crossing_jitter_of_white_noise():
+    # 1e-16 V^2/Hz up to 1 GHz: the cosine term averages out, so the difference one period
+    # apart has variance 2 * 1e-16 * 1e9 = 2e-7 V^2; over 1e6 V/s that is 447.2 ps
+    frequency = np.linspace(0, 1e9, 2_000_001)
+    density = np.full_like(frequency, 1e-16)
+    assert model.crossing_period_jitter(frequency, density, 1e6, 250e-9) == pytest.approx(447.2e-12, rel=0.01)
+
+
+def test_crossing_jitter_ignores_slow_noise():
+    # noise far below 1/T moves both crossings alike: 2 (1 - cos(2 pi f T)) = (2 pi f T)^2
+    frequency = np.linspace(0, 1e3, 1001)
+    density = np.full_like(frequency, 1e-16)
+    fast = model.crossing_period_jitter(np.linspace(0, 1e9, 1001), np.full(1001, 1e-16), 1e6, 250e-9)
+    assert model.crossing_period_jitter(frequency, density, 1e6, 250e-9) < 1e-3 * fast
+
+
+@pytest.mark.parametrize("frequency, density, slope", [
+    ([1e3, 1e3, 2e3], [1e-16] * 3, 1e6),
+    ([1e3, 2e3, 3e3], [1e-16, -1e-16, 1e-16], 1e6),
+    ([1e3, 2e3, 3e3], [1e-16, float("nan"), 1e-16], 1e6),
+    ([1e3, 2e3, 3e3], [1e-16] * 3, 0),
+])
+def test_crossing_jitter_rejects_bad_spectra(frequency, density, slope):
+    with pytest.raises(model.ModelError):
+        model.crossing_period_jitter(frequency, density, slope, 250e-9)
+
+
+# large signal
+
+def linear_tables(gm_n, gm_p, bias, xp, xo, rail):
+    """A pair that never compresses: currents linear in the gate, flat in the drain."""
+    grid = np.arange(-2.0, 3.0 + 1e-9, 0.025)
+    gate, _ = np.meshgrid(grid, grid, indexing="ij")
+    nmos = model.DeviceTable(grid, grid, bias + gm_n * (gate - xp))
+    pmos = model.DeviceTable(grid, grid, bias + gm_p * (gate - (rail - xp)))
+    return nmos, pmos
+
+
+def test_linear_pair_gives_the_three_point_answer():
+    # A pair with no compression and a stiff rail is the three-point network's gm: with
+    # 60 + 40 uS and C1 = C2 = 22 pF, C3 = 3.5 pF, -R is the 188.16 Ohm above at any swing
+    nmos, pmos = linear_tables(60e-6, 40e-6, 10e-6, 0.45, 0.45, 0.85)
+    amplifier = model.Amplifier(nmos=nmos, pmos=pmos, xp_dc=0.45, xo_dc=0.45, rail_dc=0.85, rail_capacitance=1e-6)
+    expected = model.negative_resistance(network(gm=100e-6), FREQ)
+    assert expected == pytest.approx(188.16, rel=0.005)
+    resistance = model.resistance_curve(network(gm=100e-6), amplifier, 1.0, FREQ, [1e-6, 20e-6])
+    assert resistance == pytest.approx([expected, expected], rel=0.02)
+
+
+def test_small_signal_gains_of_a_linear_pair():
+    nmos, pmos = linear_tables(60e-6, 40e-6, 10e-6, 0.45, 0.45, 0.85)
+    amplifier = model.Amplifier(nmos=nmos, pmos=pmos, xp_dc=0.45, xo_dc=0.45, rail_dc=0.85, rail_capacitance=1e-6)
+    gm, gds = model.small_signal_gains(amplifier, FREQ)
+    assert gm == pytest.approx(100e-6, rel=0.01)
+    assert abs(gds) < 1e-8
+
+
+def test_device_table_reads_an_exponential():
+    # 1 nA e^(vgs / 50 mV) times vds: between grid points the reading stays within 1%
+    grid = np.arange(-1.0, 1.0 + 1e-9, 0.025)
+    gate, drain = np.meshgrid(grid, grid, indexing="ij")
+    table = model.DeviceTable(grid, grid, 1e-9 * np.exp(gate / 0.05) * drain)
+    assert table(0.3125, 0.4125) == pytest.approx(1e-9 * math.exp(0.3125 / 0.05) * 0.4125, rel=0.01)
+    assert table(0.3, -0.0125) == pytest.approx(1e-9 * math.exp(0.3 / 0.05) * -0.0125, rel=0.01)
+    with pytest.raises(model.ModelError):
+        table(1.2, 0.0)
+
+
+@pytest.mark.parametrize("change", ["uneven", "nan", "shape"])
+def test_device_table_rejects_bad_data(change):
+    grid = np.arange(0.0, 1.0 + 1e-9, 0.025)
+    current = np.zeros((len(grid), len(grid)))
+    gate_axis = grid.copy()
+    if change == "uneven":
+        gate_axis[5] += 0.01
+    elif change == "nan":
+        current[3, 3] = float("nan")
+    else:
+        current = current[:, :-1]
+    with pytest.raises(model.ModelError):
+        model.DeviceTable(gate_axis, grid, current)
+
+
+@pytest.mark.parametrize("values", [
+    dict(rm=-35), dict(cm=0), dict(fs=float("nan")),
+])
+def test_bad_crystal_fails(values):
+    with pytest.raises(model.ModelError):
+        model.Crystal(**values)
+
+
+@pytest.mark.parametrize("values", [
+    dict(c1=0), dict(gds=-1e-6), dict(gm=0), dict(c3=float("inf")),
+])
+def test_bad_network_fails(values):
+    with pytest.raises(model.ModelError):
+        network(**values)
+
+
+# the bench itself
+
+def test_bench_without_its_environment_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/model.py")], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=60, env=environment | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
+
+
+def test_bench_reader_fails_on_a_garbled_raw(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        import fixture
+    finally:
+        sys.path.pop(0)
+    monkeypatch.setattr(fixture, "RUN_DIR", tmp_path)
+    (tmp_path / "cut.raw").write_text("Title: cut\nDate: now\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 2\n")
+    with pytest.raises(fixture.SimulationError):
+        fixture.read_plot("cut.raw", "frequency")
+    with pytest.raises(fixture.SimulationError):
+        fixture.read_plot("missing.raw", "frequency")
