@@ -237,7 +237,34 @@ def device_tables(name="devices"):
     return nmos, pmos
 
 
-def amplifier(parameters, tables):
+PIN_STEP = 0.005
+
+
+def pin_loads(parameters, name="pins"):
+    """DC current that leaves XI and XO through the pads' diodes and the core's junctions.
+
+    XI is swept on the core with XO held at its operating point, which also takes in RF and
+    MN1. XO is swept on its pad alone, since the gain pair's tables carry its own junctions.
+    Each is shifted to zero at the operating point.
+    """
+    low, high = -1.5, 2 * VDD
+    body = fixture(f"Vsweep PXI 0 {parameters.xp_dc:.6g}\nVhold PXO 0 {parameters.xo_dc:.6g}", board=False)
+    body += f"Xpad_alone PXA XA VDD VSS pad_xo\nVpad XA 0 {parameters.xo_dc:.6g}\n"
+    simulate(name, body,
+             f"option sparse\n"
+             f"dc Vsweep {low} {high} {PIN_STEP}\nwrite {name}_xi.raw i(vsweep)\n"
+             f"dc Vpad {low} {high} {PIN_STEP}\nwrite {name}_xo.raw i(vpad)")
+    loads = []
+    for pin, operating in (("xi", parameters.xp_dc), ("xo", parameters.xo_dc)):
+        plot = read_plot(f"{name}_{pin}.raw", "sweep")
+        voltage = np.real(plot.scale)
+        # the source's current flows into its + node, so what leaves the pin into the devices is -i
+        current = -np.real(plot.vector(f"i(v{'sweep' if pin == 'xi' else 'pad'})"))
+        loads.append(model.PinLoad(voltage, current).zeroed_at(operating))
+    return loads
+
+
+def amplifier(parameters, tables, loads=None):
     """The gain pair at this code's operating point, its rail bypass taken from the rail's .ac swing.
 
     With XO held, the rail's KCL reads s C v(rail) = gm_p (v(XP) - v(rail)) - gds_p v(rail),
@@ -254,5 +281,7 @@ def amplifier(parameters, tables):
     capacitance = float(np.imag(admittance)) / (2 * math.pi * FREQ)
     # the tables' own balance, a few millivolts from the circuit's, so that no drift starts the run
     rail = model.balanced_rail(nmos, pmos, parameters.xp_dc, parameters.xo_dc, VDD)
+    xi_load, xo_load = (loads[0].zeroed_at(parameters.xp_dc), loads[1].zeroed_at(parameters.xo_dc)) \
+        if loads else (None, None)
     return model.Amplifier(nmos=nmos, pmos=pmos, xp_dc=parameters.xp_dc, xo_dc=parameters.xo_dc,
-                           rail_dc=rail, rail_capacitance=capacitance)
+                           rail_dc=rail, rail_capacitance=capacitance, xi_load=xi_load, xo_load=xo_load)

@@ -104,6 +104,7 @@ def main():
     squarer_input = fixture.probe("squarer", "sqin")
     parameters = fixture.core_parameters(CODES)
     tables = fixture.device_tables()
+    loads = fixture.pin_loads(parameters[0])
     sweeps = transistor_sweeps()
     spectra = noise_spectra(list(REPORTED_CODES), squarer_input)
     figures, rows = {}, []
@@ -117,7 +118,7 @@ def main():
             raise SimulationError(f"the .ac sweep misses {FREQ:g} Hz")
         results[code] = {
             "network": network,
-            "amplifier": fixture.amplifier(parameters[code], tables),
+            "amplifier": fixture.amplifier(parameters[code], tables, loads),
             "nres_model": float(model.negative_resistance(network, FREQ)),
             "nres_ac": float(np.interp(FREQ, frequency, transistors)),
             "power_uw": model.power(parameters[code].supply_current, VDD) * 1e6,

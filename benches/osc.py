@@ -103,7 +103,7 @@ def bracket_estimate(first, second):
 def model_amplitude():
     """The model's steady amplitude at this corner and code, from the core's own parameter runs."""
     parameters = fixture.core_parameters([TRIM], name="model_core")[TRIM]
-    amplifier = fixture.amplifier(parameters, fixture.device_tables())
+    amplifier = fixture.amplifier(parameters, fixture.device_tables(), fixture.pin_loads(parameters))
     return model.steady_amplitude(parameters.network(), amplifier, parameters.pass_ratio, CRYSTAL, FREQ,
                                   swing_limit=VDD)
 

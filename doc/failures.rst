@@ -237,3 +237,53 @@ unable to read one of its own modules. The library writes each module, preproces
 fixed name in the temporary folder and deletes it once loaded, and the planted faults
 build their layouts at the same time, so one build deleted the file that another was reading.
 `make gds` now gives each build a temporary folder of its own under build/tmp.
+
+Energy balance without C0
+-------------------------
+
+The energy balance replaced the whole crystal by a cosine current source, so the crystal's
+3 pF C0 was missing from the network that the source saw. C0 is part of C3, and at 333 uA it
+moves the large-signal negative resistance from 31.6 to 47.5 Ohm (osc bench, tt, code 4,
+extracted). The seeded run, which has C0, therefore still grew at 16 Ohm at the balance's
+amplitude. The balance source now has the crystal's static part beside it, and the seeded run
+at tt, code 4 is within a few Ohm of steady.
+
+Describing function from a single harmonic
+------------------------------------------
+
+The model's first large-signal negative resistance took XI, XO and the amplifier's rail as
+pure sines and balanced the fundamental of the gain pair's current. At tt, code 4 it fell to
+Rm at about 270 uA, against 362 uA from the energy balance. The waveforms matched the
+balance's to a few millivolts, but XO flattens near VSS where the NMOS enters triode, and a
+few tens of millivolts there decide how hard the NMOS conducts. Harmonics iterated on XO and
+the rail did not converge, since the NMOS's triode conductance is larger than C2's admittance
+at the harmonics. The model now steps the reduced network (C1, C2 and C3, the rail's bypass,
+the pair from its tables, the pins' DC loads) through whole cycles with a cosine motional
+current, and takes the power it gives the arm.
+
+Linear terms that never compress
+--------------------------------
+
+The pair's small-signal gm from its tables was a few percent below the .ac network's, and a
+linear term made up the difference so that small swings gave the .ac figure exactly. That
+term keeps its gain at any swing, and at 300 uA it fed the arm 1.6 uW that no device
+supplied, so the model's negative resistance sat about 37 Ohm above the energy balance's over
+the whole large-signal range. The term is gone, and the pair's own tables carry the gain.
+
+Device tables read straight
+---------------------------
+
+The gain pair's tables are on a 25 mV grid, about n UT, and read bilinearly in current they
+changed the pair's slope by about half from one cell to the next. The large-signal negative
+resistance then rose from 355 to 386 Ohm between 0.3 and 2 uA of motional current, where it
+should stay flat. The tables are now read linearly in asinh(I / 1 pA) along the gate voltage.
+Read that way along the drain voltage as well, the triode region's line through zero became
+an exponential, and Newton's method stopped converging at 500 uA. The drain direction is now
+read linearly in current.
+
+Drift at the start of a model run
+---------------------------------
+
+The model's runs started from the circuit's operating point, where the PMOS table carries
+about 0.4% more than the NMOS table. The rail then drifted through the whole run and showed as
+-103 Ohm at a motional current of 0.1 nA. The rail now starts where the two tables balance.

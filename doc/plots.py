@@ -331,8 +331,9 @@ def model_curve(config, run, corner, curve):
     """The Python model's curve at a corner, or None while the configuration has no model bench.
 
     The model bench writes spec/model/CORNER/model_curves.csv with the columns curve, x and y,
-    one row a point: curve neg_res (x in Hz, y in Ohm), power (x the trim code, y in uW) and
-    phase_noise (x the offset in Hz, y in dBc/Hz).
+    one row a point: neg_res (x in Hz, y in Ohm), neg_res_code and neg_res_code_ac (x the trim
+    code, y in Ohm, the model's and the transistors' .ac), power (x the trim code, y in uW) and
+    phase_noise_codeN (x the offset in Hz, y in dBc/Hz).
     """
     if "model" not in config.benches:
         return None
@@ -489,7 +490,8 @@ def plot_power(plt, config, run, path, label):
         axes.plot([0, 7], powers, color=COLOURS[corner], marker="o", label=f"{corner}, transistors")
         model = model_curve(config, run, corner, "power")
         if model is not None:
-            axes.plot(model[0], model[1], color=COLOURS[corner], linestyle="--", label=f"{corner}, model")
+            axes.plot(model[0], model[1], color=COLOURS[corner], linestyle="--",
+                      label=f"{corner}, model (operating point)")
     folder = find_run(run, "osc", "tt", 4)
     check_extracted(folder)
     axes.plot([4], [printed_figure(folder / "command.log", "power_uw")], color=COLOURS["tt"], marker="s",
@@ -503,7 +505,9 @@ def plot_power(plt, config, run, path, label):
     axes.legend(loc="upper left")
     save(plt, figure, path, label)
     return ("Supply power in sustained oscillation against trim code "
-            f"(osc bench, codes 0 and 7 at tt, ss_cold and ff_hot and code 4 at tt, extracted netlist, {label}).")
+            "(osc bench, codes 0 and 7 at tt, ss_cold and ff_hot and code 4 at tt, extracted netlist), and the "
+            "model's power from each code's operating point, which leaves out the squarer's switching "
+            f"(model bench, extracted netlist; {label}).")
 
 
 def plot_oscillation(plt, config, run, path, label, cycles=3):
@@ -571,21 +575,51 @@ def plot_stress(plt, config, run, path, label):
             f"(recv bench, tt, ss_cold and ff_hot, extracted netlist, {label}).")
 
 
-def plot_phase_noise(plt, config, run, path, label):
-    """The model's phase-noise estimate at tt; None while the configuration has no model bench."""
-    curve = model_curve(config, run, "tt", "phase_noise")
-    if curve is None:
+def plot_trim_resistance(plt, config, run, path, label):
+    """Negative resistance at 4 MHz against trim code; None while the configuration has no model bench."""
+    if "model" not in config.benches:
         return None
     figure, axes = plt.subplots(figsize=FIGURE_INCHES)
-    axes.semilogx(curve[0], curve[1], color="black")
+    for corner in CORNERS:
+        check_extracted(run_folder(run, "model", corner))
+        transistors = model_curve(config, run, corner, "neg_res_code_ac")
+        estimate = model_curve(config, run, corner, "neg_res_code")
+        axes.plot(transistors[0], transistors[1], color=COLOURS[corner], marker="o", label=f"{corner}, transistors")
+        axes.plot(estimate[0], estimate[1], color=COLOURS[corner], linestyle="--", label=f"{corner}, model")
+    limit = next(row for row in config.rows if row.name == "neg_res").minimum
+    axes.axhline(limit, color="grey", linestyle=":", label=f"limit at code 0, {limit:g} Ohm")
+    axes.set_xticks(range(8))
+    axes.set_ylim(bottom=0)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("negative resistance at 4 MHz (Ohm)")
+    axes.legend(loc="upper left", fontsize=7)
+    save(plt, figure, path, label)
+    return ("Negative resistance at 4 MHz against trim code, C0 and the pad loads included: the transistors' .ac "
+            "figure and the model's three-point network, each from the model bench's own runs "
+            f"(model bench, tt, ss_cold and ff_hot, extracted netlist, {label}).")
+
+
+def plot_phase_noise(plt, config, run, path, label):
+    """The model's phase-noise estimate at tt; None while the configuration has no model bench."""
+    if "model" not in config.benches:
+        return None
+    check_extracted(run_folder(run, "model", "tt"))
+    figure, axes = plt.subplots(figsize=FIGURE_INCHES)
+    for code, colour in ((0, "tab:blue"), (4, "black"), (7, "tab:red")):
+        curve = model_curve(config, run, "tt", f"phase_noise_code{code}")
+        axes.semilogx(curve[0], curve[1], color=colour, label=f"code {code}")
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.legend(loc="upper right")
     save(plt, figure, path, label)
-    return f"Phase noise at XC, an estimate from .noise data (model bench, tt, {label})."
+    return ("Phase noise of the oscillation, an estimate: Leeson's model with the noise factor from .noise of the "
+            "network between the crystal pins, the steady amplitude from the model and the gain pair's flicker "
+            f"corner (model bench, tt, extracted netlist, {label}).")
 
 
 PLOTS = (
     ("negative_resistance", plot_negative_resistance),
+    ("trim_resistance", plot_trim_resistance),
     ("power_trim", plot_power),
     ("oscillation", plot_oscillation),
     ("receive", plot_receive),
@@ -718,8 +752,6 @@ PRINTED = (
     ("supply_ua", "uA", "osc", "command.log", ("tt",), 4, "Supply current in oscillation, code 4"),
     ("amplitude_ua", "uA", "osc", "command.log", ("tt",), 4, "Motional current amplitude, code 4"),
     ("xi_swing_mv", "mV", "osc", "command.log", ("tt",), 4, "XI swing around its DC level, code 4"),
-    ("residual_ohm", "Ohm", "osc", "command.log", ("tt",), 4, "Residual growth of the seeded run, code 4"),
-    ("xtal_loss_ohm", "Ohm", "osc", "command.log", ("tt",), 4, "Numerical loss of the crystal alone, code 4"),
 )
 
 
@@ -738,6 +770,76 @@ def printed_lines(run):
         lines.append(f"| {description} | {' | '.join(cells)} | {unit} | {bench} ({name}), {at}, extracted |")
     lines += ["", f"Figures that the benches print and no row judges, from {run}."]
     return lines
+
+
+MODEL_FIGURES = (
+    # (figure, unit, description)
+    ("nres_model_ohm", "Ohm", "Negative resistance at 4 MHz, code 0, model"),
+    ("nres_ac_ohm", "Ohm", "Negative resistance at 4 MHz, code 0, transistors (.ac)"),
+    ("nres_error_pct", "%", "Model against transistors, code 0"),
+    ("gm_us", "uS", "Amplifier transadmittance XI to XO, code 0, magnitude"),
+    ("gm_phase_deg", "degree", "Amplifier transadmittance XI to XO, code 0, phase"),
+    ("gds_us", "uS", "Output conductance at XO, code 0"),
+    ("c1_pf", "pF", "C1, XI to ground, board load included"),
+    ("c2_pf", "pF", "C2, XO to ground, board load included"),
+    ("c3_pf", "pF", "C3, XI to XO, C0 included"),
+    ("rail_c_pf", "pF", "Amplifier rail bypass, from the rail's .ac swing"),
+    ("gm_crit_us", "uS", "Critical transadmittance for Rm"),
+    ("nres_max_ohm", "Ohm", "Largest negative resistance over gm"),
+    ("pulling_ppm", "ppm", "Oscillation frequency above fs, code 0"),
+    ("power_code0_uw", "uW", "Power at code 0, operating point"),
+    ("power_code4_uw", "uW", "Power at code 4, operating point"),
+    ("power_code7_uw", "uW", "Power at code 7, operating point"),
+    ("amplitude_code0_ua", "uA", "Steady motional current amplitude, code 0"),
+    ("amplitude_code4_ua", "uA", "Steady motional current amplitude, code 4"),
+    ("amplitude_code7_ua", "uA", "Steady motional current amplitude, code 7"),
+    ("tau_code0_ms", "ms", "Envelope time constant 2 Lm / (-R - Rm), code 0"),
+    ("startup_code0_ms", "ms", "Start-up from the noise seed to 90% amplitude, code 0"),
+    ("startup_code4_ms", "ms", "Start-up from the noise seed to 90% amplitude, code 4"),
+    ("startup_code7_ms", "ms", "Start-up from the noise seed to 90% amplitude, code 7"),
+    ("startup_max_ms", "ms", "Start-up, longest over codes 0 to 7"),
+    ("phase_noise_1k_code4_dbc", "dBc/Hz", "Phase noise at 1 kHz, code 4 (estimate)"),
+    ("phase_noise_100k_code4_dbc", "dBc/Hz", "Phase noise at 100 kHz, code 4 (estimate)"),
+    ("noise_factor_code4", "", "Leeson noise factor F, code 4 (estimate)"),
+    ("flicker_corner_code4_khz", "kHz", "Gain pair's flicker corner, code 4"),
+    ("jitter_code0_ps", "ps", "RMS period jitter at XC, code 0 (estimate)"),
+    ("jitter_code4_ps", "ps", "RMS period jitter at XC, code 4 (estimate)"),
+    ("jitter_code7_ps", "ps", "RMS period jitter at XC, code 7 (estimate)"),
+    ("rhigh_noise_ratio", "", "rhigh noise density over 4 k T R in .noise"),
+)
+
+SEEDED_FIGURES = (
+    ("model_im_ua", "uA", "model's steady amplitude, the seed"),
+    ("balance_im_ua", "uA", "energy balance's amplitude"),
+    ("model_im_error_pct", "%", "model against balance"),
+    ("residual_ohm", "Ohm", "residual growth of the seeded run"),
+    ("xtal_loss_ohm", "Ohm", "numerical loss of the crystal alone"),
+)
+
+
+def model_lines(config, run):
+    if "model" not in config.benches:
+        return ["The configuration has no model bench."]
+    lines = ["| Figure | tt | ss_cold | ff_hot | Unit |", "|---|---|---|---|---|"]
+    folders = {corner: run_folder(run, "model", corner) for corner in CORNERS}
+    for folder in folders.values():
+        check_extracted(folder)
+    for name, unit, description in MODEL_FIGURES:
+        cells = [number(printed_figure(folders[corner] / "command.log", name), unit) for corner in CORNERS]
+        lines.append(f"| {description} | {' | '.join(cells)} | {unit} |")
+    return lines + ["", f"Model bench, tt, ss_cold and ff_hot, extracted netlist, from {run}."]
+
+
+def seeded_lines(run):
+    lines = ["| Run | " + " | ".join(description for _, _, description in SEEDED_FIGURES) + " |",
+             "|---" * (len(SEEDED_FIGURES) + 1) + "|"]
+    for corner, code in [(corner, code) for corner in CORNERS for code in (0, 7)] + [("tt", 4)]:
+        folder = find_run(run, "osc", corner, code)
+        check_extracted(folder)
+        cells = [f"{number(printed_figure(folder / 'command.log', name), unit)} {unit}"
+                 for name, unit, _ in SEEDED_FIGURES]
+        lines.append(f"| {corner}, code {code} | {' | '.join(cells)} |")
+    return lines + ["", f"Osc bench, extracted netlist, from {run}."]
 
 
 def pending_lines(pending, keys_shown):
@@ -787,6 +889,8 @@ def main(argv=None):
         text = replace_block(text, "characteristics",
                              characteristics(config, run, core_config, arguments.core, pending))
         text = replace_block(text, "printed", printed_lines(run))
+        text = replace_block(text, "model", model_lines(config, run))
+        text = replace_block(text, "seeded", seeded_lines(run))
         rows = [f"husk:spec:{row.name}" for row in config.rows]
         rows += [f"husk_core:spec:{row.name}" for row in core_config.rows] if core_config else []
         text = replace_block(text, "pending", pending_lines(pending, set(rows)))

@@ -231,11 +231,38 @@ class DeviceTable:
 
 
 @dataclass(frozen=True)
+class PinLoad:
+    """DC current leaving a pin against its voltage, read linearly, zero at the operating point."""
+    voltage: np.ndarray
+    current: np.ndarray
+
+    def __post_init__(self):
+        _finite("pin load", self.voltage, self.current)
+        if len(self.voltage) < 2 or len(self.voltage) != len(self.current) or np.any(np.diff(self.voltage) <= 0):
+            raise ModelError("pin load table must rise in voltage and match its currents")
+
+    @classmethod
+    def none(cls):
+        return cls(np.array([-1e3, 1e3]), np.zeros(2))
+
+    def __call__(self, voltage):
+        voltage = np.asarray(voltage, dtype=float)
+        if np.min(voltage) < self.voltage[0] or np.max(voltage) > self.voltage[-1]:
+            raise ModelError("voltage outside the pin load table")
+        return np.interp(voltage, self.voltage, self.current)
+
+    def zeroed_at(self, voltage):
+        """The same load, shifted to carry no current at voltage."""
+        return PinLoad(self.voltage, self.current - float(self(voltage)))
+
+
+@dataclass(frozen=True)
 class Amplifier:
     """The gain pair at its operating point: NMOS from XO to VSS, PMOS from the rail to XO.
 
     pmos is read with vgs = rail - XP and vds = rail - XO. The DAC feeds the rail with the
-    bias current, and rail_capacitance bypasses it.
+    bias current, and rail_capacitance bypasses it. xi_load and xo_load are the DC currents
+    that leave XI and XO through the pads' diodes and the core's junctions.
     """
     nmos: DeviceTable
     pmos: DeviceTable
@@ -243,8 +270,13 @@ class Amplifier:
     xo_dc: float
     rail_dc: float
     rail_capacitance: float
+    xi_load: "PinLoad" = None
+    xo_load: "PinLoad" = None
 
     def __post_init__(self):
+        for name in ("xi_load", "xo_load"):
+            if getattr(self, name) is None:
+                object.__setattr__(self, name, PinLoad.none())
         _finite("amplifier", self.xp_dc, self.xo_dc, self.rail_dc, self.rail_capacitance)
         if self.rail_capacitance <= 0 or self.bias_current <= 0:
             raise ModelError(f"rail capacitance and bias current must be positive: {self.rail_capacitance}, {self.bias_current}")
@@ -292,64 +324,66 @@ def small_signal_gains(amplifier, freq):
 def resistance_curve(network, amplifier, pass_ratio, freq, currents, cycles=12, measured=4, steps=128, newton=30):
     """Large-signal negative resistance at each motional current amplitude, in one vector run.
 
-    Trapezoidal steps over the network's charge balance: KCL at XI gives its step from XO's,
-    and Newton's method takes XO and the rail. The pair's gm and gds come from its tables
-    alone. The .ac network's are a few percent higher, but a linear term that made up the
-    difference would keep its gain at any swing and feed the arm power that nothing supplies.
+    Trapezoidal steps over the charge balance of XI, XO and the rail, each step solved by
+    Newton's method. The pair's gm and gds come from its tables alone. The .ac network's are
+    a few percent higher, but a linear term that made up the difference would keep its gain
+    at any swing and feed the arm power that nothing supplies.
     """
     currents = np.asarray(currents, dtype=float)
     c1, c2, c3 = network.c1, network.c2, network.c3
     k = float(np.real(pass_ratio))
     bias, rail_c = amplifier.bias_current, amplifier.rail_capacitance
     omega, h = 2 * math.pi * freq, 1 / (freq * steps)
-    c_xi = c1 + c3
-    c_xo = c2 + c3 - c3 ** 2 / c_xi
+    capacitance = np.array([[c1 + c3, -c3, 0], [-c3, c2 + c3, 0], [0, 0, rail_c]])
 
-    def currents_at(xi, xo, rail):
+    def flows(state):
+        """Current leaving XI, XO and the rail through the devices, for swings in state (3, N).
+
+        XI's operating point is XP's, since MN1 carries no DC current.
+        """
+        xi, xo, rail = state
         xp = amplifier.xp_dc + k * xi
+        vi = amplifier.xp_dc + xi
         vo = amplifier.xo_dc + xo
         vr = amplifier.rail_dc + rail
         pmos = amplifier.pmos(vr - xp, vr - vo)
-        return amplifier.nmos(xp, vo) - pmos, pmos
+        return np.array([amplifier.xi_load(vi), amplifier.nmos(xp, vo) - pmos + amplifier.xo_load(vo), pmos - bias])
 
-    xi, xo, rail = (np.zeros_like(currents) for _ in range(3))
-    sunk, pmos = currents_at(xi, xo, rail)
+    state = np.zeros((3, len(currents)))
+    before = flows(state)
     energy = np.zeros_like(currents)
     power_before = np.zeros_like(currents)
     delta = 1e-6
+    tolerance = 1e-8 * currents * h
     for index in range(cycles * steps):
         # charge the arm takes out of XI and puts into XO over this step
         charge = currents * (math.sin(omega * h * (index + 1)) - math.sin(omega * h * index)) / omega
-        xo_new, rail_new = xo.copy(), rail.copy()
+        arm = np.array([-charge, charge, np.zeros_like(charge)])
+        trial = state.copy()
         for _ in range(newton):
-            xi_new = xi + (c3 * (xo_new - xo) - charge) / c_xi
-            sunk_new, pmos_new = currents_at(xi_new, xo_new, rail_new)
-            at_xo = c_xo * (xo_new - xo) - charge * (1 - c3 / c_xi) + h / 2 * (sunk + sunk_new)
-            at_rail = rail_c * (rail_new - rail) - h / 2 * (2 * bias - pmos - pmos_new)
-            if np.all(np.maximum(np.abs(at_xo), np.abs(at_rail)) < 1e-8 * currents * h):
+            now = flows(trial)
+            residual = capacitance @ (trial - state) - arm + h / 2 * (before + now)
+            if np.all(np.max(np.abs(residual), axis=0) < tolerance):
                 break
-            sunk_xo, pmos_xo = currents_at(xi + (c3 * (xo_new + delta - xo) - charge) / c_xi, xo_new + delta, rail_new)
-            sunk_rail, pmos_rail = currents_at(xi_new, xo_new, rail_new + delta)
-            a11 = c_xo + h / 2 * (sunk_xo - sunk_new) / delta
-            a12 = h / 2 * (sunk_rail - sunk_new) / delta
-            a21 = h / 2 * (pmos_xo - pmos_new) / delta
-            a22 = rail_c + h / 2 * (pmos_rail - pmos_new) / delta
-            determinant = a11 * a22 - a12 * a21
-            step_xo = np.clip((a22 * at_xo - a12 * at_rail) / determinant, -0.02, 0.02)
-            step_rail = np.clip((a11 * at_rail - a21 * at_xo) / determinant, -0.02, 0.02)
-            xo_new, rail_new = xo_new - step_xo, rail_new - step_rail
-            # a bilinear table has kinks at its cell edges, where Newton can hop to and fro
-            # by less than a nanovolt without its residual dropping further
-            if np.max(np.abs(step_xo)) < 1e-9 and np.max(np.abs(step_rail)) < 1e-9:
+            jacobian = np.empty((len(currents), 3, 3))
+            for column in range(3):
+                probe = trial.copy()
+                probe[column] += delta
+                jacobian[:, :, column] = (capacitance[:, column][:, None] + h / 2 * (flows(probe) - now) / delta).T
+            step = np.linalg.solve(jacobian, residual.T[:, :, None])[:, :, 0].T
+            step = np.clip(step, -0.02, 0.02)
+            trial = trial - step
+            # a table has kinks at its cell edges, where Newton can hop to and fro by less
+            # than a nanovolt without its residual dropping further
+            if np.max(np.abs(step)) < 1e-9:
                 break
         else:
-            worst = np.max(np.maximum(np.abs(at_xo), np.abs(at_rail)) / (currents * h))
+            worst = np.max(np.max(np.abs(residual), axis=0) / (currents * h))
             raise ModelError(f"a step of the large-signal run did not converge, residual {worst:.3g} of a step's charge")
-        xi = xi + (c3 * (xo_new - xo) - charge) / c_xi
-        xo, rail = xo_new, rail_new
-        sunk, pmos = currents_at(xi, xo, rail)
+        state = trial
+        before = flows(state)
 
-        power = (xi - xo) * currents * math.cos(omega * h * (index + 1))
+        power = (state[0] - state[1]) * currents * math.cos(omega * h * (index + 1))
         if index >= (cycles - measured) * steps:
             energy += h / 2 * (power + power_before)
         power_before = power

@@ -223,3 +223,28 @@ def test_bench_reader_fails_on_a_garbled_raw(tmp_path, monkeypatch):
         fixture.read_plot("cut.raw", "frequency")
     with pytest.raises(fixture.SimulationError):
         fixture.read_plot("missing.raw", "frequency")
+
+
+def test_pin_load_takes_power_like_a_resistor():
+    # 5 uS from XI to ground on the linear pair: the nodal answer with y11 = s (C1 + C3) + G,
+    # about 9.5 Ohm below the 188.16 Ohm without it
+    s = 2j * math.pi * FREQ
+    c1, c2, c3, gm, load = 22e-12, 22e-12, 3.5e-12, 100e-6, 5e-6
+    y11, y12, y21, y22 = s * (c1 + c3) + load, -s * c3, gm - s * c3, s * (c2 + c3)
+    determinant = y11 * y22 - y12 * y21
+    expected = -(((y22 + y12) - (-y21 - y11)) / determinant).real
+    nmos, pmos = linear_tables(60e-6, 40e-6, 10e-6, 0.45, 0.45, 0.85)
+    conductance = model.PinLoad(np.array([-3.0, 3.0]), np.array([-3.0, 3.0]) * load).zeroed_at(0.45)
+    amplifier = model.Amplifier(nmos=nmos, pmos=pmos, xp_dc=0.45, xo_dc=0.45, rail_dc=0.85, rail_capacitance=1e-6,
+                                xi_load=conductance)
+    assert expected == pytest.approx(188.16 - 9.5, abs=1.0)
+    assert model.resistance_curve(network(gm=gm), amplifier, 1.0, FREQ, [10e-6])[0] == pytest.approx(expected, rel=0.02)
+
+
+def test_pin_load_rejects_bad_tables():
+    with pytest.raises(model.ModelError):
+        model.PinLoad(np.array([0.0, 0.0]), np.zeros(2))
+    with pytest.raises(model.ModelError):
+        model.PinLoad(np.array([0.0, 1.0]), np.array([0.0, float("nan")]))
+    with pytest.raises(model.ModelError):
+        model.PinLoad(np.array([0.0, 1.0]), np.zeros(2))(1.5)
