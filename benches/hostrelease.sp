@@ -1,6 +1,6 @@
 HUSK oscillation after a disturbance that lifts XI above VDD
 * EN and XCEN high, trim code 4, a cosine motional current at the steady amplitude of code 4
-* (326 uA at tt, osc bench). At 3.1 us a current doublet into the XI pin lifts XI at least
+* (362 uA at tt, the osc bench's energy balance). At 3.1 us a current doublet into the XI pin lifts XI at least
 * 0.5 V above VDD for 2 ns (kick_above_vdd_mv) and takes the charge back. The figure is the
 * time from the kick until every later period of XC is within 1% of the crystal's.
 
@@ -25,7 +25,7 @@ Cload_xo PXO 0 20p
 Xload XC VDD VSS xc_load
 
 * motional current, switched on after the operating point as in the XCEN-low bench
-Barm PXI PXO I=326u*cos(6.28318531*4e6*time)*u(time-1e-12)
+Barm PXI PXO I=362u*cos(6.28318531*4e6*time)*u(time-1e-12)
 
 * The kick starts where XI crosses its mean and is sized from VDD. It is 1.6 times what the
 * 21 pF on PXI needs for VDD + 0.1 V in 1 ns, because the tolerant input clamps XI near VDD

@@ -72,10 +72,13 @@ bench, corner and netlist are named.
      - medium
      - A seeded run keeps whatever amplitude it is given, since the crystal's envelope
        settles in milliseconds.
-     - The osc bench finds the steady amplitude by energy balance over whole cycles with a
-       cosine current source in place of the motional arm, then seeds the crystal there and
-       prints the residual negative resistance from the envelope's drift.
-     - osc bench figures balance_im_ua and residual_ohm
+     - The model finds the steady amplitude from the gain pair's tables and the network of
+       the corner's own .ac runs, and the osc bench seeds the crystal there. Beside it the
+       osc bench finds the transistors' amplitude by energy balance over whole cycles, with a
+       cosine current source beside C0 in place of the motional arm, and prints the seeded
+       run's residual negative resistance from the envelope's drift.
+     - osc bench figures model_im_ua, balance_im_ua, model_im_error_pct and residual_ohm at
+       every corner and code of the osc rows
    * - DR8
      - medium
      - An MP1 wide enough to carry half the pass conductance leaks about 1 uA at ff_hot
