@@ -238,6 +238,7 @@ def device_tables(name="devices"):
 
 
 PIN_STEP = 0.005
+PIN_HEADROOM = 0.25
 
 
 def pin_loads(parameters, name="pins"):
@@ -247,7 +248,9 @@ def pin_loads(parameters, name="pins"):
     MN1. XO is swept on its pad alone, since the gain pair's tables carry its own junctions.
     Each is shifted to zero at the operating point.
     """
-    low, high = -1.5, 2 * VDD
+    # Above VDD by a PMOS threshold the keeper and the host memory wake, and the DC sweep
+    # crawls through their switching at ss_cold, so the sweep stops short of that.
+    low, high = -1.5, VDD + PIN_HEADROOM
     body = fixture(f"Vsweep PXI 0 {parameters.xp_dc:.6g}\nVhold PXO 0 {parameters.xo_dc:.6g}", board=False)
     body += f"Xpad_alone PXA XA VDD VSS pad_xo\nVpad XA 0 {parameters.xo_dc:.6g}\n"
     simulate(name, body,

@@ -132,7 +132,8 @@ def main():
         result = results[code]
         network, amplifier = result["network"], result["amplifier"]
         ratio = parameters[code].pass_ratio
-        steady = model.steady_amplitude(network, amplifier, ratio, CRYSTAL, FREQ, swing_limit=VDD)
+        headroom = VDD + fixture.PIN_HEADROOM - 0.05 - parameters[code].xp_dc
+        steady = model.steady_amplitude(network, amplifier, ratio, CRYSTAL, FREQ, swing_limit=headroom)
         # the envelope spends most of its start-up close to the steady amplitude
         currents = np.concatenate([np.geomspace(model.noise_seed(CRYSTAL, TEMP), 0.3 * steady, 6)[:-1],
                                    np.linspace(0.3, 0.9, 13) * steady])

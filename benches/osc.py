@@ -105,7 +105,7 @@ def model_amplitude():
     parameters = fixture.core_parameters([TRIM], name="model_core")[TRIM]
     amplifier = fixture.amplifier(parameters, fixture.device_tables(), fixture.pin_loads(parameters))
     return model.steady_amplitude(parameters.network(), amplifier, parameters.pass_ratio, CRYSTAL, FREQ,
-                                  swing_limit=VDD)
+                                  swing_limit=VDD + fixture.PIN_HEADROOM - 0.05 - parameters.xp_dc)
 
 
 def crossings(time, value, level, rising):

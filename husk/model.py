@@ -395,8 +395,7 @@ def steady_amplitude(network, amplifier, pass_ratio, crystal, freq, swing_limit,
 
     A coarse log sweep finds the first crossing, a finer sweep inside it narrows it, and the
     two nearest points are interpolated in log current. The sweep stops where XI would swing
-    swing_limit either way, since the pads' diodes, which clamp beyond the rails, are not
-    in the model.
+    swing_limit either way with C1 alone, which keeps XI inside the range of its DC load.
     """
     high = 2 * math.pi * freq * network.c1 * swing_limit
     currents = np.geomspace(low, high, points)
