@@ -284,7 +284,15 @@ def amplifier(parameters, tables, loads=None):
     capacitance = float(np.imag(admittance)) / (2 * math.pi * FREQ)
     # the tables' own balance, a few millivolts from the circuit's, so that no drift starts the run
     rail = model.balanced_rail(nmos, pmos, parameters.xp_dc, parameters.xo_dc, VDD)
-    xi_load, xo_load = (loads[0].zeroed_at(parameters.xp_dc), loads[1].zeroed_at(parameters.xo_dc)) \
-        if loads else (None, None)
+    if not loads:
+        return model.Amplifier(nmos=nmos, pmos=pmos, xp_dc=parameters.xp_dc, xo_dc=parameters.xo_dc,
+                               rail_dc=rail, rail_capacitance=capacitance)
+
+    # XI's sweep held XO still, so its slope at the operating point is RF's conductance,
+    # which the model puts between XI and XO instead
+    xi_load = loads[0].zeroed_at(parameters.xp_dc)
+    feedback = float(xi_load(parameters.xp_dc + 0.01) - xi_load(parameters.xp_dc - 0.01)) / 0.02
+    xi_load = model.PinLoad(xi_load.voltage, xi_load.current - feedback * (xi_load.voltage - parameters.xp_dc))
     return model.Amplifier(nmos=nmos, pmos=pmos, xp_dc=parameters.xp_dc, xo_dc=parameters.xo_dc,
-                           rail_dc=rail, rail_capacitance=capacitance, xi_load=xi_load, xo_load=xo_load)
+                           rail_dc=rail, rail_capacitance=capacitance, xi_load=xi_load,
+                           xo_load=loads[1].zeroed_at(parameters.xo_dc), feedback_conductance=feedback)

@@ -262,7 +262,9 @@ class Amplifier:
 
     pmos is read with vgs = rail - XP and vds = rail - XO. The DAC feeds the rail with the
     bias current, and rail_capacitance bypasses it. xi_load and xo_load are the DC currents
-    that leave XI and XO through the pads' diodes and the core's junctions.
+    that leave XI and XO through the pads' diodes and the core's junctions, and
+    feedback_conductance is RF's, from XI (through XP) to XO. RF matters in a large-signal
+    run, since XO's mean falls as the swing grows and RF then pulls XI's mean down after it.
     """
     nmos: DeviceTable
     pmos: DeviceTable
@@ -272,6 +274,7 @@ class Amplifier:
     rail_capacitance: float
     xi_load: "PinLoad" = None
     xo_load: "PinLoad" = None
+    feedback_conductance: float = 0.0
 
     def __post_init__(self):
         for name in ("xi_load", "xo_load"):
@@ -347,7 +350,9 @@ def resistance_curve(network, amplifier, pass_ratio, freq, currents, cycles=12, 
         vo = amplifier.xo_dc + xo
         vr = amplifier.rail_dc + rail
         pmos = amplifier.pmos(vr - xp, vr - vo)
-        return np.array([amplifier.xi_load(vi), amplifier.nmos(xp, vo) - pmos + amplifier.xo_load(vo), pmos - bias])
+        feedback = amplifier.feedback_conductance * (xi - xo)
+        return np.array([amplifier.xi_load(vi) + feedback,
+                         amplifier.nmos(xp, vo) - pmos + amplifier.xo_load(vo) - feedback, pmos - bias])
 
     state = np.zeros((3, len(currents)))
     before = flows(state)
