@@ -195,9 +195,11 @@ def core_parameters(codes, name="core"):
     return parameters
 
 
-# gain pair alone, drawn sizes of cells/husk_amp.spice, for the describing function
-NMOS = "sg13_lv_nmos w=5u l=0.13u ng=2"
-PMOS = "sg13_lv_pmos w=20u l=0.13u ng=8"
+# gain pair alone, drawn sizes of cells/husk_amp.spice, for the describing function; nominal
+# devices (mm_ok=0), since in a mismatch sample they would draw a mismatch of their own that
+# the core's pair does not have
+NMOS = "sg13_lv_nmos w=5u l=0.13u ng=2 mm_ok=0"
+PMOS = "sg13_lv_pmos w=20u l=0.13u ng=8 mm_ok=0"
 GRID = (-2.0, 3.0, 0.025)
 
 
