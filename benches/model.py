@@ -123,7 +123,7 @@ def main():
             "nres_ac": float(np.interp(FREQ, frequency, transistors)),
             "power_uw": model.power(parameters[code].supply_current, VDD) * 1e6,
         }
-        rows += [("neg_res_code_model", code, results[code]["nres_model"]),
+        rows += [("neg_res_code", code, results[code]["nres_model"]),
                  ("neg_res_code_ac", code, results[code]["nres_ac"]),
                  ("power", code, results[code]["power_uw"])]
 

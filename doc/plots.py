@@ -702,10 +702,17 @@ def row_lines(config, run, pending, configuration_key):
             greatest = number(max(value.value for value in found), row.unit)
             middle = typical(row, found, values, figures)
             source = runs_text(row.bench, found, "extracted")
-            if item is None:
+            if item is not None:
+                status = "met" if item["status"] == "pass" else "missed"
+                said = item["text"]
+            elif row.stretch and note is not None:
+                # signoff reports a stretch row as a note, "stretch row NAME, met: ..."
+                verdict = re.match(rf"stretch row {re.escape(row.name)}, (met|missed)\b", note)
+                if not verdict:
+                    raise DatasheetError(f"{run}: the note of stretch row {row.name} is not understood: {note}")
+                status, said = verdict[1], note.split(":", 1)[1].strip()
+            else:
                 raise DatasheetError(f"{run}: row {row.name} has values and no item in the report")
-            status = "met" if item["status"] == "pass" else "missed"
-            said = item["text"]
         else:
             least = middle = greatest = "not measured"
             source = f"{row.bench}, no run"
