@@ -7,7 +7,11 @@ for 16 uW at typical. In receive mode (EN low) the amplifier is off, XO is held 
 takes a host clock of 0 to VDD or 0 to 2xVDD. A single-path tolerant input keeps every
 thin-oxide device within VDD + 100 mV in both modes. The kit's DRC and LVS never check that,
 so the project carries its own per-device terminal-stress extractor. The core is drawn by a
-klayout.db script and every row below is judged on its extracted netlist.
+klayout.db script and every row below is judged on its extracted netlist. A Python model of the
+oscillator (husk/model.py) covers what a transient run cannot, such as the crystal's start-up
+over milliseconds and a phase-noise estimate, and doc/datasheet.md is the macro's datasheet.
+HUSK has no synthesised logic: its mode and trim decoding are transistors in the cells, so
+there is no logic testbench and no OpenROAD flow.
 
 ```
             VDD  EN  TRIM[2:0]                       XCEN
@@ -64,8 +68,8 @@ signoff/pending, and the core's own configuration signoff/husk_core.toml says SI
 | recv_stress, margin to VDD + 100 mV | recv | at least 0 mV | 22.2 | 19.7 | 30.6 |
 | pad_leakage | padleak | at most 1000 nA | | | 66.6 |
 | bias_startup | startup | at most 20 us | 0.62 | 0.55 | 0.87 |
-| model_agreement | model | at most 15% | not built | | |
-| jitter_estimate (stretch) | model | at most 50 ps | not built | | |
+| model_agreement, code 0 | model | at most 15% | {MA_TT} | {MA_SS} | {MA_FF} |
+| jitter_estimate (stretch, an estimate), worst of codes 0, 4 and 7 | model | at most 50 ps | {JIT_TT} | {JIT_SS} | {JIT_FF} |
 
 The project adds rows of its own, from the design review:
 
@@ -81,10 +85,11 @@ The project adds rows of its own, from the design review:
 | host_memory_release, XC back after a 2 ns kick of XI | hostrelease | at most 5 us | 0.27 | 0.27 | no restart |
 
 Other figures from the same run, printed by the benches but not judged: at tt, code 4 the
-steady motional current is 327 uA, XI swings 484 mV around its DC level, and the seeded run
-still grows at 16 Ohm of its 35 Ohm balance; the crystal alone shows -1.5 Ohm of numerical
-loss under the same integration. In receive mode the core draws 18.1 uA at tt with XO held at
-3.6 mV. The pad current at ff_hot splits into MN1 4.4 nA, MP1 40.0 nA, the well and gate
+model's steady motional current is {IM4_MODEL} uA against {IM4_BAL} uA from the energy balance, and
+the run seeded at the model's amplitude grows at {RES4} Ohm; the crystal alone shows {XTAL} Ohm
+of numerical loss under the same integration. The seeded runs at the other corners and codes
+are in the Model section below. In receive mode the core draws {RECV_I} uA at tt with XO held at
+{XO_MV} mV. The pad current at ff_hot splits into MN1 4.4 nA, MP1 40.0 nA, the well and gate
 switches 22.5 nA and the ESD diode 0.003 nA (runs/padleak_devices.md, schematic, since device
 currents do not survive extraction). FNW's junction leakage is not included, because the kit
 has no N-well to substrate diode model.
@@ -93,6 +98,69 @@ signoff's table for this configuration (spec/table.md) calls these rows "on the 
 Each run's cells.spice begins "husk_core, extracted by the project", and `make netlists`,
 run in CI after sign-off, fails unless every bench run says so. The XC load, the kit's
 sg13g2_buf_4, is simulated from its SPICE netlist.
+
+## Model
+
+husk/model.py is the oscillator's model, and the model bench (benches/model.py, a command
+bench of signoff) takes every parameter from its own runs of the extracted core at the same
+corner, so nothing is typed in from another run:
+
+- The three-point network at 4 MHz. Two .ac runs give the two-port admittances of the core on
+  its pads between the crystal pins (XI driven with XO held, then the reverse, each pin held
+  through 1 F so that the operating point is untouched). The 20 pF board loads and the
+  crystal's C0 are added. gm is the transadmittance from XI to XO, complex, since the rail
+  bypass and the tolerant input turn its phase. gds is XO's conductance, and C1, C2 and C3 come
+  from the admittances' imaginary parts. The three-point equations ("Radiation-tolerant
+  voltage-controlled crystal oscillator (VCXO) in 130 nm CMOS for PLLs in high energy physics
+  experiments", Section IV.B), solved by nodal analysis so that gds and a complex gm stay in,
+  give the negative resistance, the critical gm and the largest negative resistance.
+- The steady amplitude, from a describing function of the current-starved inverter. The gain
+  pair's DC currents are tabulated on a 25 mV grid at the corner, the rail's bypass comes from
+  the rail's .ac swing, and DC sweeps give the currents that leave XI and XO through the pads'
+  diodes and the core's junctions. A cosine motional current drives this reduced network
+  through whole cycles, and the power it gives the arm, 2 P / Im^2, is the large-signal
+  negative resistance. The steady amplitude is where that falls to Rm.
+- Start-up. The envelope grows as dIm/dt = Im (R(Im) - Rm) / (2 Lm) from the crystal's own
+  thermal noise (Lm <i^2> = kT) to 90% of the steady amplitude, at every code. 2 Lm / (|Rn| - Rm)
+  is the small-signal time constant.
+- Power at each code from its operating point (it leaves out the squarer's switching), and the
+  frequency where the motional arm's reactance cancels the network's, with gm at its critical
+  value.
+- Phase noise, an estimate: Leeson's model as the same paper's Section II gives it, with the
+  noise factor from a .noise run of the network between the crystal pins (every device and
+  resistor, KLU off, and a check that rhigh makes 4 k T R), the power that the steady current
+  dissipates in Rm, the crystal's Q and the gain pair's flicker corner from .noise at its
+  operating point. ngspice has no periodic noise analysis and its devices are silent in
+  transient, so the figures are estimates. The period jitter at XC adds the oscillator's
+  white-FM jitter to what the .noise spectrum at the squarer's input gives over the sine's
+  slope there, and the squarer's part is nearly all of it.
+
+The model's negative resistance at code 0 agrees with the transistors' .ac figure within
+{MA_MAX}% at every corner (model_agreement). From the same run:
+
+| Figure (model bench, extracted) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| negative resistance at code 0, model / transistors (Ohm) | {NR_TT} | {NR_SS} | {NR_FF} |
+| critical gm / gm at code 0 (uS) | {GM_TT} | {GM_SS} | {GM_FF} |
+| steady amplitude at codes 0, 4 and 7 (uA) | {AMP_TT} | {AMP_SS} | {AMP_FF} |
+| start-up to 90%, codes 0, 4 and 7 (ms) | {SU_TT} | {SU_SS} | {SU_FF} |
+| phase noise at 1 kHz and 100 kHz, code 4 (dBc/Hz, estimate) | {PN_TT} | {PN_SS} | {PN_FF} |
+| RMS period jitter at XC, codes 0, 4 and 7 (ps, estimate) | {J_TT} | {J_SS} | {J_FF} |
+
+The oscillation bench seeds the crystal at the model's steady amplitude, as the specification
+asks, and beside it finds the transistors' own steady amplitude by energy balance. The
+residual is the growth of the seeded run's envelope, 2 Lm d(ln Im)/dt, in Ohm:
+
+| osc run (extracted) | model (uA) | energy balance (uA) | residual (Ohm) |
+|---|---|---|---|
+{SEEDED_ROWS}
+
+The residual is within 5 Ohm at tt at every code and at ss_cold, code 0. At ss_cold, code 7
+and at ff_hot the model's amplitude is off by 4 to 6%, and the negative resistance falls
+steeply there (about 0.3 to 0.45 Ohm per uA), so the residual reaches {RES_WORST} Ohm. doc/failures.rst
+gives what was found about the cause. The model's start-up times assume the same curve, so
+they are short by about that share at those corners. Under mismatch the model's gain-pair
+tables stay nominal, so the eight osc samples at tt, code 0 show residuals up to {RES_MM} Ohm.
 
 ## Receive robustness
 
@@ -194,6 +262,7 @@ the core draws no TopMetal2.
 | `make crossings` | the crossing runs, outside CI |
 | `make padleak-devices` | the pad current by device, on the schematic |
 | `make layout-picture` | doc/husk_core_layout.png |
+| `make datasheet` | doc/datasheet.md's generated tables and its plots (doc/plots.py), from the run folder of a finished `signoff run signoff/husk.toml` (RUN, default build/signoff/husk; CORE_RUN for the core's configuration) |
 
 `make sim` runs both benches whatever they find. Its exit status is 0 when both benches gave
 their figures, and it then lists the rows that missed at tt; a bench that gives no figure
@@ -210,7 +279,8 @@ $PYTHON_EXE where it is set.
 | KLayout's Python module | the layout script, the LU.b and well-capacitance scripts, the layout picture |
 | Magic and Netgen | extraction and LVS, through `signoff` |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models and PCells, DRC deck, bondpad, ESD diodes and the sg13g2_buf_4 load |
-| Python 3 with numpy and pytest | the product code in husk/, the oscillation bench and the post scripts; installed by `python3 -m pip install -e '.[test]'` |
+| Python 3 with numpy and pytest | the product code in husk/, the command benches and the post scripts; installed by `python3 -m pip install -e '.[test]'` |
+| matplotlib | doc/plots.py for `make datasheet`; installed by `python3 -m pip install -e '.[doc]'` |
 | make, patch | the Makefile, and the planted faults that `signoff` applies |
 
 husk/raw.py is a short reader of our own for ngspice raw files. spicelib 1.6.4 reads
@@ -225,24 +295,27 @@ size when the file is opened and raises on anything cut or garbled.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: husk_bias, husk_amp, husk_tolerant, husk_squarer, and husk_core, which wires them |
 | layout/ | the layout script, the LU.b and well-capacitance scripts, the layout picture |
-| benches/ | ngspice decks, the oscillation bench script, post scripts, and the shared bench models (crystal, pads, host clock, XC load) |
-| husk/ | product code: the terminal-stress extractor, the negative-resistance calculator and the raw reader |
+| benches/ | ngspice decks, the oscillation and model bench scripts with their shared fixture, post scripts, and the shared bench models (crystal, pads, host clock, XC load) |
+| husk/ | product code: the terminal-stress extractor, the negative-resistance calculator, the oscillator model and the raw reader |
 | tests/ | pytest tests, test decks in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked specification rows, the two sign-off configurations and the pending list |
-| doc/ | the design review table, the design failure notes and the layout picture |
+| doc/ | the datasheet with its plot script and plots, the design review table, the design failure notes and the layout picture |
 | runs/ | records of attempts, crossings, the schematic-only runs |
 
 ## Planted faults
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| amp_offset_leg | seven offset-leg units wired to the 1x leg | neg_res |
+| amp_offset_leg | seven offset-leg units wired to the 1x leg | neg_res; it also moves the model (below) |
 | bias_no_startup | the start-up injector disabled | bias_startup |
 | tolerant_gate_switch_on_vdd | MP1's gate switch with its gate on VDD | recv_stress |
 | ring_without_via | the tie rings' Via1 left out of the layout script | LVS of husk_core |
 
 The circuit faults are drawn and extracted again before their rows run, since the drawn core
-follows the cells.
+follows the cells. amp_offset_leg moves the model's figures too. Drawn, extracted and run
+through the model bench at tt (outside CI), it takes gm at code 0 from {F_GM} uS, the model's
+negative resistance from {F_NR} Ohm (transistors {F_NR_AC} Ohm), the start-up time at code 0
+from {F_SU} ms and the steady amplitude at code 0 from {F_AMP} uA.
 
 ## Not yet met or built
 
