@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_1v32,ff_hot_1v08,ss_bcs_cold_1v08,ss_bcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32
 CROSSING_BENCHES ?= nres recv recv_edge padleak startup
 
-.PHONY: sim crossings check install test gds signoff pending padleak-devices layout-picture netlists latchup extracted datasheet clean
+.PHONY: sim crossings check install test gds signoff pending padleak-devices layout-picture netlists latchup extracted datasheet datasheet-check clean
 
 # main job: oscillation and receive at typical. Both benches always run. A row that misses is
 # listed at the end and leaves the exit status at 0; a run that gives no figure makes it 1.
@@ -30,7 +30,7 @@ crossings:
 
 # the CI job, timing each stage
 check:
-	@for stage in install test gds extracted latchup signoff netlists pending; do \
+	@for stage in install test gds extracted latchup signoff netlists datasheet-check pending; do \
 		start=$$(date +%s); \
 		echo "== stage $$stage"; \
 		$(MAKE) --no-print-directory $$stage || exit $$?; \
@@ -38,7 +38,7 @@ check:
 	done
 
 install:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,doc]'
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -98,6 +98,13 @@ CORE_RUN ?=
 SEEDED_RUN ?=
 datasheet:
 	$(PYTHON) doc/plots.py $(RUN) $(if $(CORE_RUN),--core $(CORE_RUN)) $(if $(SEEDED_RUN),--seeded $(SEEDED_RUN))
+
+# in CI: the datasheet's tables and plots written from this run into build/datasheet, which
+# fails on any missing run, figure or netlist that is not the extracted core
+datasheet-check:
+	@mkdir -p build/datasheet
+	@cp doc/datasheet.md build/datasheet/datasheet.md
+	$(PYTHON) doc/plots.py build/signoff/husk --core build/signoff/husk_core --datasheet build/datasheet/datasheet.md
 
 clean:
 	rm -rf build

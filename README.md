@@ -256,7 +256,7 @@ the core draws no TopMetal2.
 | Command | What it does |
 |---|---|
 | `make sim` | the main job: the oscillation bench at tt, trim code 4, and the receive bench at tt, on the extracted core |
-| `make check` | the CI job: Python package and tests, the drawn core and its extracted netlist, LU.b, `signoff run` on every configuration in signoff/, the netlist check, and signoff/pending, each stage timed |
+| `make check` | the CI job: Python package and tests, the drawn core and its extracted netlist, LU.b, `signoff run` on every configuration in signoff/, the netlist check, the datasheet's tables and plots written from that run into build/datasheet, and signoff/pending, each stage timed |
 | `make gds`, `make extracted` | the drawn core, and its signed-off netlist |
 | `make latchup` | the LU.b check of every part of every N+ area |
 | `make crossings` | the crossing runs, outside CI |
