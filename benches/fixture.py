@@ -97,6 +97,22 @@ def simulate(name, body, control):
     return log
 
 
+def print_figures(figures):
+    """Each figure as 'name = number' for signoff; a figure that is not finite fails the bench."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def run_bench(name, main):
+    """Run a bench's main, turning a failed simulation or model into a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, model.ModelError) as error:
+        sys.exit(f"{name}: {error}")
+
+
 def read_columns(path):
     """wrdata output at the simulator's own time points, one scale column and a header of names."""
     lines = Path(path).read_text().split("\n")

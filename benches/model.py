@@ -3,7 +3,6 @@ transistors' negative resistance that the model is judged against."""
 
 import csv
 import math
-import sys
 
 import numpy as np
 
@@ -220,14 +219,8 @@ def main():
         writer = csv.writer(output)
         writer.writerow(["curve", "x", "y"])
         writer.writerows((name, f"{x:.6g}", f"{y:.6g}") for name, x, y in rows)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise SimulationError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    fixture.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, model.ModelError) as error:
-        sys.exit(f"model: {error}")
+    fixture.run_bench("model", main)

@@ -10,7 +10,6 @@ which equals Rm at the steady amplitude.
 """
 
 import math
-import sys
 
 import numpy as np
 
@@ -205,12 +204,8 @@ def main():
     figures["balance_im_ua"] = im_balance * 1e6
     figures["model_im_error_pct"] = 100 * (im_model / im_balance - 1)
     figures["xtal_loss_ohm"] = crystal_loss(im_model)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    fixture.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, model.ModelError) as error:
-        sys.exit(f"osc: {error}")
+    fixture.run_bench("osc", main)
