@@ -231,9 +231,11 @@ takes milliseconds, far longer than a transient run, so it comes from the model 
 run by the model bench on the extracted core at each corner). The envelope of the motional
 current grows as dIm/dt = Im (R(Im) - Rm) / (2 Lm), where R(Im) is the large-signal negative
 resistance. It starts from the crystal's own thermal noise, Lm <i^2> = kT, and the start-up time
-is taken to 90% of the steady amplitude. Most of that time is spent close to the steady
-amplitude, where R(Im) has fallen near Rm, so it is several times the small-signal time
-constant 2 Lm / (|Rn| - Rm) times the number of e-folds.
+is taken to 90% of the steady amplitude. The envelope grows by about 14 e-folds on the way, each
+taking the small-signal time constant 2 Lm / (|Rn| - Rm) while the swing is small, and longer
+near the end, where R(Im) has fallen close to Rm. At the lowest code and ss_cold the start-up
+is about 50 ms, so firmware should wait that long before it uses XC for anything that needs the
+crystal's accuracy.
 
 The model's other figures are below. Its negative resistance at code 0 is judged against the
 transistors' .ac figure (model_agreement), and its jitter estimate is the stretch row
