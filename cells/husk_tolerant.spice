@@ -96,6 +96,7 @@ Xgate_hold_a gate_hold KEEPB VDD VDD sg13_lv_pmos w=1u l=0.13u     ; refresh in 
 Xgate_hold_b GATE_LOW BOOSTB gate_hold VDD sg13_lv_pmos w=1u l=0.13u ; refresh in the boost window
 Xgate_hold_c VSS gate_hold VSS VSS sg13_lv_nmos w=2u l=2u          ; series node capacitor
 Xgate_down_sw GATE_LOW EN gate_down VSS sg13_lv_nmos w=0.15u l=0.13u ; small, so EN's edge hardly moves GATE_LOW
+Xgate_down_pre gate_down EN GATE_LOW VDD sg13_lv_pmos w=0.3u l=0.13u ; small, keeps gate_down at GATE_LOW with EN low, so EN's rise shares no charge
 Xgate_down gate_down VDD VSS VSS sg13_lv_nmos w=0.15u l=80u        ; weak, so GATE_LOW droops under 0.1 V in a host's high phase
 Xgate_down_c VSS gate_down VSS VSS sg13_lv_nmos w=2u l=2u          ; series node capacitor
 Xgate_low_c VSS GATE_LOW VSS VSS sg13_lv_nmos w=2u l=8u            ; about 130 fF, damps the kick through Xgate_sw and the droop
