@@ -92,3 +92,46 @@ Not run:
 - the recv_host, xcenlow and startup benches
 - the osc bench at any other corner or code, and on the starting cell
 - the crossings
+
+## On the drawn core
+
+The layout script takes its devices from the cells, so at commit 0947f72 it places
+Xgate_down_pre in the tolerant input's VDD PMOS row with no change to the script. The core grew
+from 245.1 x 312.5 um to 245.1 x 313.2 um. `signoff run signoff/husk_core.toml` gave SIGNOFF
+PASS: the kit's DRC found no violation (density and antenna rules not run), LVS matched 196
+devices and 10 ports, and the ring_without_via fault was caught by LVS. `make latchup` passed
+LU.b. Every figure below is from the extracted netlist (`make gds extracted`, Magic's netlist
+plus 36.8 fF of floating well), one `signoff sim signoff/husk.toml BENCH --corner C --samples 0`
+a bench.
+
+| Row | Bench | tt | ss_cold | ff_hot | Worst device where missed |
+|---|---|---|---|---|---|
+| recv_enphase_stress (mV) | recv_enphase | -7.3 | -2.4 | -7.3 | Xgate_down_c (X49 extracted) gate-source, that is gate_down, 1.3073 V at tt, 1.1824 V at ss_cold, 1.4273 V at ff_hot, at the end of EN's 1 ns rise, phase 10 |
+| recv_stress (mV) | recv | 22.2 | 20.0 | 30.6 | |
+| recv_modechange_stress (mV) | recv | -2.9 | 2.5 | -5.0 | Xgate_down_c gate-source 1.3029 V at tt and 1.4250 V at ff_hot, at 151.00 ns, the end of EN's rise |
+| recv_duty_2x (%) | recv | 50.93 | 50.82 | 51.06 | |
+| recv_duty_1x (%) | recv | 50.37 | 50.17 | 50.50 | |
+| recv_edge_stress (mV) | recv_edge | 19.8 | 28.1 | 17.9 | |
+| pad_leakage (nA) | padleak | | | 66.64 | |
+| neg_res, code 0 (Ohm) | nres | 361.75 | 262.23 | 522.16 | |
+| host_memory_release (us) | hostrelease | 0.267 | 0.275 | no value | XC does not restart, as before the change |
+
+The osc bench at ss_cold, code 0, gave 53.99% duty, 4.00095 MHz and 3.96 uW. The receive
+supply current on the recv bench was 18.5, 13.9 and 26.2 uA at tt, ss_cold and ff_hot. Every
+recv, recv_edge and recv_enphase run at every corner started from the idle state (XP at 0 V,
+KEEPB at VDD, read at 0 ns in each raw file), the ff_hot runs included.
+
+On the schematic the change holds gate_down at GATE_LOW, about VDD, with EN low, and EN's
+rise lifts it by at most 13 mV (recv_enphase, tt, schematic: 1.2106 V at phase 10; the other
+corners were not run on the schematic). On the extracted netlist the same rise lifts it by 96
+to 110 mV over the eleven phases and three corners, and by 100 to 107 mV in the recv bench's
+mode change. Once both switches are off, the long pull-down is the only path back, and
+gate_down is still at 1.26 to 1.27 V 10 ns later at tt. The extracted netlist has 7.4 fF from
+EN to gate_down. In the tolerant input's NMOS row the two nets have neighbouring Metal3
+tracks, which run side by side from x = 112.5 um to EN's Metal4 column at x = 170 um. Before
+the change gate_down sat at VSS with EN low, so a kick of this size stayed far from the limit.
+No change to the drawing or the cells was tried here.
+
+Not run on the drawn core: the recv_host, xcenlow, startup and model benches, the osc bench at
+any other corner or code, the mismatch samples of nres and osc, the planted faults of
+signoff/husk.toml, and the crossings.
