@@ -65,6 +65,9 @@ RING_GAP = 0.60
 ROW_GAP = NW_B1 + 0.6
 OUTER_RING = NW_C + 0.3 + 0.6 + RING_WIDTH
 
+# nets that take their row's lowest track, with only the supply's track beside them
+SHIELDED = {"xtolerant.gate_down"}
+
 
 def um(value):
     return int(round(value * 1000))
@@ -402,7 +405,14 @@ class Core:
         # one track a net, Metal2 up from each terminal
         # the nets with the most terminals get the nearest tracks, so that Metal2 stays short
         count = Counter(net for net, _, _ in terminals)
-        nets = sorted(count, key=lambda net: -count[net])
+        nets = sorted(count, key=lambda net: (net not in SHIELDED, -count[net]))
+
+        # gate_down rests near VDD with EN low and only the long pull-down brings it back, so
+        # EN's track beside it kicked it about 100 mV past the limit. It goes under the supply's
+        # track, the most used net of a row with a ring.
+        if nets[0] in SHIELDED and (len(nets) < 2 or nets[1] not in ("VSS", "VDD")):
+            raise ValueError(f"{nets[0]}: no supply track beside it")
+
         track_y = {net: top + 0.6 + index * TRACK_PITCH for index, net in enumerate(nets)}
         for net, tx, ty in terminals:
             self.rect(METAL2, tx - M2_A / 2, ty - 0.1, tx + M2_A / 2, track_y[net] + V1_A / 2 + MX_C1)
