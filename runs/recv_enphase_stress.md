@@ -135,3 +135,58 @@ No change to the drawing or the cells was tried here.
 Not run on the drawn core: the recv_host, xcenlow, startup and model benches, the osc bench at
 any other corner or code, the mismatch samples of nres and osc, the planted faults of
 signoff/husk.toml, and the crossings.
+
+## Attempt 4: gate_down's track on the drawn core
+
+The cells are as in attempt 3. At commit 9b07517 the layout script gives gate_down the lowest
+track of each row it is in, with the supply's track as its only Metal3 neighbour: VSS in the
+tolerant input's NMOS row and VDD in its VDD PMOS row. EN's track in the NMOS row keeps its
+place and still runs from x = 2.6 um to its column at x = 170 um, now twelve pitches (7.68 um)
+above gate_down's, and gate_down's Metal2 risers end at the lowest track. Only the order of the
+tracks changed, so the core stays 245.1 x 313.2 um.
+
+Magic's netlist before and after (`make gds extracted`, commits cdcd2d9 and 9b07517):
+
+| Coupling of gate_down | Before (fF) | After (fF) |
+|---|---|---|
+| EN | 7.38 | 1.34 |
+| GATE_LOW | 2.62 | 2.04 |
+| VSS | 14.36 | 20.02 |
+| VDD | 2.08 | 6.95 |
+| every net | 29.41 | 31.15 |
+
+No other coupling to EN moved by more than 0.6 fF (EN to boostb_n went from 0.43 to 0.94 fF
+and EN to GATE_LOW from 2.32 to 2.65 fF). `signoff run signoff/husk_core.toml` gave SIGNOFF
+PASS: the kit's DRC found no violation (density and antenna rules not run), LVS matched 196
+devices and 10 ports, the ring_without_via fault was caught by LVS, and core_neg_res was 262.2
+Ohm at ss_cold. `make latchup` passed LU.b.
+
+Every figure below is from the extracted netlist at commit 9b07517 (each run's cells.spice
+begins with the extracted header), one `signoff sim signoff/husk.toml BENCH --corner C
+--samples 0` a bench. The "before" column repeats the previous section.
+
+| Row | Bench | Before tt / ss_cold / ff_hot | Attempt 4 tt / ss_cold / ff_hot |
+|---|---|---|---|
+| recv_enphase_stress (mV) | recv_enphase | -7.3 / -2.4 / -7.3 | 22.4 / 20.5 / 30.3 |
+| recv_stress (mV) | recv | 22.2 / 20.0 / 30.6 | 22.4 / 20.4 / 30.7 |
+| recv_modechange_stress (mV) | recv | -2.9 / 2.5 / -5.0 | 22.0 / 20.4 / 30.6 |
+| recv_duty_2x (%) | recv | 50.93 / 50.82 / 51.06 | 50.92 / 50.84 / 51.06 |
+| recv_duty_1x (%) | recv | 50.37 / 50.17 / 50.50 | 50.37 / 50.16 / 50.49 |
+| recv_edge_stress (mV) | recv_edge | 19.8 / 28.1 / 17.9 | 20.0 / 28.3 / 18.1 |
+| pad_leakage (nA) | padleak | ff_hot 66.64 | ff_hot 66.64 |
+| neg_res, code 0 (Ohm) | nres | ss_cold 262.23 | ss_cold 262.22 |
+
+Every row is met at the corners run. EN's rise now lifts gate_down by 18 to 23 mV over the
+eleven phases and three corners (recv_enphase, highest 1.2287 V at tt, phase 10), and by 20 to
+29 mV in the recv bench's mode change, against 96 to 110 mV and 100 to 107 mV before. The
+schematic gave 13 mV at tt. gate_down is no longer the worst device. In recv_enphase that is
+the amplifier NMOS's gate-source (X171 extracted, 1.2776 V at tt and 1.1593 V at ss_cold, phase
+10 at 256.0 ns) and Xend_na's gate-drain at ff_hot (X62, 1.3893 V, phase 10 at 181.2 ns), the
+same devices that limit recv_stress and the mode change. The receive supply current on the recv
+bench was 18.7, 14.1 and 26.4 uA at tt, ss_cold and ff_hot. Every recv, recv_edge and
+recv_enphase run started from the idle state (XP at 0 V, KEEPB at VDD at 0 ns).
+
+Not run for attempt 4: the recv_host, xcenlow, startup, hostrelease, model and osc benches,
+nres at tt and ff_hot in signoff/husk.toml (the core configuration ran all three), the mismatch
+samples of nres and osc, the planted faults of signoff/husk.toml, the crossings, and any
+schematic run, since the cells did not change.
