@@ -232,5 +232,8 @@ bench, corner and netlist are named.
        above the limit: -87.9 mV at tt, -1.1 mV at ss_cold and -155.7 mV at ff_hot
        (recv_enphase bench, extracted). The recv bench's single EN change, on a rising edge of
        XI, passes.
-     - None yet. The bench and its row came after the three attempts at the input's control.
-     - recv_enphase bench, row recv_enphase_stress (pending)
+     - While EN is low a small PMOS on EN holds gate_down at GATE_LOW, so EN's rise shares no
+       charge with it, and the drawing gives gate_down its row's lowest Metal3 track, under the
+       supply's, since EN's track beside it kicked it by about 100 mV on the drawn core. Four
+       attempts are recorded in runs/recv_enphase_stress.md.
+     - recv_enphase bench, row recv_enphase_stress

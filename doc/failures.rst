@@ -307,3 +307,12 @@ transistors' circuit loses 0.8 uW outside the gain pair against 0.2 uW in the mo
 not found a single element for the rest. The seeded runs are long enough that a residual of
 9 Ohm changes the amplitude by well under 0.1%, so duty, frequency and power are read at the
 model's amplitude, within 6% of the balance's.
+
+gate_down beside EN
+-------------------
+
+Holding gate_down at GATE_LOW while EN is low met the EN-phase row on the schematic, but on the
+drawn core EN's rise lifted gate_down by about 100 mV through 7.4 fF of parallel Metal3, and
+both the EN-phase and the mode-change rows missed by up to 7 mV (recv_enphase and recv benches,
+extracted). gate_down now takes its row's lowest track, under the supply's, which cuts the
+coupling to 1.3 fF and the lift to about 20 mV.

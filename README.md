@@ -171,9 +171,12 @@ whole step. The keeper, its boost and MP1's gate are armed by EN low or by XI ab
 when the gate tracker lifts MP1's gate. The host memory only chooses the squarer's mode
 through RECV, and a weak leak clears it once no host clock is present.
 
-Three cases stay open. EN raised while XI is high lets GATE_LOW droop before the next falling
-edge, which overstresses MP1's gate switch (recv_enphase_stress). A host that starts while EN
-is already high meets MP1 with its gate at VSS, so the first edge passes through MP1 to XP and
+EN raised while XI is high used to let GATE_LOW droop before the next falling edge, which
+overstressed MP1's gate switch. A small PMOS on EN now holds gate_down at GATE_LOW while EN is
+low, so EN's rise shares no charge with it, and gate_down runs on its row's lowest track, under
+the supply's and away from EN's (runs/recv_enphase_stress.md, recv_enphase_stress).
+
+Two cases stay open. A host that starts while EN is already high meets MP1 with its gate at VSS, so the first edge passes through MP1 to XP and
 the squarer's input reaches about 2 V before the gate tracker acts; a detector of XI above VDD
 is too late here by construction, because MP1's gate-source passes the limit once XI passes
 VDD by 0.1 V. And at ff_hot a 2 ns kick of XI while oscillating arms the keeper, which then
@@ -205,7 +208,7 @@ its own mismatch, but no row judges the steps and they have not been run over mi
 
 layout/husk_core.py draws husk_core from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rhigh,
 cap_cmim) and writes build/gds/husk_core.gds (`make gds`). The picture above was made by
-`make layout-picture` (layout/picture.py) from that file; it is 245 x 313 um (76 600 um2 of
+`make layout-picture` (layout/picture.py) from that file; it is 245 x 313 um (76 757 um2 of
 bounding box, signoff's area figure). Devices sit in rows, each with its own ring: NMOS rows
 in a P+ ring on VSS, PMOS rows in an N-well with an N+ ring on their bulk net (VDD, VRAIL for
 the gain PMOS, FNW for the floating well, which also has a P+ ring on VSS outside it).
@@ -234,7 +237,7 @@ Checks on the drawn core:
 | Check | Tool | Result |
 |---|---|---|
 | DRC, kit deck | `signoff run signoff/husk_core.toml` | no violation (density and antenna rules not run) |
-| LVS | same | 194 devices and 10 ports match |
+| LVS | same | 196 devices and 10 ports match |
 | core_neg_res, the layout fault | same | met at three corners; the fault is caught by LVS |
 | LU.b, every part of every N+ area within 20 um of a tie | `make latchup` (layout/latchup.py) | passes |
 | floating-well capacitance | `make extracted` (layout/well_cap.py) | 36.8 fF added to Magic's netlist |
@@ -321,12 +324,11 @@ from {F_SU} ms and the steady amplitude at code 0 from {F_AMP} uA.
 
 signoff/pending is the one list of what is open, and CI prints it. In short:
 
-- The Python model is not built, so model_agreement has no bench and the stretch row
-  jitter_estimate waits for it. The datasheet is not written.
+- At ss_cold, code 7 and at ff_hot the model's steady amplitude is 4 to 6% off the energy
+  balance's, so the run seeded there grows or decays at up to {RES_WORST} Ohm, beyond the 5 Ohm
+  aimed for (doc/failures.rst). No row judges it.
 - In oscillation at code 7 the sine takes XI below VSS, so devices on XI and XP see up to
   VDD + 0.27 V (xcenlow_stress). The amplitude is not regulated.
-- With EN raised while XI is high, MP1's gate switch passes the limit at the host's next
-  falling edge (recv_enphase_stress, found after the three attempts at the input's control).
 - A host that starts or resumes while EN is high overstresses the first edge
   (host_start_stress, host_burst_stress), and at ff_hot the oscillator does not restart after
   a kick of XI (host_memory_release). Three attempts are recorded in runs/recv_edge_stress.md.

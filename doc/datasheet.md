@@ -211,11 +211,11 @@ leakage to the substrate is not included, because the kit has no N-well to subst
 model.
 
 The receive stress rows hold for host edges from 0.3 ns to 5 ns at the three sign-off corners
-(recv_edge_stress), and EN may be raised for 1 us during a 2xVDD host clock
-(recv_modechange_stress). Some host sequences are not yet safe, and the rows that show them are
+(recv_edge_stress), EN may be raised for 1 us during a 2xVDD host clock
+(recv_modechange_stress), and EN may rise and fall at any phase of that clock
+(recv_enphase_stress). Some host sequences are not yet safe, and the rows that show them are
 missed:
 
-- EN raised while XI is high during a 2xVDD host clock (recv_enphase_stress).
 - A 2xVDD host that starts, or resumes after a pause, while EN is high (host_start_stress,
   host_burst_stress).
 - A kick of XI above VDD while oscillating, after which XC does not restart at ff_hot
@@ -255,9 +255,9 @@ for comparison.
 
 ## Area
 
-The core's bounding box is 245.1 x 312.5 um, or 76 600 um2. We read it from the GDS written by
-`make gds` (build/gds/husk_core.gds), with KLayout's Python module, at the design of commit
-6c3f7af.
+The core's bounding box is 245.1 x 313.2 um, or 76 757 um2. We read it from the GDS written by
+`make gds` (build/gds/husk_core.gds), with KLayout's Python module, after the tolerant input
+gained its gate_down pre-charge device.
 
 ## Layout
 
