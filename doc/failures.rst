@@ -291,22 +291,22 @@ about 0.4% more than the NMOS table. The rail then drifted through the whole run
 Seeded runs off steady at the corners' far codes
 -------------------------------------------------
 
-The osc bench seeds the crystal at the model's steady amplitude. At tt the model is within
-2.5% of the energy balance at every code and the seeded runs grow at less than 3 Ohm, but at
-ss_cold, code 7 the model is 5.6% low and at ff_hot 3.7% (code 0) and 6.1% (code 7) high, and
-the residual reaches 8.9 and -9.2 Ohm (osc bench, extracted). Near the steady amplitude the
-large-signal negative resistance falls by 0.3 to 0.45 Ohm per uA, so a few percent of
-amplitude is this many Ohm. The balance itself is converged (34.4 and 34.6 Ohm at 525 uA,
-ff_hot, code 7, with a step of a 100th and a 400th of a period), and the model's waveforms
-match the balance's to about 1% in amplitude and 1 degree in phase (XI, XO and the rail at
-ss_cold, code 7, 366 uA). What was found and taken in: the pads' diodes and the core's
-junctions on XI and XO (ff_hot, code 7 went from 605 to 555 uA against 523 uA) and RF between
-XI and XO. What was found and left out: at ff_hot, code 7 the DAC's current into the rail
-swings from 25 to 31 uA with the rail, while its DC curve moves the model by 0.3 Ohm, and the
+The osc bench seeds the crystal at the model's steady amplitude. At tt the model is within 1%
+of the energy balance at every code and the seeded runs grow at about 1 Ohm, but at ss_cold,
+code 7 the model is 6.3% low and at ff_hot, code 7 3.9% high, and the residual is 10.1 and
+-5.7 Ohm (osc bench, extracted). Near the steady amplitude the large-signal negative
+resistance falls by 0.3 to 0.45 Ohm per uA, so a few percent of amplitude is this many Ohm.
+The balance itself is converged (34.4 and 34.6 Ohm at 525 uA, ff_hot, code 7, with a step of a
+100th and a 400th of a period), and the model's waveforms match the balance's to about 1% in
+amplitude and 1 degree in phase (XI, XO and the rail at ss_cold, code 7, 366 uA). What was
+found and taken in: the pads' diodes and the core's junctions on XI and XO, and RF between XI
+and XO. What was found and left out: at ff_hot, code 7 the DAC's current into the rail swings
+from 25 to 31 uA with the rail, while its DC curve moves the model by 0.3 Ohm, and the
 transistors' circuit loses 0.8 uW outside the gain pair against 0.2 uW in the model. We have
-not found a single element for the rest. The seeded runs are long enough that a residual of
-9 Ohm changes the amplitude by well under 0.1%, so duty, frequency and power are read at the
-model's amplitude, within 6% of the balance's.
+not found a single element for the rest. The attempts are in runs/model_amplitude.md. The
+seeded runs are short enough that a residual of 10 Ohm changes the amplitude by well under
+0.1%, so duty, frequency and power are read at the model's amplitude, within 6.3% of the
+balance's.
 
 gate_down beside EN
 -------------------

@@ -56,40 +56,40 @@ signoff/pending, and the core's own configuration signoff/husk_core.toml says SI
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| neg_res, code 0 | nres | at least 175 Ohm | 361.8 | 262.2 | 522.2 |
-| core_neg_res, code 0 (core configuration) | nres | at least 175 Ohm | 361.8 | 262.2 | 522.2 |
-| osc_power, code 4 | osc | at most 25 uW | 16.11 | | |
-| osc_duty, codes 0 and 7 | osc | 40 to 60% | 53.11 | 54.20 | 53.18 |
-| osc_duty_mismatch, code 0, 8 samples | osc | 40 to 60% | 49.97 to 55.56 | | |
-| osc_frequency_typ, code 4 | osc | 3.998 to 4.002 MHz | 4.00063 | | |
-| osc_frequency, codes 0 and 7 | osc | 3.998 to 4.002 MHz | 4.00071 | 4.00103 | 4.00105 |
+| neg_res, code 0 | nres | at least 175 Ohm | 361.7 | 262.2 | 522.1 |
+| core_neg_res, code 0 (core configuration) | nres | at least 175 Ohm | 361.7 | 262.2 | 522.1 |
+| osc_power, code 4 | osc | at most 25 uW | 16.05 | | |
+| osc_duty, codes 0 and 7 | osc | 40 to 60% | 52.88 | 53.99 | 53.97 |
+| osc_duty_mismatch, code 0, 8 samples | osc | 40 to 60% | 51.93 to 55.64 | | |
+| osc_frequency_typ, code 4 | osc | 3.998 to 4.002 MHz | 4.00060 | | |
+| osc_frequency, codes 0 and 7 | osc | 3.998 to 4.002 MHz | 4.00067 | 4.00095 | 4.00151 |
 | recv_duty_2x | recv | 45 to 55% | 50.92 | 50.84 | 51.06 |
-| recv_duty_1x | recv | 45 to 55% | 50.38 | 50.14 | 50.49 |
-| recv_stress, margin to VDD + 100 mV | recv | at least 0 mV | 22.2 | 19.7 | 30.6 |
+| recv_duty_1x | recv | 45 to 55% | 50.37 | 50.15 | 50.49 |
+| recv_stress, margin to VDD + 100 mV | recv | at least 0 mV | 22.4 | 20.4 | 30.7 |
 | pad_leakage | padleak | at most 1000 nA | | | 66.6 |
 | bias_startup | startup | at most 20 us | 0.62 | 0.55 | 0.87 |
-| model_agreement, code 0 | model | at most 15% | {MA_TT} | {MA_SS} | {MA_FF} |
-| jitter_estimate (stretch, an estimate), worst of codes 0, 4 and 7 | model | at most 50 ps | {JIT_TT} | {JIT_SS} | {JIT_FF} |
+| model_agreement, code 0 | model | at most 15% | 1.15 | 1.28 | 1.26 |
+| jitter_estimate (stretch, an estimate), worst of codes 0, 4 and 7 | model | at most 50 ps | 16.5 | 19.4 | 16.7 |
 
 The project adds rows of its own, from the design review:
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| neg_res_mismatch, code 0, 8 samples | nres | at least 175 Ohm | 343.2 to 375.3 | | |
-| recv_edge_stress, 0.3 ns and 5 ns host edges | recv_edge | at least 0 mV | 19.6 | 28.0 | 17.8 |
-| recv_modechange_stress, EN raised for 1 us during a 2xVDD clock | recv | at least 0 mV | 21.9 | 19.7 | 30.5 |
-| recv_enphase_stress, EN raised and lowered at eleven phases of a 2xVDD clock | recv_enphase | at least 0 mV | -87.9 | -1.1 | -155.7 |
-| xcenlow_stress, EN high, XCEN low, 470 uA motional current | xcenlow | at least 0 mV | -129.4 | -106.1 | -168.7 |
-| host_start_stress, 2xVDD host starting with EN high | recv_host | at least 0 mV | -802.9 | -847.1 | -758.4 |
-| host_burst_stress, 2xVDD bursts 6 us apart with EN high | recv_host | at least 0 mV | -785.4 | -846.9 | -705.5 |
-| host_memory_release, XC back after a 2 ns kick of XI | hostrelease | at most 5 us | 0.27 | 0.27 | no restart |
+| neg_res_mismatch, code 0, 8 samples | nres | at least 175 Ohm | 343.8 to 370.0 | | |
+| recv_edge_stress, 0.3 ns and 5 ns host edges | recv_edge | at least 0 mV | 20.0 | 28.3 | 18.1 |
+| recv_modechange_stress, EN raised for 1 us during a 2xVDD clock | recv | at least 0 mV | 22.0 | 20.4 | 30.6 |
+| recv_enphase_stress, EN raised and lowered at eleven phases of a 2xVDD clock | recv_enphase | at least 0 mV | 22.4 | 20.5 | 30.3 |
+| xcenlow_stress, EN high, XCEN low, 530 uA motional current | xcenlow | at least 0 mV | -215.5 | -242.0 | -254.2 |
+| host_start_stress, 2xVDD host starting with EN high | recv_host | at least 0 mV | -794.0 | -842.8 | -745.2 |
+| host_burst_stress, 2xVDD bursts 6 us apart with EN high | recv_host | at least 0 mV | -780.9 | -843.4 | -697.9 |
+| host_memory_release, XC back after a 2 ns kick of XI | hostrelease | at most 5 us | 0.02 | 0.28 | no restart |
 
 Other figures from the same run, printed by the benches but not judged: at tt, code 4 the
-model's steady motional current is {IM4_MODEL} uA against {IM4_BAL} uA from the energy balance, and
-the run seeded at the model's amplitude grows at {RES4} Ohm; the crystal alone shows {XTAL} Ohm
+model's steady motional current is 360 uA against 361 uA from the energy balance, and
+the run seeded at the model's amplitude grows at 0.8 Ohm; the crystal alone shows 0.17 Ohm
 of numerical loss under the same integration. The seeded runs at the other corners and codes
-are in the Model section below. In receive mode the core draws {RECV_I} uA at tt with XO held at
-{XO_MV} mV. The pad current at ff_hot splits into MN1 4.4 nA, MP1 40.0 nA, the well and gate
+are in the Model section below. In receive mode the core draws 18.7 uA at tt with XO held at
+3.6 mV. The pad current at ff_hot splits into MN1 4.4 nA, MP1 40.0 nA, the well and gate
 switches 22.5 nA and the ESD diode 0.003 nA (runs/padleak_devices.md, schematic, since device
 currents do not survive extraction). FNW's junction leakage is not included, because the kit
 has no N-well to substrate diode model.
@@ -136,16 +136,16 @@ corner, so nothing is typed in from another run:
   slope there, and the squarer's part is nearly all of it.
 
 The model's negative resistance at code 0 agrees with the transistors' .ac figure within
-{MA_MAX}% at every corner (model_agreement). From the same run:
+1.3% at every corner (model_agreement). From the same run:
 
 | Figure (model bench, extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| negative resistance at code 0, model / transistors (Ohm) | {NR_TT} | {NR_SS} | {NR_FF} |
-| critical gm / gm at code 0 (uS) | {GM_TT} | {GM_SS} | {GM_FF} |
-| steady amplitude at codes 0, 4 and 7 (uA) | {AMP_TT} | {AMP_SS} | {AMP_FF} |
-| start-up to 90%, codes 0, 4 and 7 (ms) | {SU_TT} | {SU_SS} | {SU_FF} |
-| phase noise at 1 kHz and 100 kHz, code 4 (dBc/Hz, estimate) | {PN_TT} | {PN_SS} | {PN_FF} |
-| RMS period jitter at XC, codes 0, 4 and 7 (ps, estimate) | {J_TT} | {J_SS} | {J_FF} |
+| negative resistance at code 0, model / transistors (Ohm) | 365.9 / 361.7 | 265.6 / 262.2 | 528.7 / 522.1 |
+| critical gm / gm at code 0 (uS) | 27.7 / 187.7 | 23.0 / 133.1 | 37.8 / 284.1 |
+| steady amplitude at codes 0, 4 and 7 (uA) | 233, 360, 447 | 193, 292, 339 | 264, 448, 544 |
+| start-up to 90%, codes 0, 4 and 7 (ms) | 34.7, 21.4, 20.4 | 51.0, 27.0, 23.4 | 24.6, 19.3, 18.1 |
+| phase noise at 1 kHz and 100 kHz, code 4 (dBc/Hz, estimate) | -94.5, -114.3 | -96.8, -116.6 | -91.3, -111.2 |
+| RMS period jitter at XC, codes 0, 4 and 7 (ps, estimate) | 16.5, 10.9, 8.9 | 19.4, 13.1, 11.3 | 16.7, 10.1, 8.4 |
 
 The oscillation bench seeds the crystal at the model's steady amplitude, as the specification
 asks, and beside it finds the transistors' own steady amplitude by energy balance. The
@@ -153,14 +153,21 @@ residual is the growth of the seeded run's envelope, 2 Lm d(ln Im)/dt, in Ohm:
 
 | osc run (extracted) | model (uA) | energy balance (uA) | residual (Ohm) |
 |---|---|---|---|
-{SEEDED_ROWS}
+| tt, code 0 | 233 | 234 | 1.1 |
+| tt, code 4 | 360 | 361 | 0.8 |
+| tt, code 7 | 447 | 444 | -0.5 |
+| ss_cold, code 0 | 193 | 199 | 3.5 |
+| ss_cold, code 7 | 339 | 362 | 10.1 |
+| ff_hot, code 0 | 264 | 262 | -0.7 |
+| ff_hot, code 7 | 544 | 523 | -5.7 |
 
-The residual is within 5 Ohm at tt at every code and at ss_cold, code 0. At ss_cold, code 7
-and at ff_hot the model's amplitude is off by 4 to 6%, and the negative resistance falls
-steeply there (about 0.3 to 0.45 Ohm per uA), so the residual reaches {RES_WORST} Ohm. doc/failures.rst
-gives what was found about the cause. The model's start-up times assume the same curve, so
-they are short by about that share at those corners. Under mismatch the model's gain-pair
-tables stay nominal, so the eight osc samples at tt, code 0 show residuals up to {RES_MM} Ohm.
+The residual is within 5 Ohm at tt at every code and at code 0 of ss_cold and ff_hot. At
+code 7 the model's amplitude is 6.3% low at ss_cold and 3.9% high at ff_hot, and the negative
+resistance falls steeply there (about 0.3 to 0.45 Ohm per uA), so the residual reaches
+10.1 Ohm. runs/model_amplitude.md records the attempts, and doc/failures.rst what was
+found about the cause. The model's start-up times at those two points rest on the same curve.
+Under mismatch the model's gain-pair tables stay nominal while the core's pair draws its
+mismatch, so the eight osc samples at tt, code 0 show residuals up to 15.1 Ohm.
 
 ## Receive robustness
 
@@ -316,17 +323,17 @@ size when the file is opened and raises on anything cut or garbled.
 
 The circuit faults are drawn and extracted again before their rows run, since the drawn core
 follows the cells. amp_offset_leg moves the model's figures too. Drawn, extracted and run
-through the model bench at tt (outside CI), it takes gm at code 0 from {F_GM} uS, the model's
-negative resistance from {F_NR} Ohm (transistors {F_NR_AC} Ohm), the start-up time at code 0
-from {F_SU} ms and the steady amplitude at code 0 from {F_AMP} uA.
+through the model bench at tt (outside CI), it takes gm at code 0 from 187.7 to 26.1 uS, the model's
+negative resistance from 365.9 to 51.5 Ohm (transistors 361.7 to 47.3 Ohm), the start-up time at code 0
+from 34.7 to 623.7 ms and the steady amplitude at code 0 from 233 to 117 uA.
 
 ## Not yet met or built
 
 signoff/pending is the one list of what is open, and CI prints it. In short:
 
-- At ss_cold, code 7 and at ff_hot the model's steady amplitude is 4 to 6% off the energy
-  balance's, so the run seeded there grows or decays at up to {RES_WORST} Ohm, beyond the 5 Ohm
-  aimed for (doc/failures.rst). No row judges it.
+- At code 7 of ss_cold and ff_hot the model's steady amplitude is 6.3% and 3.9% off the
+  energy balance's, so the run seeded there grows or decays at up to 10.1 Ohm, beyond the
+  5 Ohm aimed for (runs/model_amplitude.md, doc/failures.rst). No row judges it.
 - In oscillation at code 7 the sine takes XI below VSS, so devices on XI and XP see up to
   VDD + 0.27 V (xcenlow_stress). The amplitude is not regulated.
 - A host that starts or resumes while EN is high overstresses the first edge

@@ -17,7 +17,7 @@ level. Amplitude regulation, or a higher DC level at XP, is the next step.
 
 Since the osc bench's energy balance has the crystal's C0 in place, its steady amplitude at
 code 7 and ff_hot is 523 uA, so the bench now holds 530 uA. On the extracted core that gives
--215.5 mV at tt, -242.0 mV at ss_cold and -254.3 mV at ff_hot (xcenlow bench, extracted). The
+-215.5 mV at tt, -242.0 mV at ss_cold and -254.2 mV at ff_hot (xcenlow bench, extracted). The
 worst devices are the well switch from XI to FNW (gate-drain 1.516 V at tt, gate-source 1.674 V
 at ff_hot) and the gain PMOS (gate-drain 1.422 V at ss_cold). No further attempt was made at
 530 uA.

@@ -1,0 +1,39 @@
+# Model's steady amplitude against the energy balance
+
+The osc bench seeds the crystal at the model's steady amplitude and prints the energy
+balance's amplitude beside it, and the seeded run's residual growth in Ohm. We aimed for a
+residual within 5 Ohm at every corner and code of the osc rows. Each attempt below changed the
+model's describing function of the current-starved inverter (husk/model.py). Every figure is
+on the extracted core. The early attempts were judged in scratch runs of the model on one
+corner's parameters against balance runs of the osc bench at the same corner (tt, code 4:
+288, 189, 113, 67 and 22 Ohm at 150, 200, 250, 300 and 400 uA, steady at 361 uA).
+
+| Attempt | What changed | Figure |
+|---|---|---|
+| 1 | one-harmonic balance: XI, XO and a held rail as sines, the gain pair's fundamental from its DC tables, linear terms making up the .ac gm and gds | tt, code 4: steady 234 uA against 362 uA; the held rail keeps the .ac gm's quadrature part at full size at any swing |
+| 2 | as 1, with the rail riding on its bypass (its capacitance from the rail's .ac swing) | tt, code 4: steady 275 uA; 0.8 degree of XO's phase away from the balance's waveforms is 30 Ohm here |
+| 3 | as 2, with harmonics on XO and the rail iterated | does not converge above 260 uA, since the NMOS's triode conductance is larger than C2's admittance at the harmonics |
+| 4 | the reduced network (C1, C2, C3, the rail's bypass, the pair's tables) stepped through whole cycles with a cosine motional current, still with the linear make-up terms | about 37 Ohm above the balance from 150 to 400 uA at tt, code 4; the make-up terms never compress and feed the arm 1.6 uW at 300 uA |
+| 5 | as 4 without the make-up terms; tables read in asinh(I) along the gate voltage | tt, code 4: 369 against 362 uA (residual -2.4 Ohm); ss_cold, code 0: 193 against 199 uA (3.8 Ohm); ff_hot, code 7: 605 against 523 uA (-23.3 Ohm) |
+| 6 | as 5, with the DC currents that leave XI and XO through the pads' diodes and the core's junctions | ff_hot, code 7: 555 against 523 uA (-9.2 Ohm); ff_hot, code 0: 272 against 263 uA (-5.2 Ohm); ss_cold, code 7: 342 against 362 uA (8.9 Ohm) |
+| 7 | as 6, with RF between XI and XO instead of inside XI's DC load, and nominal tables in mismatch samples | see the table below |
+
+Tried and not kept: the DAC's DC current against the rail's level moved ff_hot, code 7 from
+42.0 to 41.7 Ohm at 525 uA (balance 34.4 Ohm); the rail's .ac conductance as a linear loss moved
+it to 38.0 Ohm but took tt, code 4 from 67.4 to 74.9 Ohm at 300 uA (balance 67.3 Ohm).
+
+Attempt 7, from the sign-off run of signoff/husk.toml (osc bench, extracted):
+
+| Run | Model (uA) | Energy balance (uA) | Model against balance | Residual (Ohm) |
+|---|---|---|---|---|
+| tt, code 0 | 233.4 | 234.2 | -0.3% | 1.1 |
+| tt, code 4 | 360.3 | 361.2 | -0.3% | 0.8 |
+| tt, code 7 | 446.6 | 443.6 | 0.7% | -0.5 |
+| ss_cold, code 0 | 193.2 | 199.3 | -3.1% | 3.5 |
+| ss_cold, code 7 | 339.3 | 362.2 | -6.3% | 10.1 |
+| ff_hot, code 0 | 264.4 | 262.1 | 0.9% | -0.7 |
+| ff_hot, code 7 | 543.8 | 523.5 | 3.9% | -5.7 |
+
+The eight mismatch samples at tt, code 0 give residuals from -5.0 to 15.1 Ohm, since the
+model's tables stay nominal while the core's pair draws its mismatch. ss_cold, code 7 and
+ff_hot, code 7 stay above 5 Ohm. doc/failures.rst gives what was found about the cause.
