@@ -137,8 +137,11 @@ bench, corner and netlist are named.
        and clears through a leak. Not enough at ff_hot: after a kick the keeper still pumps
        XI through MN1, XI's tops pass VDD by a threshold each cycle, and GATE_LOW is lifted
        back above the detector's trip through Xgate_block, so the keeper stays armed and XC
-       does not restart. XC runs again 3.0 us after the kick at tt and 0.28 us at ss_cold
-       (hostrelease bench, schematic). Still open.
+       does not restart. XC runs again 0.02 us after the kick at tt and 0.28 us at ss_cold
+       (hostrelease bench, extracted). A keeper latch that is set only in a boost window and
+       cleared once XP falls met all three corners on the schematic, but its ff_hot receive
+       runs start from an unstable DC state and miss recv_edge_stress, so it is not taken
+       (runs/host_memory_release.md). Still open.
      - hostrelease bench, row host_memory_release (at most 5 us, pending)
    * - R6
      - medium

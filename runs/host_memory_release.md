@@ -111,3 +111,6 @@ Not run:
 - the osc bench at any corner but ss_cold, or at any code but 0
 - the crossings
 - the planted faults
+
+Attempt 3b's cell change is not in the project's cells. Its ff_hot receive runs start from the
+unstable DC solution and miss recv_edge_stress, and the drawn core lacks its eleven devices.
