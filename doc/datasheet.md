@@ -109,7 +109,7 @@ Rows not met:
 - xcenlow_stress, missed: -254.2 mV (at least 0) at ff_hot; 3 values from -254.2 to -215.5, 3 outside. signoff/pending: XI and XP swing below VSS at 530 uA of motional current, just above the energy balance's steady amplitude at ff_hot, code 7 (523 uA with C0 in place), so the well switch from XI to FNW and the gain PMOS see up to VDD + 0.35 V; -215.5 mV at tt, -242.0 mV at ss_cold, -254.2 mV at ff_hot (xcenlow bench, extracted; worst the well switch gate-source at ff_hot, gain PMOS gate-drain at ss_cold); four recorded attempts at 400 to 470 uA on the schematic, best -107 mV at ss_cold, -130 mV at tt and -169 mV at ff_hot (runs/xcenlow_stress.md). The amplitude is not regulated.
 - host_start_stress, missed: -842.8 mV (at least 0) at ss_cold; 3 values from -842.8 to -745.2, 3 outside. signoff/pending: design review R6 and DR11: a 2xVDD host that starts while EN is high meets MP1's gate at VSS, so XP and the squarer's input reach about 2 V on the first edge; -794.0 mV at tt, -842.8 mV at ss_cold, -745.2 mV at ff_hot (recv_host bench, extracted); three recorded attempts, best -790.4 mV at tt on the schematic (runs/recv_edge_stress.md).
 - host_burst_stress, missed: -843.4 mV (at least 0) at ss_cold; 3 values from -843.4 to -697.9, 3 outside. signoff/pending: design review DR11: the same first-edge overstress when a 2xVDD burst resumes after 6 us with EN high; -780.9 mV at tt, -843.4 mV at ss_cold, -697.9 mV at ff_hot (recv_host bench, extracted); three recorded attempts, best -790.2 mV at tt on the schematic (runs/recv_edge_stress.md).
-- host_memory_release, not measured: 1 of 3 runs gave no value: at ff_hot, the measure t_edge found nothing, and other figures rest on it; see build/signoff/husk/spec/hostrelease/ff_hot/run.log. signoff/pending: design review R5: after a 2 ns kick of XI to 0.5 V above VDD while oscillating at 362 uA, XC does not restart at ff_hot, since the keeper pumps XI and is re-armed every cycle, so the bench's measure finds no edge; 0.02 us at tt and 0.28 us at ss_cold (hostrelease bench, extracted); attempts 2 and 3b of runs/recv_edge_stress.md ran it on the schematic, and attempt 2 met all three corners (1.77 us at ff_hot) but missed the EN-change row by up to 702 mV.
+- host_memory_release, not measured: 1 of 3 runs gave no value: at ff_hot, the measure t_edge found nothing, and other figures rest on it; see build/signoff/husk/spec/hostrelease/ff_hot/run.log. signoff/pending: design review R5: after a 2 ns kick of XI to 0.5 V above VDD while oscillating at 362 uA, XC does not restart at ff_hot, since the armed keeper pumps XI through MN1 and XI's tops re-arm it every cycle, so the bench's measure finds no edge; 0.02 us at tt and 0.28 us at ss_cold (hostrelease bench, extracted); three recorded attempts on the schematic (runs/host_memory_release.md), best 0.27 / 0.28 / 2.77 us with a keeper latch of eleven devices, whose ff_hot receive runs start from an unstable DC state and miss recv_edge_stress by 219 mV, so it is not taken.
 <!-- end of block characteristics -->
 
 Other figures that the benches print are not judged by any row, but a SoC team will want them:
