@@ -183,12 +183,14 @@ overstressed MP1's gate switch. A small PMOS on EN now holds gate_down at GATE_L
 low, so EN's rise shares no charge with it, and gate_down runs on its row's lowest track, under
 the supply's and away from EN's (runs/recv_enphase_stress.md, recv_enphase_stress).
 
-Two cases stay open. A host that starts while EN is already high meets MP1 with its gate at VSS, so the first edge passes through MP1 to XP and
-the squarer's input reaches about 2 V before the gate tracker acts; a detector of XI above VDD
+Two cases stay open. A host that starts while EN is already high meets MP1 with its gate at
+VSS, so the first edge passes through MP1 to XP and the squarer's input reaches about 2 V before the gate tracker acts; a detector of XI above VDD
 is too late here by construction, because MP1's gate-source passes the limit once XI passes
 VDD by 0.1 V. And at ff_hot a 2 ns kick of XI while oscillating arms the keeper, which then
 pumps XI through MN1 and re-arms itself every cycle, so XC does not restart. The three
-recorded attempts at the input's control are in runs/recv_edge_stress.md. The drawn core first
+recorded attempts at the input's control are in runs/recv_edge_stress.md, and three more at the
+release in runs/host_memory_release.md. The best of those met the release on the schematic,
+but its receive runs at ff_hot start from an unstable DC state, so it is not taken. The drawn core first
 missed the receive rows by up to 60 mV, since the wiring couples the input's fast logic nodes,
 and the changes that closed them are in runs/extracted_receive.md.
 
@@ -334,10 +336,11 @@ signoff/pending is the one list of what is open, and CI prints it. In short:
 - At code 7 of ss_cold and ff_hot the model's steady amplitude is 6.3% and 3.9% off the
   energy balance's, so the run seeded there grows or decays at up to 10.1 Ohm, beyond the
   5 Ohm aimed for (runs/model_amplitude.md, doc/failures.rst). No row judges it.
-- In oscillation at code 7 the sine takes XI below VSS, so devices on XI and XP see up to
-  VDD + 0.27 V (xcenlow_stress). The amplitude is not regulated.
+- In oscillation at code 7 the sine takes XI below VSS, so at 530 uA the well switch and the
+  gain PMOS see up to VDD + 0.35 V (xcenlow_stress). The amplitude is not regulated.
 - A host that starts or resumes while EN is high overstresses the first edge
   (host_start_stress, host_burst_stress), and at ff_hot the oscillator does not restart after
-  a kick of XI (host_memory_release). Three attempts are recorded in runs/recv_edge_stress.md.
-- The receive stress margin is 19.7 to 30.6 mV, short of the plan's 50 mV design target, and
+  a kick of XI (host_memory_release). The attempts are recorded in runs/recv_edge_stress.md
+  and runs/host_memory_release.md.
+- The receive stress margin is 20.4 to 30.7 mV, short of the plan's 50 mV design target, and
   the bias start-up branch draws 16 nA at ff_hot against a 10 nA target. Neither is a limit.
