@@ -292,11 +292,7 @@ def amplifier(parameters, tables, loads=None):
     with the PMOS's gm and gds from its table at the operating point.
     """
     nmos, pmos = tables
-    step = 1e-3
-    source_gate = parameters.rail - parameters.xp_dc
-    source_drain = parameters.rail - parameters.xo_dc
-    gm = (pmos(source_gate + step, source_drain) - pmos(source_gate - step, source_drain)) / (2 * step)
-    gds = (pmos(source_gate, source_drain + step) - pmos(source_gate, source_drain - step)) / (2 * step)
+    gm, gds = pmos.slopes(parameters.rail - parameters.xp_dc, parameters.rail - parameters.xo_dc)
     ratio = parameters.rail_ratio
     admittance = (gm * (1 - ratio) - gds * ratio) / ratio
     capacitance = float(np.imag(admittance)) / (2 * math.pi * FREQ)

@@ -17,6 +17,9 @@ NOISE_SWEEP = (1e3, 1e9, 20)
 OFFSETS = np.geomspace(10, 1e6, 51)
 SENSE = 1e3
 
+# the nres bench's arrangement: crystal without its motional arm, 1 A from XO's pin into XI's
+STATIC_ARM = "Xcrystal PXI PXO crystal_static\nItest PXO PXI dc 0 ac 1"
+
 
 def transistor_sweeps():
     """The nres bench's .ac measurement at each code: 1 A between the pins, motional arm removed."""
@@ -25,7 +28,7 @@ def transistor_sweeps():
         control += [fixture.set_trim(code), "op",
                     f"ac lin {SWEEP[2]} {SWEEP[0]:g} {SWEEP[1]:g}",
                     f"write nres_{code}.raw v(pxi) v(pxo)"]
-    simulate("nres", fixture.fixture("Xcrystal PXI PXO crystal_static\nItest PXO PXI dc 0 ac 1", trim=0),
+    simulate("nres", fixture.fixture(STATIC_ARM, trim=0),
              "\n".join(control))
     sweeps = {}
     for code in CODES:
@@ -47,7 +50,7 @@ def noise_spectra(codes, squarer_input):
                         f"setplot noise{2 * len(runs) + 1}",
                         f"write noise_{name}_{code}.raw onoise_spectrum"]
             runs.append((name, code))
-    log = simulate("noise", fixture.fixture("Xcrystal PXI PXO crystal_static\nItest PXO PXI dc 0 ac 1", trim=codes[0]),
+    log = simulate("noise", fixture.fixture(STATIC_ARM, trim=codes[0]),
                    "\n".join(control))
     if "KLU" in log or "SPARSE" not in log:
         raise SimulationError("noise: the run did not use the Sparse solver, and KLU breaks .noise")

@@ -94,9 +94,7 @@ def balance_amplitude(first):
 
 def bracket_estimate(first, second):
     """Interpolate log(Im) linearly in resistance between two balance points on either side of Rm."""
-    (im_a, r_a), (im_b, r_b) = first, second
-    share = (r_a - RM) / (r_a - r_b)
-    return math.exp(math.log(im_a) + share * math.log(im_b / im_a))
+    return model.crossing_current(first, second, RM)
 
 
 def model_amplitude():

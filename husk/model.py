@@ -70,6 +70,27 @@ class Network:
         return replace(self, gm=magnitude * self.gm / abs(self.gm))
 
 
+def _bisect_rising(function, target, low, high, steps=50):
+    """x in [low, high] where the rising function's value is target, by bisection; None if not bracketed."""
+    if low > high or function(low) > target or function(high) < target:
+        return None
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def crossing_current(first, second, rm):
+    """Where the negative resistance crosses rm between two (current, resistance) points,
+    linear in resistance against log current."""
+    (im_a, r_a), (im_b, r_b) = first, second
+    share = (r_a - rm) / (r_a - r_b)
+    return math.exp(math.log(im_a) + share * math.log(im_b / im_a))
+
+
 # Three-point equations, "Radiation-tolerant voltage-controlled crystal oscillator (VCXO) in
 # 130 nm CMOS for PLLs in high energy physics experiments", Section IV.B, solved by nodal
 # analysis so that gds and a complex gm are kept.
@@ -99,14 +120,11 @@ def critical_gm(network, rm, freq, steps=80):
     gm_peak, r_max = peak_negative_resistance(network, freq)
     if r_max <= rm:
         raise ModelError(f"{rm} ohm is above the largest negative resistance, {r_max:.4g} ohm")
-    low, high = math.log(1e-12), math.log(gm_peak)
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if negative_resistance(network.with_gm(math.exp(middle)), freq) < rm:
-            low = middle
-        else:
-            high = middle
-    return math.exp((low + high) / 2)
+    resistance = lambda log_gm: float(negative_resistance(network.with_gm(math.exp(log_gm)), freq))
+    log_gm = _bisect_rising(resistance, rm, math.log(1e-12), math.log(gm_peak), steps)
+    if log_gm is None:
+        raise ModelError(f"{rm} ohm is not reached between 1 pS and the peak's {gm_peak:.4g} S")
+    return math.exp(log_gm)
 
 
 def pulling_ppm(network, crystal):
@@ -128,16 +146,10 @@ def oscillation_frequency(network, crystal, steps=60):
         z = nres.three_point_impedance(steady.gm, steady.gds, steady.c1, steady.c2, steady.c3, freq)
         return omega * crystal.lm - 1 / (omega * crystal.cm) + float(np.imag(z))
 
-    low, high = crystal.fs, crystal.fs * (1 + 1e-2)
-    if reactance(low) > 0 or reactance(high) < 0:
+    frequency = _bisect_rising(reactance, 0.0, crystal.fs, crystal.fs * (1 + 1e-2), steps)
+    if frequency is None:
         raise ModelError("no frequency within 1% above fs cancels the reactance")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if reactance(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return frequency
 
 
 def power(supply_current, vdd):
@@ -292,23 +304,10 @@ class Amplifier:
 def balanced_rail(nmos, pmos, xp_dc, xo_dc, vdd):
     """The rail level at which the PMOS table carries what the NMOS table does at the operating point."""
     bias = float(nmos(xp_dc, xo_dc))
-    rail = _solve_mean(lambda level: float(pmos(level - xp_dc, level - xo_dc)), bias, max(xp_dc, xo_dc), vdd)
+    rail = _bisect_rising(lambda level: float(pmos(level - xp_dc, level - xo_dc)), bias, max(xp_dc, xo_dc), vdd)
     if rail is None:
         raise ModelError(f"no rail below {vdd} V carries the NMOS's {bias:.4g} A")
     return rail
-
-
-def _solve_mean(function, target, low, high, steps=50):
-    """x in [low, high] where the rising function's value is target, by bisection."""
-    if low > high or function(low) > target or function(high) < target:
-        return None
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if function(middle) < target:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
 
 
 def small_signal_gains(amplifier, freq):
@@ -412,9 +411,7 @@ def steady_amplitude(network, amplifier, pass_ratio, crystal, freq, swing_limit,
         first = below[0]
         if sweep == 0:
             currents = np.geomspace(currents[first - 1], currents[first], fine)
-    (im_a, r_a), (im_b, r_b) = (currents[first - 1], resistance[first - 1]), (currents[first], resistance[first])
-    share = (r_a - crystal.rm) / (r_a - r_b)
-    return math.exp(math.log(im_a) + share * math.log(im_b / im_a))
+    return crossing_current((currents[first - 1], resistance[first - 1]), (currents[first], resistance[first]), crystal.rm)
 
 
 # Noise. Leeson's model as the reference gives it in Section II, equation (1):
