@@ -1,5 +1,5 @@
 * HUSK Pierce amplifier: current-starved inverter with binary trim
-.subckt husk_amp VDD VSS XP XO PBIAS EN TRIM0 TRIM1 TRIM2
+.subckt husk_amp VDD VSS XP XO PAMP EN TRIM0 TRIM1 TRIM2
 
 * mode and trim decode
 Xen_n ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -20,35 +20,35 @@ Xsel2_pb SEL2B TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * current DAC, unit = bias mirror device (w=2u l=2u)
 * One instance a unit, so that the layout can interleave the legs and each unit draws its own
 * mismatch.
-Xdac_off_u1 d_off PBIAS VDD VDD sg13_lv_pmos w=2u l=2u   ; offset leg I0, 8 units, about 4 uA at tt
-Xdac_off_u2 d_off PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_off_u3 d_off PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_off_u4 d_off PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_off_u5 d_off PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_off_u6 d_off PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_off_u7 d_off PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_off_u8 d_off PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_1x_u1 d_1x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u   ; 1x leg Ilsb, 3 units, about 1.5 uA
-Xdac_1x_u2 d_1x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_1x_u3 d_1x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_2x_u1 d_2x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u   ; 2x leg, 6 units
-Xdac_2x_u2 d_2x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_2x_u3 d_2x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_2x_u4 d_2x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_2x_u5 d_2x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_2x_u6 d_2x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_4x_u1 d_4x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u   ; 4x leg, 12 units
-Xdac_4x_u2 d_4x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_4x_u3 d_4x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_4x_u4 d_4x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_4x_u5 d_4x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_4x_u6 d_4x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_4x_u7 d_4x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_4x_u8 d_4x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_4x_u9 d_4x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_4x_u10 d_4x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_4x_u11 d_4x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-Xdac_4x_u12 d_4x PBIAS VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_off_u1 d_off PAMP VDD VDD sg13_lv_pmos w=2u l=2u   ; offset leg I0, 8 units, about 4 uA at tt
+Xdac_off_u2 d_off PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_off_u3 d_off PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_off_u4 d_off PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_off_u5 d_off PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_off_u6 d_off PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_off_u7 d_off PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_off_u8 d_off PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_1x_u1 d_1x PAMP VDD VDD sg13_lv_pmos w=2u l=2u   ; 1x leg Ilsb, 3 units, about 1.5 uA
+Xdac_1x_u2 d_1x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_1x_u3 d_1x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_2x_u1 d_2x PAMP VDD VDD sg13_lv_pmos w=2u l=2u   ; 2x leg, 6 units
+Xdac_2x_u2 d_2x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_2x_u3 d_2x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_2x_u4 d_2x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_2x_u5 d_2x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_2x_u6 d_2x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_4x_u1 d_4x PAMP VDD VDD sg13_lv_pmos w=2u l=2u   ; 4x leg, 12 units
+Xdac_4x_u2 d_4x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_4x_u3 d_4x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_4x_u4 d_4x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_4x_u5 d_4x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_4x_u6 d_4x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_4x_u7 d_4x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_4x_u8 d_4x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_4x_u9 d_4x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_4x_u10 d_4x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_4x_u11 d_4x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
+Xdac_4x_u12 d_4x PAMP VDD VDD sg13_lv_pmos w=2u l=2u
 Xsw_off VRAIL ENB d_off VDD sg13_lv_pmos w=1u l=0.13u
 Xsw_1x VRAIL SEL0B d_1x VDD sg13_lv_pmos w=1u l=0.13u
 Xsw_2x VRAIL SEL1B d_2x VDD sg13_lv_pmos w=1u l=0.13u
