@@ -8,9 +8,10 @@ CROSSING_BENCHES ?= nres recv recv_edge padleak startup
 
 .PHONY: sim crossings check install test gds signoff pending padleak-devices layout-picture netlists latchup extracted datasheet datasheet-check clean
 
-# main job: oscillation and receive at typical. Both benches always run. A row that misses is
-# listed at the end and leaves the exit status at 0; a run that gives no figure makes it 1.
-sim:
+# main job: oscillation and receive at typical on the drawn core, built here first. Both benches
+# always run. A row that misses is listed at the end and leaves the exit status at 0; a run that
+# gives no figure makes it 1.
+sim: install gds extracted
 	@mkdir -p build/sim; failed=0; \
 	for bench in osc recv; do \
 		options=$$([ $$bench = osc ] && echo "--samples 0 --at trim=4"); \
@@ -39,6 +40,8 @@ check:
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,doc]'
+	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check klayout
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -273,10 +273,21 @@ class Core:
                     for end in ends]
             pads.append(ends)
             right = max(right, x + frame.width() / 1000)
+        # a join whose net other devices use (a divider's tap) is brought up to its track too
+        taps = []
+        outside = [nets for name, (_, nets, _) in self.devices.items() if name not in names]
         for index in range(len(chain) - 1):
             side = 1 if index % 2 == 0 else 0
             lower, upper = pads[index][side], pads[index + 1][side]
             self.rect(METAL1, lower.left, lower.bottom, lower.right, upper.top)
+            joint = chain[index][1][1]
+            if any(joint in nets for nets in outside):
+                # beside the pad column, since the chain's own ends rise through it
+                tap_x, tap_y = (lower.right + 0.45, (lower.top + upper.bottom) / 2) if side == 0 \
+                    else (lower.left - 0.45, (lower.top + upper.bottom) / 2)
+                self.rect(METAL1, min(tap_x, lower.center().x), tap_y - 0.15, max(tap_x, lower.center().x), tap_y + 0.15)
+                self.via1(tap_x, tap_y)
+                taps.append((joint, tap_x, tap_y))
 
         # chain ends: the first segment's left pad through a stub, so that its Metal2 clears the others
         first = pads[0][0]
@@ -288,6 +299,7 @@ class Core:
         last = pads[-1][last_side]
         self.via1(last.center().x, last.center().y)
         terminals.append((chain[-1][1][1], last.center().x, last.center().y))
+        terminals += taps
         top = y + (len(chain) - 1) * pitch + 1.0
         return terminals, right, top
 
@@ -629,6 +641,30 @@ def bias_passives(core, x, y):
     return core.row([("resistors", "xbias.xrs"), "xbias.xsu_lift"], y, "passive")
 
 
+def regulation(core, x, y):
+    """The steal units in one row with the DET diode in the middle, so that the mirror's gain
+    holds against a gradient along the row; the copy mirror and its cascodes in pairs side by
+    side; the detector pair and the PAMP copy each between dummies."""
+    core.left = x
+    steal = [f"xalc.xsteal_u{index}" for index in range(1, 9)]
+    y = core.row([("dummy", "0.5u", "16u")] + steal[:4] + ["xalc.xdet_diode"] + steal[4:]
+                 + [("dummy", "0.5u", "16u")], y, "n")
+    y = core.row(["xalc.xen_n", "xalc.xdz_in", "xalc.xdz_out", ("dummy", "2u", "8u"), "xalc.xcopy_in",
+                  "xalc.xcopy_out", ("dummy", "2u", "8u"), "xalc.xcopy_cas_in", "xalc.xcopy_cas_out"], y, "n")
+    # Xcopy_src and Xpamp_diode set PAMP against PBIAS, and the pair sets the valley, so each
+    # pair is matched
+    return core.row(["xalc.xen_p", "xalc.xref_top_sw", "xalc.xtail_sw", "xalc.xcopy_sw", "xalc.xpamp_off",
+                     "xalc.xtail_src", ("dummy", "2u", "1u"), "xalc.xpair_xp", "xalc.xpair_ref",
+                     ("dummy", "2u", "1u"), ("dummy", "2u", "16u"), "xalc.xcopy_src", "xalc.xpamp_diode",
+                     ("dummy", "2u", "16u")], y, "p", "VDD")
+
+
+def regulation_reference(core, x, y):
+    """The VDD/7 divider as one chain of like segments, so that its ratio holds at every corner."""
+    core.left = x
+    return core.row([("resistors",) + tuple(f"xalc.xref_r{index}" for index in range(1, 15))], y, "passive")
+
+
 def squarer(core, x, y):
     """Replica beside the NAND in the same orientation."""
     core.left = x
@@ -650,7 +686,7 @@ def squarer_bias_resistor(core, x, y):
 
 
 PORTS = ["VDD", "VSS", "XI", "XO", "EN", "TRIM0", "TRIM1", "TRIM2", "XCEN", "XC"]
-PROBED = ["XP", "PBIAS", "xtolerant.FNW", "xtolerant.GATE", "xsquarer.SQIN", "xamp.VRAIL", "xsquarer.VREF",
+PROBED = ["XP", "PBIAS", "PAMP", "xalc.DET", "xalc.VREF", "xtolerant.FNW", "xtolerant.GATE", "xsquarer.SQIN", "xamp.VRAIL", "xsquarer.VREF",
           "xsquarer.NDO", "xbias.NSRC", "xbias.NGATE", "xbias.SUON"]
 COLUMN_GAP = 4.0
 
@@ -678,12 +714,14 @@ def beside(core, y, left, right):
 
 def build():
     """Floorplan, bottom to top: the bias start-up stack, the unit row with the bias pair, the
-    rail bypass with the decode, RF, then the gain pair and tolerant input beside the squarer,
+    rail bypass with the decode, the amplitude regulation and its divider, RF, then the gain pair and tolerant input beside the squarer,
     so that XP stays short, and the squarer's bias resistor on top."""
     core = Core()
     y = beside(core, 0.0, [startup_pulls], [])
     y = beside(core, y, [unit_row], [bias_pair, bias_passives])
     y = beside(core, y, [rail_bypass], [amplifier_decode])
+    y = beside(core, y, [regulation], [])
+    y = beside(core, y, [regulation_reference], [])
     y = beside(core, y, [feedback_resistor], [])
     y = beside(core, y, [gain_pair, tolerant], [squarer])
     beside(core, y, [squarer_bias_resistor], [])
