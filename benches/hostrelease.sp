@@ -25,7 +25,7 @@ Cload_xo PXO 0 20p
 Xload XC VDD VSS xc_load
 
 * motional current, switched on after the operating point as in the XCEN-low bench
-Barm PXI PXO I=362u*cos(6.28318531*4e6*time)*u(time-1e-12)
+Barm PXI PXO I=160u*cos(6.28318531*4e6*time)*u(time-1e-12)
 
 * The kick starts where XI crosses its mean and is sized from VDD. It is 1.6 times what the
 * 21 pF on PXI needs for VDD + 0.1 V in 1 ns, because the tolerant input clamps XI near VDD
@@ -36,7 +36,7 @@ Ikick 0 PXI pwl(0 0 3.1u 0 3.1001u {(vdd+0.1)*33m} 3.1009u {(vdd+0.1)*33m} 3.101
 .control
 set num_threads=1
 option method=trap
-tran 0.83n 11u 0 0.83n
+tran 0.83n 18u 0 0.83n
 meas tran xi_kick_max max v(xi) from=3.09u to=3.11u
 let kick_above_vdd_mv = 1000*(xi_kick_max - v(vdd)[0])
 echo kick_above_vdd_mv = $&kick_above_vdd_mv
@@ -48,7 +48,7 @@ let period = 250n
 meas tran t_previous when v(xc)=vmid rise=1 from=3.1u
 let t_settled = t_previous
 let count = 2
-while count le 28
+while count le 24
   meas tran t_edge when v(xc)=vmid rise=$&count from=3.1u
   if abs(t_edge - t_previous - period) gt 0.01*period
     let t_settled = t_edge
