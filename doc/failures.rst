@@ -316,3 +316,59 @@ drawn core EN's rise lifted gate_down by about 100 mV through 7.4 fF of parallel
 both the EN-phase and the mode-change rows missed by up to 7 mV (recv_enphase and recv benches,
 extracted). gate_down now takes its row's lowest track, under the supply's, which cuts the
 coupling to 1.3 fF and the lift to about 20 mV.
+
+Oscillation overstressing MN1
+-----------------------------
+
+Without regulation the amplitude was set only by the starved inverter's limiting, so it grew
+with the trim code. At code 4 the sine took XI to -0.10 V at tt and -0.25 V at ff_hot, and
+MN1's gate-drain reached 1.59 V there, while the core spent 16 uW (extracted core, runs of
+the osc bench's seeded deck with the stress extractor). No row judged stress in oscillation.
+husk_alc now holds XP's lowest level near 0.1 V at every code and corner, and the row
+osc_stress judges every device in the osc bench's seeded run.
+
+PAMP off PBIAS through the NMOS mirror's drain voltage
+------------------------------------------------------
+
+The first husk_alc copied PBIAS onto PAMP through a plain NMOS mirror. At 60 nA a 2/8 um
+lv NMOS carries 28% more at 0.75 V of drain voltage than at 0.19 V, so PAMP sat 16 mV below
+PBIAS with the detector idle and the DAC ran 40% over its code's current (scratch operating
+point at tt, code 4, schematic). The mirror is now cascoded, and PAMP is within 1 mV of PBIAS
+at tt and ss_cold and within 5 mV at ff_hot.
+
+Steal mirror leaking at ff_hot
+------------------------------
+
+With the detector's diode and its eight steal units at 1/2 um, the lv NMOS at ff and 85 C
+carries about 7 nA at a gate voltage of 12 mV, and the idle diode sits at about that voltage.
+The steal units, at a higher drain voltage than the diode, took 54 nA of the copy's 90 nA, and
+PAMP sat 48 mV above PBIAS at rest (scratch operating point at ff_hot, code 0, schematic). The
+units are now 0.5/16 um, and a dead zone from the pair's reference side (a sixteenth of its
+current, sunk from DET) holds DET at VSS until the XP side's current passes it.
+
+A PTAT reference for the valley
+-------------------------------
+
+The first reference was a PTAT current from the bias into rhigh. It rose from 0.125 V at
+ss_cold to 0.197 V at ff_hot, while XP's operating point falls from 0.47 V to 0.34 V, so at
+code 7 the regulated valley sat near 0.045 V at ss_cold and the regulator cut the DAC almost
+entirely at ff_hot (scratch balance runs, 20 us, schematic). VREF is now VDD/7 from a divider
+of like rhigh segments, which moves only with the supply.
+
+Release measured past the end of the run
+----------------------------------------
+
+At the regulated amplitude the kick of the hostrelease bench still sets the host memory, but
+XC now stops until the memory releases, since the sine at XP no longer crosses the receive
+path's trip point. The bench counted 28 rising edges of XC after the kick in an 11 us run,
+which no longer fit, so the measurement failed at tt and ff_hot. The run is now 18 us and the
+bench checks 24 edges.
+
+Pad-current operating point at ss
+---------------------------------
+
+On the extracted core with husk_alc drawn, the padleak deck's operating point at ss_cold
+(EN low, XI at 2xVDD) failed: gmin and source stepping both stopped with singular-matrix
+warnings at rhigh joints, and no single node with a 1 GOhm shunt to ground helped. The same
+deck converged on the schematic and on the previous drawn core. A shunt of 1 POhm from every
+node (option rshunt) makes it converge and adds about 2 fA a node, far below the figure.
