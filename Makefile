@@ -3,8 +3,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CROSSINGS := ss_cold_1v32,ff_hot_1v08,ss_bcs_cold_1v08,ss_bcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32
-CROSSING_BENCHES ?= nres recv recv_edge padleak startup
+CROSSINGS := ss_cold_1v32,ff_hot_1v08,ss_bcs_cold_1v08,ss_bcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ss_hot_1v08,ff_cold_1v32
+CROSSING_BENCHES ?= nres recv recv_edge padleak startup alc xcenlow hostrelease
 
 .PHONY: sim crossings check install test gds signoff pending padleak-devices layout-picture netlists latchup extracted datasheet datasheet-check clean
 
@@ -25,7 +25,7 @@ sim: install gds extracted
 	grep -h "^row .*, missed" build/sim/*.log || echo "none"; \
 	exit $$failed
 
-# each block's shortest bench at the crossing corners, outside CI, two runs at a time
+# the short benches and the oscillation stress benches at the crossing corners, outside CI, two runs at a time
 crossings:
 	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings
 
