@@ -196,11 +196,14 @@ and the changes that closed them are in runs/extracted_receive.md.
 
 ## Corners, crossings and mismatch
 
-Each block's shortest bench was also run at six crossings of the specification's ranges
-(runs/crossings.toml, `make crossings`, outside CI): ss at -20 C and 1.32 V, ff at 85 C and
-1.08 V, and ss transistors with bcs passives and ff transistors with wcs passives at both
-supply ends. The figures are in runs/crossings.md. No locked row missed there. The project's
-own recv_edge_stress missed at two crossings at 1.08 V, which are listed.
+The short benches (nres, recv, recv_edge, padleak, startup, alc, xcenlow and hostrelease) were
+also run at eight crossings of the specification's ranges (runs/crossings.toml, `make
+crossings`, outside CI): ss at -20 C and 1.32 V and at 85 C and 1.08 V, ff at 85 C and 1.08 V
+and at -20 C and 1.32 V, and ss transistors with bcs passives and ff transistors with wcs
+passives at both supply ends. The figures are in runs/crossings.md. On the core with the
+amplitude regulator, bias_startup gave no figure at the two ss_bcs_cold crossings, since an
+operating point of its deck failed. The project's own recv_edge_stress missed at two
+crossings, and host_memory_release missed at one and gave no figure at another.
 
 Three figures besides the negative resistance depend on matching. The amplifier's current at
 code 0 is set by the ratio-8 bias pair and the DAC's offset leg, so neg_res_mismatch runs the

@@ -3,7 +3,7 @@
 The three sign-off corners tie supply and passives to the transistor corner. ss_cold is slow
 and cold at 1.08 V with wcs passives, and ff_hot is fast and hot at 1.32 V with bcs passives. The
 specification's ranges allow other combinations, so before the corners count as closed we run
-each block's shortest bench once at six crossings, outside CI:
+the short benches once at eight crossings, outside CI:
 
 | Crossing | MOS | Passives (res, cap, hbt) | Temperature | VDD | vhost |
 |---|---|---|---|---|---|
@@ -13,15 +13,193 @@ each block's shortest bench once at six crossings, outside CI:
 | ss_bcs_cold_1v32 | ss | bcs | -20 C | 1.32 V | 2.64 V |
 | ff_wcs_hot_1v08 | ff | wcs | 85 C | 1.08 V | 2.16 V |
 | ff_wcs_hot_1v32 | ff | wcs | 85 C | 1.32 V | 2.64 V |
+| ss_hot_1v08 | ss | wcs | 85 C | 1.08 V | 2.16 V |
+| ff_cold_1v32 | ff | bcs | -20 C | 1.32 V | 2.64 V |
 
 The corners are defined in runs/crossings.toml, which includes signoff/husk.toml for the cell,
 the benches and the rows. It sits outside signoff/ because CI runs every configuration there.
-`make crossings` runs nres, recv, recv_edge, padleak and startup at all six, two simulations at
-a time, and leaves the runs and spec/table.md in build/signoff/crossings/. A subset is run with,
-for example, `make crossings CROSSING_BENCHES="recv recv_edge padleak"` after a change to the
-tolerant input. Each figure is judged against the limit of its row, whatever corners the row
-names (the pad_leakage row, for one, names ff_hot only). The target exits non-zero while a row
-is missed, which today is the project's own recv_edge_stress at two crossings.
+`make crossings` runs nres, recv, recv_edge, padleak, startup, alc, xcenlow and hostrelease at
+all eight, two simulations at a time, and leaves the runs and spec/table.md in
+build/signoff/crossings/. The seeded oscillation bench (osc) and the model bench are not part
+of it. A subset is run with, for example, `make crossings CROSSING_BENCHES="recv recv_edge
+padleak"` after a change to the tolerant input. Each figure is judged against the limit of its
+row, whatever corners the row names (the pad_leakage row, for one, names ff_hot only). The
+target exits non-zero while a row is missed or a run gives no figure. The first section below
+lists what does so today.
+
+Note that when one run of a row gives no value, signoff reports the whole row as not measured
+and leaves its other figures out of spec/values.csv. A figure past the limit at another
+crossing then shows only in that bench's own line of the log, so read every line.
+
+## Extracted runs at 70f7dba, with the amplitude regulator
+
+These figures come from one `make crossings` run at commit 70f7dba. Its cells, layout and bench
+decks are those of dd9e7bb, the first core with the amplitude regulator (husk_alc), and the
+commit itself only adds the two new crossings and the three benches to the target. The core
+was drawn and extracted by `make gds extracted` (245.1 x 387.0 um, 36.8 fF of floating well
+added), and each of the 64 runs simulated that extracted netlist, as its cells.spice shows by
+beginning "husk_core, extracted by the project". The bench's XC load, the kit's sg13g2_buf_4,
+stays a schematic, which is why `signoff sim` labels each row "on the schematic". Every run is
+one nominal sample, so neg_res_mismatch was not judged. No cell, bench or row was changed for
+these runs.
+
+The benches run were nres, recv, recv_edge, padleak, startup, alc, xcenlow and hostrelease, at
+all eight crossings. osc, the seeded oscillation bench, was not run in this pass, nor were
+model, recv_enphase, recv_host and padleak_devices.
+
+Every row holds at the two new crossings, ss_hot_1v08 and ff_cold_1v32. Elsewhere three rows
+fail:
+
+- recv_edge_stress is missed at ff_hot_1v08 and ss_bcs_cold_1v08.
+- host_memory_release is missed at ff_wcs_hot_1v08 and gives no value at ff_wcs_hot_1v32.
+- bias_startup, a locked row, gives no value at ss_bcs_cold_1v08 and ss_bcs_cold_1v32, because
+  one of the deck's operating points failed. That is a failed check, not a pass.
+
+The rows and their limits:
+
+| Row | Locked | Bench | Figure | Limit |
+|---|---|---|---|---|
+| neg_res | yes | nres | neg_res_ohm | at least 175 Ohm |
+| recv_duty_2x, recv_duty_1x | yes | recv | duty_2x_pct, duty_1x_pct | 45 to 55% |
+| recv_stress | yes | recv | stress_margin_mv | at least 0 mV |
+| recv_modechange_stress | no | recv | modechange_margin_mv | at least 0 mV |
+| recv_edge_stress | no | recv_edge | stress_margin_mv | at least 0 mV |
+| pad_leakage | yes | padleak | pad_current_na | at most 1000 nA |
+| bias_startup | yes | startup | settle_us | at most 20 us |
+| alc_rest | no | alc | rest_mv | -10 to 10 mV |
+| alc_cut | no | alc | cut_mv | at least 50 mV |
+| xcenlow_stress | no | xcenlow | stress_margin_mv | at least 0 mV |
+| host_memory_release | no | hostrelease | release_us | at most 5 us |
+
+### Figures
+
+Receive mode and the amplifier:
+
+| Crossing | neg_res Ohm | recv_duty_2x % | recv_duty_1x % | recv_stress mV | recv_modechange mV | recv_edge mV | pad_leakage nA |
+|---|---|---|---|---|---|---|---|
+| ss_cold_1v32 | 289.5 | 50.95 | 50.39 | 7.8 | 7.4 | 16.3 | 0.053 |
+| ff_hot_1v08 | 476.8 | 50.92 | 50.38 | 41.0 | 40.7 | -24.4 (missed) | 57.9 |
+| ss_bcs_cold_1v08 | 392.0 | 50.83 | 50.11 | 29.8 | 29.7 | -40.4 (missed) | 0.027 |
+| ss_bcs_cold_1v32 | 435.3 | 50.95 | 50.38 | 16.8 | 16.8 | 7.1 | 0.053 |
+| ff_wcs_hot_1v08 | 311.5 | 50.87 | 50.43 | 29.0 | 29.0 | 33.4 | 57.9 |
+| ff_wcs_hot_1v32 | 321.6 | 51.01 | 50.51 | 24.1 | 23.2 | 21.6 | 66.6 |
+| ss_hot_1v08 | 340.5 | 50.78 | 50.23 | 36.0 | 35.5 | 13.5 | 1.48 |
+| ff_cold_1v32 | 414.4 | 51.10 | 50.47 | 19.3 | 19.1 | 10.9 | 1.19 |
+
+Bias start-up, the regulator and oscillation:
+
+| Crossing | bias_startup us | alc_rest mV | alc_cut mV | xcenlow_stress mV | host_memory_release us |
+|---|---|---|---|---|---|
+| ss_cold_1v32 | 0.26 | -0.42 | 124.5 | 72.8 | 1.52 |
+| ff_hot_1v08 | 0.62 | 4.93 | 189.5 | 53.8 | 4.27 |
+| ss_bcs_cold_1v08 | no value (failed) | -0.01 | 146.3 | 71.1 | 1.02 |
+| ss_bcs_cold_1v32 | no value (failed) | -0.39 | 151.3 | 72.8 | 0.28 |
+| ff_wcs_hot_1v08 | 0.73 | 6.49 | 153.2 | 53.8 | 6.27 (missed) |
+| ff_wcs_hot_1v32 | 0.69 | 6.14 | 156.6 | 53.0 | no value (failed) |
+| ss_hot_1v08 | 2.29 | 0.56 | 182.7 | 70.1 | 1.02 |
+| ff_cold_1v32 | 0.09 | -0.59 | 154.5 | 58.6 | 3.52 |
+
+The lowest negative resistance is still at ss_cold_1v32. With the regulator in the core, ff
+transistors with wcs passives now give 311.5 and 321.6 Ohm, against 339.9 and 356.2 Ohm at
+e52e14b.
+
+The decks drive less motional current than their headers say. xcenlow drives a 250 uA cosine
+(its header and its row's description still give 530 uA), and hostrelease drives 160 uA at
+code 4 (its header gives 362 uA). The figures above are at the currents in the decks.
+
+### Worst devices of the stress rows
+
+Extraction renumbers the devices, so each is given with its drain, gate, source and bulk nets
+as the post script prints them, without the xdut prefix. Node 0 is VSS in the receive benches.
+
+| Crossing | recv, 2xVDD run | recv_edge, worse run | xcenlow |
+|---|---|---|---|
+| ss_cold_1v32 | x137 gs 1.412 V | x14 gd 1.404 V (fast) | x239 gd 1.347 V |
+| ff_hot_1v08 | x137 gs 1.139 V | x147 ds 1.204 V (fast) | x286 gs 1.126 V |
+| ss_bcs_cold_1v08 | x14 gd 1.150 V | x147 ds 1.220 V (fast) | x239 gd 1.109 V |
+| ss_bcs_cold_1v32 | x14 gd 1.403 V | x14 gd 1.413 V (fast) | x239 gd 1.347 V |
+| ff_wcs_hot_1v08 | x137 gs 1.151 V | x14 gd 1.147 V (fast) | x286 gs 1.126 V |
+| ff_wcs_hot_1v32 | x137 gs 1.396 V | x14 gd 1.398 V (fast) | x286 gs 1.367 V |
+| ss_hot_1v08 | x137 gs 1.144 V | x147 ds 1.167 V (fast) | x286 gs 1.110 V |
+| ff_cold_1v32 | x14 gd 1.401 V | x14 gd 1.409 V (fast) | x286 gs 1.361 V |
+
+| Device | Nets (drain, gate, source, bulk) | In the cells |
+|---|---|---|
+| x137 | XO, xp, 0, 0 | the amplifier's gain NMOS (Xmn), its gate on XP |
+| x14 | xtolerant_boost_end, xtolerant_keepb_delay, 0, 0 | Xend_na of the boost timing logic |
+| x147 | xp, xtolerant_gate, XI, xtolerant_fnw | one of MP1's two parts |
+| x239 | xtolerant_gate, vdd, xi, xtolerant_fnw | the gate tracker (Xtrack) |
+| x286 | xamp_rfo, en, xo, vss | the feedback resistor's NMOS switch (Xrf_n) |
+
+The mode-change run of recv has the same worst device as the 2xVDD run at every crossing but
+ff_wcs_hot_1v32, where it is x131 (xtolerant_boost_mid, xtolerant_boostb, xp, vdd), one part of
+the boost switch Xboost_a, at 1.397 V gate-source, 1151 ns into the run. In the slow-edge run
+of recv_edge the worst device is the series node capacitor x7 (0, xtolerant_gate_hold, 0, 0) at
+every crossing but ff_wcs_hot_1v32.
+
+### What failed
+
+**recv_edge_stress at ff_hot_1v08 and ss_bcs_cold_1v08.** Both misses are on the first 0.3 ns
+edge at 1.08 V, 5.4 ns into the fast run. The worst device is x147 (xp, xtolerant_gate, XI,
+xtolerant_fnw), one of MP1's two parts, with 1.204 V drain-source at ff_hot_1v08 (-24.4 mV)
+and 1.220 V at ss_bcs_cold_1v08 (-40.4 mV). At 9cd3c31 the same two crossings missed by -2.9
+and -20.4 mV, then at MN1's drain-source. ss_hot_1v08, the third crossing at 1.08 V, has x147
+as its worst device too, at 1.167 V, and meets the row with 13.5 mV.
+
+**host_memory_release at ff_wcs_hot_1v08 and ff_wcs_hot_1v32.** The kick lifted XI 608 to 796
+mV above VDD at every crossing, so every run met the bench's condition. At ff_wcs_hot_1v08 XC's
+periods come back within 1% of the crystal's only 6.27 us after the kick, past the 5 us limit.
+At ff_wcs_hot_1v32 XC rose once, at 3.1006 us during the kick, and never again before the run
+ends at 18 us, so the measure of the second edge failed on every pass of the loop. The deck
+still printed release_us = 0.0006 from the first edge, but ngspice had reported the failed
+measures, so signoff voided the run. XC does not restart there. The two runs that meet the row
+with the least margin are also fast and hot or fast and cold (4.27 us at ff_hot_1v08, 3.52 us
+at ff_cold_1v32). The bench has no stress extractor, so its log names no worst device.
+
+**bias_startup at ss_bcs_cold_1v08 and ss_bcs_cold_1v32.** The deck runs three transients.
+The started-on run and the supply-ramp run completed (branch 57.9 and 62.3 mV, the ramp case
+settled within the ramp), but the zero-current run, which starts from .ic with PBIAS at VDD
+and the bias NMOS gate at VSS, found no operating point. Dynamic and true gmin stepping and
+source stepping all failed, and the transient operating point stopped with "timestep too
+small", naming the XI pad's ESD diode (d.xpad_xi.xesd.diodevss_2kv). At ss_bcs_cold_1v32 the
+feedback resistor's rhigh segments warned that they passed vmax during those iterations. The
+deck's script then printed settle_us = 0 from the other two runs, which signoff rightly voided,
+so bias_startup has no figure at these two crossings. At e52e14b the same crossings settled in
+0.59 and 0.37 us. The bench has no stress extractor, so no device is named, and we have not yet
+looked for the cause.
+
+### Figures printed but not judged
+
+| Crossing | recv supply uA | XO max mV | alc supply at rest / cut uA | XI valley at cut V | squarer input max, XCEN low mV | startup branch mV |
+|---|---|---|---|---|---|---|
+| ss_cold_1v32 | 18.9 | 4.0 | 10.4 / 2.8 | -0.121 | 2.8 | 62.5 |
+| ff_hot_1v08 | 20.2 | 3.1 | 31.1 / 7.1 | -0.200 | 3.4 | 90.1 |
+| ss_bcs_cold_1v08 | 15.4 | 3.2 | 12.0 / 2.4 | -0.132 | 3.4 | 57.9 |
+| ss_bcs_cold_1v32 | 20.2 | 3.9 | 17.1 / 3.4 | -0.122 | 2.3 | 62.3 |
+| ff_wcs_hot_1v08 | 18.7 | 3.1 | 18.9 / 5.9 | -0.206 | 4.2 | 91.9 |
+| ff_wcs_hot_1v32 | 25.4 | 3.9 | 20.3 / 11.6 | -0.192 | 3.3 | 96.3 |
+| ss_hot_1v08 | 15.6 | 3.1 | 17.0 / 3.1 | -0.157 | 4.7 | 83.7 |
+| ff_cold_1v32 | 23.5 | 4.6 | 18.9 / 7.0 | -0.191 | 2.2 | 66.2 |
+
+XC stayed within 6.5 uV of VSS in every xcenlow run. The duty of recv_edge's runs is printed
+but not judged: 50.21 to 50.35% with 0.3 ns edges and 55.77 to 56.64% with 5 ns edges.
+
+### Solver messages
+
+Apart from the failed operating points and measures above, no run reported an error. Several
+operating points reported a singular matrix and converged by gmin stepping:
+
+- In recv, recv_edge and padleak at ss_cold_1v32, ss_bcs_cold_1v08, ss_bcs_cold_1v32 and
+  ss_hot_1v08, and in startup at ss_hot_1v08, at a middle node of the squarer's rhigh
+  self-bias chain.
+- In alc at ff_hot_1v08, in hostrelease at ss_hot_1v08, ff_wcs_hot_1v08 and ff_wcs_hot_1v32,
+  and in nres at ff_wcs_hot_1v32, at a middle node of the squarer's chain or of the
+  regulator's reference divider.
+
+At ss_cold_1v32 the startup deck's zero-current operating point, the one that failed at both
+ss_bcs_cold crossings, converged only by source stepping after both kinds of gmin stepping had
+failed. At ss_hot_1v08 the same deck's first operating point had rhigh warnings of a segment
+past its vmax, in the squarer's chain.
 
 ## Extracted runs of the receive benches at 9cd3c31
 
@@ -334,8 +512,9 @@ amplitude stays below the 470 uA that the xcenlow bench forces.
 
 ## Not run at the crossings
 
-- xcenlow, the project's own stress bench in oscillation, on either netlist.
-- recv_host and hostrelease, the host-start, burst and release benches of the redesigned input.
-- osc on the extracted netlist. Its crossing table above is from the schematic at 603cf3e.
+- osc and model on the extracted netlist at the crossings, apart from the one osc point at
+  ss_bcs_cold_1v32 in the 9cd3c31 section. The osc crossing table above is from the schematic
+  at 603cf3e.
+- recv_host and recv_enphase, the host-start, burst and EN-phase benches of the redesigned input.
 - padleak_devices, the pad current split by device, after the redesign.
 - Mismatch: every crossing run is one nominal sample.
