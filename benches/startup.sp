@@ -24,7 +24,9 @@ Cload_xi PXI 0 20p
 Cload_xo PXO 0 20p
 Xload XC VDD VSS xc_load
 
-.ic v(xdut.pbias)={vdd*ramp_start-pbias_drop} v(xdut.xbias.ngate)={ngate_start}
+* PAMP, the regulator's copy of PBIAS, starts with it. Left to the solver in the zero-current
+* state, the operating point fails at ss with bcs passives on the extracted core.
+.ic v(xdut.pbias)={vdd*ramp_start-pbias_drop} v(xdut.pamp)={vdd*ramp_start-pbias_drop} v(xdut.xbias.ngate)={ngate_start}
 
 .control
 set num_threads=1

@@ -372,3 +372,11 @@ On the extracted core with husk_alc drawn, the padleak deck's operating point at
 warnings at rhigh joints, and no single node with a 1 GOhm shunt to ground helped. The same
 deck converged on the schematic and on the previous drawn core. A shunt of 1 POhm from every
 node (option rshunt) makes it converge and adds about 2 fA a node, far below the figure.
+
+Start-up bench's zero-current state at ss with bcs passives
+-----------------------------------------------------------
+
+The startup deck presets PBIAS at VDD for its zero-current run. With husk_alc drawn, the
+operating point of that state failed at ss_bcs_cold_1v08 and ss_bcs_cold_1v32 (startup bench,
+extracted), and a node shunt did not help. PAMP, the regulator's copy of PBIAS, is now preset
+with PBIAS, as it sits in that state, and the run converges and starts within 0.11 us there.
