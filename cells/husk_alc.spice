@@ -5,32 +5,42 @@
 Xen_n ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 Xen_p ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* reference, VDD/7: about 0.17 V at tt
-* A PTAT reference rose 70 mV from ss_cold to ff_hot, the opposite of what the valley needs,
-* since XP's trip point falls from 0.47 V to 0.34 V. A divider of like resistors is flat in
-* process and temperature, and moves only 35 mV over the supply range.
-Xref_top_sw ref_top ENB VDD VDD sg13_lv_pmos w=1u l=0.13u
-Xref_r1 ref_top ref1 VSS rhigh w=0.5u l=184u                          ; 7 MOhm in all, 170 nA at tt
-Xref_r2 ref1 ref2 VSS rhigh w=0.5u l=184u
-Xref_r3 ref2 ref3 VSS rhigh w=0.5u l=184u
-Xref_r4 ref3 ref4 VSS rhigh w=0.5u l=184u
-Xref_r5 ref4 ref5 VSS rhigh w=0.5u l=184u
-Xref_r6 ref5 ref6 VSS rhigh w=0.5u l=184u
-Xref_r7 ref6 ref7 VSS rhigh w=0.5u l=184u
-Xref_r8 ref7 ref8 VSS rhigh w=0.5u l=184u
-Xref_r9 ref8 ref9 VSS rhigh w=0.5u l=184u
-Xref_r10 ref9 ref10 VSS rhigh w=0.5u l=184u
-Xref_r11 ref10 ref11 VSS rhigh w=0.5u l=184u
-Xref_r12 ref11 VREF VSS rhigh w=0.5u l=184u
-Xref_r13 VREF ref13 VSS rhigh w=0.5u l=184u
-Xref_r14 ref13 VSS VSS rhigh w=0.5u l=184u
+* XP's swing, AC-coupled onto the replica's level
+* The detector sees XP's swing about the level that a replica of the gain NMOS sets, not XP
+* itself. Cutting the DAC lowers the inverter's trip point and XP's mean through RF, which a
+* detector of XP's own valley takes for a deeper swing, so it cuts further and latches.
+Xcc_tg_n XP EN XPC VSS sg13_lv_nmos w=1u l=0.13u                    ; off with EN low, so G never sees a host's edges
+Xcc_tg_p XP ENB XPC VDD sg13_lv_pmos w=2u l=0.13u
+Xcc XPC G cap_cmim w=14u l=14u                                      ; about 0.3 pF, ten times G's own load
+Xrb1 G rb1 VSS rhigh w=0.5u l=184u                                  ; 1 MOhm, corner near 0.5 MHz
+Xrb2 rb1 REP VSS rhigh w=0.5u l=184u
+Xrep_src rep_d PBIAS VDD VDD sg13_lv_pmos w=2u l=8u                ; about 120 nA, half of it into the divider
+Xrep_sw REP ENB rep_d VDD sg13_lv_pmos w=0.5u l=0.13u
+Xrep REP REP VSS VSS sg13_lv_nmos w=0.5u l=0.13u                    ; the gain NMOS's length, so REP follows its threshold
 
-* valley detector: XP against VREF, the XP side's current averaged on DET
+* reference, 7/12 of REP
+* XP's mean in oscillation spreads about half as far over the corners as REP does, so the
+* swing allowed at G, REP less VREF, is a fixed share of REP: about 0.12 V at ff_hot, 0.15 V at
+* tt and 0.18 V at ss_cold, beside the pair's own offset.
+Xvr1 REP vr1 VSS rhigh w=0.5u l=184u                                ; 6 MOhm in all, VREF 7/12 of REP
+Xvr2 vr1 vr2 VSS rhigh w=0.5u l=184u
+Xvr3 vr2 vr3 VSS rhigh w=0.5u l=184u
+Xvr4 vr3 vr4 VSS rhigh w=0.5u l=184u
+Xvr5 vr4 VREF VSS rhigh w=0.5u l=184u
+Xvr6 VREF vr6 VSS rhigh w=0.5u l=184u
+Xvr7 vr6 vr7 VSS rhigh w=0.5u l=184u
+Xvr8 vr7 vr8 VSS rhigh w=0.5u l=184u
+Xvr9 vr8 vr9 VSS rhigh w=0.5u l=184u
+Xvr10 vr9 vr10 VSS rhigh w=0.5u l=184u
+Xvr11 vr10 vr11 VSS rhigh w=0.5u l=184u
+Xvr12 vr11 VSS VSS rhigh w=0.5u l=184u
+
+* swing detector: G against VREF, the G side's current averaged on DET
 * The reference side's current sets a dead zone on DET, so that the pair's current at XP's
 * resting level, and the NMOS leakage at ff_hot, take nothing from the DAC.
 Xtail_src tail_d PBIAS VDD VDD sg13_lv_pmos w=2u l=16u             ; about 60 nA
 Xtail_sw VCS ENB tail_d VDD sg13_lv_pmos w=0.5u l=0.13u
-Xpair_xp DET XP VCS VDD sg13_lv_pmos w=2u l=1u                      ; small, loads XP with a few fF
+Xpair_xp DET G VCS VDD sg13_lv_pmos w=2u l=1u
 Xpair_ref DZ VREF VCS VDD sg13_lv_pmos w=2u l=1u
 Xdz_in DZ DZ VSS VSS sg13_lv_nmos w=2u l=8u
 Xdz_out DET DZ VSS VSS sg13_lv_nmos w=0.5u l=32u                    ; a sixteenth of the tail, about 4 nA
