@@ -1,4 +1,4 @@
-* HUSK amplitude regulation: XP's valley held near VREF by taking current from the DAC
+* HUSK amplitude regulation: XP's swing held by taking current from the DAC
 .subckt husk_alc VDD VSS XP PBIAS EN PAMP
 
 * mode

@@ -642,27 +642,31 @@ def bias_passives(core, x, y):
 
 
 def regulation(core, x, y):
-    """The steal units in one row with the DET diode in the middle, so that the mirror's gain
-    holds against a gradient along the row; the copy mirror and its cascodes in pairs side by
-    side; the detector pair and the PAMP copy each between dummies."""
+    """The dead-zone mirror beside the DET diode and its steal units, the diode in the middle of
+    the units so that the mirror's gain holds against a gradient along the row; the copy mirror
+    and its cascodes in pairs side by side; the detector pair and the PAMP copy each between
+    dummies."""
     core.left = x
     steal = [f"xalc.xsteal_u{index}" for index in range(1, 9)]
     y = core.row([("dummy", "0.5u", "16u")] + steal[:4] + ["xalc.xdet_diode"] + steal[4:]
                  + [("dummy", "0.5u", "16u")], y, "n")
-    y = core.row(["xalc.xen_n", "xalc.xdz_in", "xalc.xdz_out", ("dummy", "2u", "8u"), "xalc.xcopy_in",
-                  "xalc.xcopy_out", ("dummy", "2u", "8u"), "xalc.xcopy_cas_in", "xalc.xcopy_cas_out"], y, "n")
-    # Xcopy_src and Xpamp_diode set PAMP against PBIAS, and the pair sets the valley, so each
+    y = core.row(["xalc.xen_n", "xalc.xcc_tg_n", "xalc.xrep", "xalc.xdz_in", "xalc.xdz_out", ("dummy", "2u", "8u"),
+                  "xalc.xcopy_in", "xalc.xcopy_out", ("dummy", "2u", "8u"), "xalc.xcopy_cas_in",
+                  "xalc.xcopy_cas_out"], y, "n")
+    # Xcopy_src and Xpamp_diode set PAMP against PBIAS, and the pair sets the swing, so each
     # pair is matched
-    return core.row(["xalc.xen_p", "xalc.xref_top_sw", "xalc.xtail_sw", "xalc.xcopy_sw", "xalc.xpamp_off",
-                     "xalc.xtail_src", ("dummy", "2u", "1u"), "xalc.xpair_xp", "xalc.xpair_ref",
-                     ("dummy", "2u", "1u"), ("dummy", "2u", "16u"), "xalc.xcopy_src", "xalc.xpamp_diode",
-                     ("dummy", "2u", "16u")], y, "p", "VDD")
+    return core.row(["xalc.xen_p", "xalc.xcc_tg_p", "xalc.xrep_src", "xalc.xrep_sw", "xalc.xtail_sw",
+                     "xalc.xcopy_sw", "xalc.xpamp_off", "xalc.xtail_src", ("dummy", "2u", "1u"), "xalc.xpair_xp",
+                     "xalc.xpair_ref", ("dummy", "2u", "1u"), ("dummy", "2u", "16u"), "xalc.xcopy_src",
+                     "xalc.xpamp_diode", ("dummy", "2u", "16u")], y, "p", "VDD")
 
 
-def regulation_reference(core, x, y):
-    """The VDD/7 divider as one chain of like segments, so that its ratio holds at every corner."""
+def regulation_passives(core, x, y):
+    """REP's divider as one chain of like segments, so that VREF's share of REP holds at every
+    corner, then G's bias resistor and the coupling capacitor."""
     core.left = x
-    return core.row([("resistors",) + tuple(f"xalc.xref_r{index}" for index in range(1, 15))], y, "passive")
+    y = core.row([("resistors",) + tuple(f"xalc.xvr{index}" for index in range(1, 13))], y, "passive")
+    return core.row([("resistors", "xalc.xrb1", "xalc.xrb2"), "xalc.xcc"], y, "passive")
 
 
 def squarer(core, x, y):
@@ -686,7 +690,7 @@ def squarer_bias_resistor(core, x, y):
 
 
 PORTS = ["VDD", "VSS", "XI", "XO", "EN", "TRIM0", "TRIM1", "TRIM2", "XCEN", "XC"]
-PROBED = ["XP", "PBIAS", "PAMP", "xalc.DET", "xalc.VREF", "xtolerant.FNW", "xtolerant.GATE", "xsquarer.SQIN", "xamp.VRAIL", "xsquarer.VREF",
+PROBED = ["XP", "PBIAS", "PAMP", "xalc.DET", "xalc.VREF", "xalc.G", "xalc.REP", "xtolerant.FNW", "xtolerant.GATE", "xsquarer.SQIN", "xamp.VRAIL", "xsquarer.VREF",
           "xsquarer.NDO", "xbias.NSRC", "xbias.NGATE", "xbias.SUON"]
 COLUMN_GAP = 4.0
 
@@ -714,14 +718,14 @@ def beside(core, y, left, right):
 
 def build():
     """Floorplan, bottom to top: the bias start-up stack, the unit row with the bias pair, the
-    rail bypass with the decode, the amplitude regulation and its divider, RF, then the gain pair and tolerant input beside the squarer,
+    rail bypass with the decode, the amplitude regulation and its passives, RF, then the gain pair and tolerant input beside the squarer,
     so that XP stays short, and the squarer's bias resistor on top."""
     core = Core()
     y = beside(core, 0.0, [startup_pulls], [])
     y = beside(core, y, [unit_row], [bias_pair, bias_passives])
     y = beside(core, y, [rail_bypass], [amplifier_decode])
     y = beside(core, y, [regulation], [])
-    y = beside(core, y, [regulation_reference], [])
+    y = beside(core, y, [regulation_passives], [])
     y = beside(core, y, [feedback_resistor], [])
     y = beside(core, y, [gain_pair, tolerant], [squarer])
     beside(core, y, [squarer_bias_resistor], [])
