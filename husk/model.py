@@ -1,4 +1,4 @@
-"""Model of the HUSK Pierce oscillator: three-point network, start-up, amplitude, power and noise."""
+"""Model of the HUSK Pierce oscillator: three-point network, start-up, amplitude and its regulation, power and noise."""
 
 import math
 from dataclasses import dataclass, replace
@@ -323,13 +323,30 @@ def small_signal_gains(amplifier, freq):
     return sunk(1, 0), sunk(0, 1)
 
 
-def resistance_curve(network, amplifier, pass_ratio, freq, currents, cycles=12, measured=4, steps=128, newton=30):
+@dataclass(frozen=True)
+class LargeSignal:
+    """A large-signal run: the negative resistance at each motional current, and the levels of
+    XI, XP and XO over its last cycle (one row a step, one column a current)."""
+    currents: np.ndarray
+    resistance: np.ndarray
+    xi: np.ndarray
+    xp: np.ndarray
+    xo: np.ndarray
+
+
+def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, measured=4, steps=128, newton=30,
+                     settle_mean=False, corrections=8, correct_every=6):
     """Large-signal negative resistance at each motional current amplitude, in one vector run.
 
     Trapezoidal steps over the charge balance of XI, XO and the rail, each step solved by
     Newton's method. The pair's gm and gds come from its tables alone. The .ac network's are
     a few percent higher, but a linear term that made up the difference would keep its gain
     at any swing and feed the arm power that nothing supplies.
+
+    With settle_mean, XI's mean is first moved to where no DC current leaves XI over a cycle,
+    as in the crystal's steady state. RF and C1 would take over 50 us to get there, since the
+    class-C shift of XO's mean reaches XI only through RF, so the run corrects XI's mean after
+    every few cycles instead, by a secant on the cycle's mean current through RF and XI's loads.
     """
     currents = np.asarray(currents, dtype=float)
     c1, c2, c3 = network.c1, network.c2, network.c3
@@ -337,6 +354,9 @@ def resistance_curve(network, amplifier, pass_ratio, freq, currents, cycles=12, 
     bias, rail_c = amplifier.bias_current, amplifier.rail_capacitance
     omega, h = 2 * math.pi * freq, 1 / (freq * steps)
     capacitance = np.array([[c1 + c3, -c3, 0], [-c3, c2 + c3, 0], [0, 0, rail_c]])
+    conductance = amplifier.feedback_conductance
+    if settle_mean and conductance <= 0:
+        raise ModelError("XI's mean cannot settle without RF's conductance")
 
     def flows(state):
         """Current leaving XI, XO and the rail through the devices, for swings in state (3, N).
@@ -349,17 +369,22 @@ def resistance_curve(network, amplifier, pass_ratio, freq, currents, cycles=12, 
         vo = amplifier.xo_dc + xo
         vr = amplifier.rail_dc + rail
         pmos = amplifier.pmos(vr - xp, vr - vo)
-        feedback = amplifier.feedback_conductance * (xi - xo)
+        feedback = conductance * (xi - xo)
         return np.array([amplifier.xi_load(vi) + feedback,
                          amplifier.nmos(xp, vo) - pmos + amplifier.xo_load(vo) - feedback, pmos - bias])
 
+    settling = corrections * correct_every if settle_mean else 0
+    total = settling + cycles
     state = np.zeros((3, len(currents)))
     before = flows(state)
     energy = np.zeros_like(currents)
     power_before = np.zeros_like(currents)
+    dc_flow = np.zeros_like(currents)
+    shift, previous, slope, move = np.zeros_like(currents), None, None, np.zeros_like(currents)
+    last_cycle = []
     delta = 1e-6
     tolerance = 1e-8 * currents * h
-    for index in range(cycles * steps):
+    for index in range(total * steps):
         # charge the arm takes out of XI and puts into XO over this step
         charge = currents * (math.sin(omega * h * (index + 1)) - math.sin(omega * h * index)) / omega
         arm = np.array([-charge, charge, np.zeros_like(charge)])
@@ -387,11 +412,42 @@ def resistance_curve(network, amplifier, pass_ratio, freq, currents, cycles=12, 
         state = trial
         before = flows(state)
 
+        # XI's mean, corrected at the end of each round of the settling cycles
+        cycle, position = divmod(index + 1, steps)
+        if cycle < settling or (cycle == settling and position == 0):
+            if (cycle % correct_every == correct_every - 1 and position > 0) or (position == 0 and cycle % correct_every == 0):
+                dc_flow += before[0] / steps
+            if position == 0 and cycle % correct_every == 0:
+                # The first two rounds give the slope, between 1 and 4 times RF's conductance
+                # (XO's mean follows XI's back through the pair); later rounds keep it, since a
+                # secant on every round follows XO's own settling and wanders.
+                if previous is not None and slope is None:
+                    slope = (dc_flow - previous[1]) / (shift - previous[0])
+                    slope = np.clip(np.nan_to_num(slope, nan=conductance), conductance, 4 * conductance)
+                move = np.clip(-0.8 * dc_flow / (conductance if slope is None else slope), -0.1, 0.1)
+                previous = (shift.copy(), dc_flow.copy())
+                shift = shift + move
+                state[0] += move
+                before = flows(state)
+                dc_flow = np.zeros_like(currents)
+
         power = (state[0] - state[1]) * currents * math.cos(omega * h * (index + 1))
-        if index >= (cycles - measured) * steps:
+        if index >= (total - measured) * steps:
             energy += h / 2 * (power + power_before)
+        if index >= (total - 1) * steps:
+            last_cycle.append(state.copy())
         power_before = power
-    return 2 * energy / (measured * steps * h) / currents ** 2
+    if settle_mean and np.max(np.abs(move)) > 5e-3:
+        raise ModelError(f"XI's mean is still moving by {1e3 * np.max(np.abs(move)):.3g} mV a round after {corrections} rounds")
+    swing = np.array(last_cycle)
+    return LargeSignal(currents=currents, resistance=2 * energy / (measured * steps * h) / currents ** 2,
+                       xi=amplifier.xp_dc + swing[:, 0], xp=amplifier.xp_dc + k * swing[:, 0],
+                       xo=amplifier.xo_dc + swing[:, 1])
+
+
+def resistance_curve(network, amplifier, pass_ratio, freq, currents, **options):
+    """Large-signal negative resistance at each motional current amplitude (see large_signal_run)."""
+    return large_signal_run(network, amplifier, pass_ratio, freq, currents, **options).resistance
 
 
 def steady_amplitude(network, amplifier, pass_ratio, crystal, freq, swing_limit, low=10e-6, points=12, fine=8):
@@ -412,6 +468,330 @@ def steady_amplitude(network, amplifier, pass_ratio, crystal, freq, swing_limit,
         if sweep == 0:
             currents = np.geomspace(currents[first - 1], currents[first], fine)
     return crossing_current((currents[first - 1], resistance[first - 1]), (currents[first], resistance[first]), crystal.rm)
+
+
+# Amplitude regulation. husk_alc averages the current of its pair's XP side on DET, and DET
+# takes current from the DAC through PAMP. With Im the motional current amplitude, I the
+# amplifier current and V the level of DET:
+#   dIm/dt     = Im (R(Im, I) - Rm) / (2 Lm)
+#   C_det dV/dt = D(Im, I, V)
+#   tau dI/dt  = I_held(V) - I
+# D is the net current into DET averaged over a cycle of XP, I_held the amplifier current with
+# DET held at V, and tau the PAMP node's time constant. The detector and filter are
+# microseconds, the envelope milliseconds.
+
+def _position(axis, value, name):
+    """Cell and share of value on a rising axis, for linear interpolation."""
+    value = np.asarray(value, dtype=float)
+    if np.min(value) < axis[0] - 1e-12 * abs(axis[0]) or np.max(value) > axis[-1] + 1e-12 * abs(axis[-1]):
+        raise ModelError(f"{name} outside its table: {np.min(value):.4g} to {np.max(value):.4g}")
+    index = np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2)
+    share = np.clip((value - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0)
+    return index, share
+
+
+def _rising(name, *axes):
+    for axis in axes:
+        _finite(name, axis)
+        if len(axis) < 2 or np.any(np.diff(axis) <= 0):
+            raise ModelError(f"{name}: the grid must rise")
+
+
+@dataclass(frozen=True)
+class Detector:
+    """Net current into DET with XP and DET held: the pair's XP side less the dead zone's and the diode's sinks."""
+    xp: np.ndarray
+    det: np.ndarray
+    current: np.ndarray
+
+    def __post_init__(self):
+        _rising("detector", self.xp, self.det)
+        _finite("detector", self.current)
+        if self.current.shape != (len(self.xp), len(self.det)):
+            raise ModelError(f"detector table is {self.current.shape}, grid is {len(self.xp)} x {len(self.det)}")
+
+    def averaged(self, xp):
+        """Mean over the first axis of xp (one cycle's levels) at every DET of the grid."""
+        index, share = _position(self.xp, xp, "XP")
+        share = share[..., None]
+        return ((1 - share) * self.current[index] + share * self.current[index + 1]).mean(axis=0)
+
+
+@dataclass(frozen=True)
+class Regulation:
+    """The core's DC state at one code with DET held: as DET rises, PAMP rises and the amplifier current falls."""
+    det: np.ndarray
+    amplifier_current: np.ndarray
+    xp_dc: np.ndarray
+    xo_dc: np.ndarray
+    pamp: np.ndarray
+    supply_current: np.ndarray
+
+    def __post_init__(self):
+        _rising("held DET", self.det)
+        _finite("regulation", self.amplifier_current, self.xp_dc, self.xo_dc, self.pamp, self.supply_current)
+        if np.any(np.diff(self.amplifier_current) >= 0) or self.amplifier_current[-1] <= 0:
+            raise ModelError("the amplifier current must fall as DET rises, and stay positive")
+
+    def at(self, det, name):
+        return float(np.interp(det, self.det, getattr(self, name)))
+
+    def det_for(self, current):
+        """DET that holds the amplifier at current."""
+        return float(np.interp(current, self.amplifier_current[::-1], self.det[::-1]))
+
+
+@dataclass(frozen=True)
+class RegulatedCurves:
+    """Large-signal runs on a grid of motional current and amplifier current, XI's mean settled.
+
+    resistance and the pins' levels are (motional, amplifier) tables, detector adds the DET grid.
+    Both axes are read linearly in their logarithm, and a motional current below the grid is
+    read at its first row, where the swing is too small to matter.
+    """
+    currents: np.ndarray
+    amplifier_currents: np.ndarray
+    resistance: np.ndarray
+    det: np.ndarray
+    detector: np.ndarray
+    xi_low: np.ndarray
+    xi_high: np.ndarray
+    xp_low: np.ndarray
+    xi_mean: np.ndarray
+    xo_mean: np.ndarray
+
+    def __post_init__(self):
+        _rising("regulated curves", self.currents, self.amplifier_currents, self.det)
+        _finite("regulated curves", self.resistance, self.detector)
+        shape = (len(self.currents), len(self.amplifier_currents))
+        if self.resistance.shape != shape or self.detector.shape != shape + (len(self.det),):
+            raise ModelError(f"regulated curves: tables do not match the {shape} grid")
+
+    def _cell(self, im, current):
+        im = min(max(im, self.currents[0]), self.currents[-1])
+        row, u = _position(np.log(self.currents), math.log(im), "motional current")
+        column, v = _position(np.log(self.amplifier_currents), np.log(current), "amplifier current")
+        return row, float(u), column, v
+
+    def _read(self, table, im, current):
+        row, u, column, v = self._cell(im, current)
+        v = v.reshape(v.shape + (1,) * (table.ndim - 2))
+        near = (1 - v) * table[row, column] + v * table[row, column + 1]
+        far = (1 - v) * table[row + 1, column] + v * table[row + 1, column + 1]
+        return (1 - u) * near + u * far
+
+    def resistance_at(self, im, current):
+        return float(self._read(self.resistance, im, current))
+
+    def level(self, name, im, current):
+        return float(self._read(getattr(self, name), im, current))
+
+    def detector_at(self, im, current, det):
+        """Net current into DET; current and det may be arrays of one shape."""
+        current, det = np.broadcast_arrays(np.asarray(current, dtype=float), np.asarray(det, dtype=float))
+        over_det = self._read(self.detector, im, current.ravel())
+        index, share = _position(self.det, det.ravel(), "DET")
+        rows = np.arange(len(index))
+        value = (1 - share) * over_det[rows, index] + share * over_det[rows, index + 1]
+        return value.reshape(det.shape)
+
+
+def regulated_curves(network, amplifiers, pass_ratio, freq, currents, detector):
+    """Large-signal runs at each amplifier operating point, XI's mean settled, amplifiers by rising current."""
+    columns = [large_signal_run(network, amplifier, pass_ratio, freq, currents, settle_mean=True)
+               for amplifier in amplifiers]
+    stack = lambda values: np.stack(values, axis=1)
+    return RegulatedCurves(
+        currents=np.asarray(currents, dtype=float),
+        amplifier_currents=np.array([amplifier.bias_current for amplifier in amplifiers]),
+        resistance=stack([run.resistance for run in columns]),
+        det=detector.det,
+        detector=stack([detector.averaged(run.xp) for run in columns]),
+        xi_low=stack([run.xi.min(axis=0) for run in columns]),
+        xi_high=stack([run.xi.max(axis=0) for run in columns]),
+        xp_low=stack([run.xp.min(axis=0) for run in columns]),
+        xi_mean=stack([run.xi.mean(axis=0) for run in columns]),
+        xo_mean=stack([run.xo.mean(axis=0) for run in columns]),
+    )
+
+
+def det_balance(curves, regulation, im):
+    """DET's level at motional current im: the lowest where its net current is zero, since DET
+    charges up from its idle level near VSS."""
+    net = curves.detector_at(im, regulation.amplifier_current, regulation.det)
+    if net[0] <= 0:
+        return float(regulation.det[0])
+    above = np.nonzero(net <= 0)[0]
+    if len(above) == 0:
+        raise ModelError(f"DET rises past {regulation.det[-1]:.3g} V, the top of its held range, at {im:.4g} A")
+    j = above[0]
+    share = net[j - 1] / (net[j - 1] - net[j])
+    return float(regulation.det[j - 1] + share * (regulation.det[j] - regulation.det[j - 1]))
+
+
+def regulated_resistance(curves, regulation, im):
+    """Negative resistance at im with DET at its balance, and that balance and the amplifier current."""
+    det = det_balance(curves, regulation, im)
+    current = regulation.at(det, "amplifier_current")
+    return curves.resistance_at(im, current), det, current
+
+
+@dataclass(frozen=True)
+class RegulatedState:
+    motional_current: float
+    amplifier_current: float
+    full_current: float
+    det: float
+    pamp: float
+    supply_current: float
+    xp_dc: float
+    xo_dc: float
+    xi_low: float
+    xi_high: float
+    xp_low: float
+    xi_mean: float
+    xo_mean: float
+
+
+def regulated_steady_state(curves, regulation, crystal, points=400):
+    """Where the regulated amplifier current meets the describing function, R(Im, I) = Rm.
+
+    The envelope grows from the noise while the negative resistance, with DET at its balance,
+    is above Rm, so it stops at the first crossing. A second crossing above it means the
+    start-up stalls where the regulator already cuts the current, short of a steady state
+    that the regulator was meant to hold.
+    """
+    ims = np.geomspace(curves.currents[0], curves.currents[-1], points)
+    excess = np.array([regulated_resistance(curves, regulation, im)[0] for im in ims]) - crystal.rm
+    if excess[0] <= 0:
+        raise ModelError(f"no start-up: {excess[0] + crystal.rm:.4g} ohm at {ims[0]:.3g} A is not above Rm")
+    below = np.nonzero(excess <= 0)[0]
+    if len(below) == 0:
+        raise ModelError(f"the regulator does not bring R down to Rm below {ims[-1]:.3g} A")
+    j = below[0]
+    im = math.exp(math.log(ims[j - 1]) + excess[j - 1] / (excess[j - 1] - excess[j]) * math.log(ims[j] / ims[j - 1]))
+    _, det, current = regulated_resistance(curves, regulation, im)
+    again = np.nonzero(excess[j:] > 0)[0]
+    if len(again):
+        cut = 1 - current / regulation.amplifier_current[0]
+        raise ModelError(f"start-up stalls at {im:.4g} A with the amplifier current cut by {100 * cut:.0f}%, "
+                         f"and R rises above Rm again at {ims[j + again[0]]:.4g} A")
+    return RegulatedState(
+        motional_current=im, amplifier_current=current, full_current=float(regulation.amplifier_current[0]),
+        det=det, pamp=regulation.at(det, "pamp"),
+        supply_current=regulation.at(det, "supply_current"), xp_dc=regulation.at(det, "xp_dc"),
+        xo_dc=regulation.at(det, "xo_dc"),
+        **{name: curves.level(name, im, current) for name in ("xi_low", "xi_high", "xp_low", "xi_mean", "xo_mean")})
+
+
+# Regulation loop, linearised at the steady state and broken at the amplifier current
+
+@dataclass(frozen=True)
+class LoopCoefficients:
+    resistance_slope: float      # dR / d ln Im
+    resistance_gain: float       # dR / dI
+    detector_slope: float        # dD / d ln Im
+    detector_gain: float         # dD / dI
+    detector_conductance: float  # -dD / dV
+    regulator_gain: float        # dI_held / dV
+    det_capacitance: float
+    pamp_time: float
+    lm: float
+
+
+def loop_coefficients(curves, regulation, state, det_capacitance, pamp_time, crystal, step=0.03, det_step=2e-3):
+    im, current, det = state.motional_current, state.amplifier_current, state.det
+    up, down = math.exp(step), math.exp(-step)
+    net = lambda m, i, d: float(curves.detector_at(m, i, d))
+    held = lambda d: regulation.at(d, "amplifier_current")
+    low, high = max(det - det_step, regulation.det[0]), det + det_step
+    return LoopCoefficients(
+        resistance_slope=(curves.resistance_at(im * up, current) - curves.resistance_at(im * down, current)) / (2 * step),
+        resistance_gain=(curves.resistance_at(im, current * up) - curves.resistance_at(im, current * down)) / (current * (up - down)),
+        detector_slope=(net(im * up, current, det) - net(im * down, current, det)) / (2 * step),
+        detector_gain=(net(im, current * up, det) - net(im, current * down, det)) / (current * (up - down)),
+        detector_conductance=-(net(im, current, high) - net(im, current, low)) / (high - low),
+        regulator_gain=(held(high) - held(low)) / (high - low),
+        det_capacitance=det_capacitance, pamp_time=pamp_time, lm=crystal.lm)
+
+
+def regulation_loop(c):
+    """Loop gain L(s), broken at the amplifier current; negative feedback has L(0) > 0."""
+    def loop(s):
+        envelope = c.resistance_gain / (2 * c.lm * s - c.resistance_slope)
+        det = (c.detector_slope * envelope + c.detector_gain) / (s * c.det_capacitance + c.detector_conductance)
+        return -c.regulator_gain * det / (1 + s * c.pamp_time)
+    return loop
+
+
+def phase_margin(loop, low, high, points=4000):
+    """Phase margin in degrees and the crossing in rad/s of a loop gain with a finite, positive
+    gain at low; 180 degrees with no crossing, where the gain is below one everywhere."""
+    omega = np.geomspace(low, high, points)
+    values = np.array([loop(1j * w) for w in omega])
+    _finite("loop gain", values)
+    if np.real(values[0]) <= 0 or abs(np.angle(values[0])) > math.radians(10):
+        raise ModelError(f"the loop's gain at {low:g} rad/s is {values[0]:.3g}, not negative feedback")
+    magnitude, phase = np.abs(values), np.unwrap(np.angle(values))
+    if magnitude[0] < 1:
+        return 180.0, 0.0
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise ModelError(f"the loop's gain is still above one at {high:g} rad/s")
+    j = below[0]
+    share = math.log(magnitude[j - 1]) / math.log(magnitude[j - 1] / magnitude[j])
+    crossing = math.exp(math.log(omega[j - 1]) + share * math.log(omega[j] / omega[j - 1]))
+    return 180 + math.degrees(phase[j - 1] + share * (phase[j] - phase[j - 1])), crossing
+
+
+# Envelope in time, from the crystal's noise to the regulated amplitude
+
+@dataclass(frozen=True)
+class Envelope:
+    time: np.ndarray
+    current: np.ndarray
+    det: np.ndarray
+    amplifier_current: np.ndarray
+
+
+def regulated_envelope(resistance, detector, held_current, det_capacitance, pamp_time, crystal, seed, det_start,
+                       horizon, steps=40000):
+    """The three equations above stepped in time: ln Im by Euler, DET and the amplifier
+    current by exponential steps, so that a step much longer than the filters stays stable.
+
+    resistance(im, current), detector(im, current, det) and held_current(det) are callables.
+    """
+    h = horizon / steps
+    decay = math.exp(-h / pamp_time)
+    im, det, current = seed, det_start, held_current(det_start)
+    time, record = np.arange(1, steps + 1) * h, np.empty((steps, 3))
+    for index in range(steps):
+        im *= math.exp(h * (resistance(im, current) - crystal.rm) / (2 * crystal.lm))
+        net = detector(im, current, det)
+        conductance = -(detector(im, current, det + 1e-4) - detector(im, current, det - 1e-4)) / 2e-4
+        if conductance > 0:
+            det += net / conductance * -math.expm1(-h * conductance / det_capacitance)
+        else:
+            det += h * net / det_capacitance
+        target = held_current(det)
+        current = target + (current - target) * decay
+        record[index] = im, det, current
+    _finite("envelope", record)
+    return Envelope(time, record[:, 0], record[:, 1], record[:, 2])
+
+
+def envelope_figures(envelope, steady, band=0.02, reach=0.9):
+    """Start-up to 90% of steady, overshoot past it and settling time after the start-up, into a 2% band."""
+    time, current = envelope.time, envelope.current
+    reached = np.nonzero(current >= reach * steady)[0]
+    if len(reached) == 0:
+        raise ModelError(f"the envelope stalls at {current.max():.4g} A, below {reach:.0%} of {steady:.4g} A")
+    start = reached[0]
+    outside = np.nonzero(np.abs(current / steady - 1) > band)[0]
+    if outside[-1] == len(current) - 1:
+        raise ModelError(f"the envelope has not settled within {band:.0%} of {steady:.4g} A after {time[-1]:.3g} s, "
+                         f"ending at {current[-1]:.4g} A")
+    return time[start], max(0.0, current[start:].max() / steady - 1), time[outside[-1] + 1] - time[start]
 
 
 # Noise. Leeson's model as the reference gives it in Section II, equation (1):
