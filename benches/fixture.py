@@ -310,3 +310,147 @@ def amplifier(parameters, tables, loads=None):
     return model.Amplifier(nmos=nmos, pmos=pmos, xp_dc=parameters.xp_dc, xo_dc=parameters.xo_dc,
                            rail_dc=rail, rail_capacitance=capacitance, xi_load=xi_load,
                            xo_load=loads[1].zeroed_at(parameters.xo_dc), feedback_conductance=feedback)
+
+
+# amplitude regulation, from the core with DET, and XP for the detector, held by sources
+
+DET_HELD = (0.0, 0.4, 0.0025)
+DETECTOR_XP = (-0.3, 0.9, 0.02)
+DETECTOR_DET = (0.0, 0.4, 0.01)
+FILTER_FREQ = 1e6
+FILTER_HOLD = 1e6
+FILTER_LEVELS = (0.0, 0.05, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3)
+CUT_FLOOR = 0.03
+
+
+@dataclass(frozen=True)
+class Filter:
+    """DET's capacitance and PAMP's time constant against DET's level."""
+    det: np.ndarray
+    det_capacitance: np.ndarray
+    pamp_time: np.ndarray
+
+    def at(self, det):
+        return (float(np.interp(det, self.det, self.det_capacitance)), float(np.interp(det, self.det, self.pamp_time)))
+
+
+def detector(name="alc_detector"):
+    """Net current into DET with XP and DET held, from a DC sweep of both."""
+    det = probe("alc", "det")
+    body = fixture(f"Vdet {det} 0 0\nVxp xdut.xp 0 0.4", board=False)
+    (xp_start, xp_stop, xp_step), (det_start, det_stop, det_step) = DETECTOR_XP, DETECTOR_DET
+    simulate(name, body, f"option sparse\ndc Vxp {xp_start} {xp_stop} {xp_step} Vdet {det_start} {det_stop} {det_step}\n"
+                         f"write {name}.raw v(xdut.xp) v({det}) i(vdet)")
+    xp_grid = np.linspace(xp_start, xp_stop, round((xp_stop - xp_start) / xp_step) + 1)
+    det_grid = np.linspace(det_start, det_stop, round((det_stop - det_start) / det_step) + 1)
+    plot = read_plot(f"{name}.raw", "sweep")
+    if plot.points != len(xp_grid) * len(det_grid):
+        raise SimulationError(f"{name}: {plot.points} points, expected {len(xp_grid) * len(det_grid)}")
+    shape = (len(det_grid), len(xp_grid))
+    xp = np.real(plot.voltage("xdut.xp")).reshape(shape)
+    if not (np.allclose(xp[0], xp_grid, atol=1e-6) and np.allclose(np.real(plot.voltage(det)).reshape(shape)[:, 0], det_grid, atol=1e-6)):
+        raise SimulationError(f"{name}: sweep grid is not the one asked for")
+    # the source's current flows into its + node, which is DET, so i(vdet) is what the circuit puts into DET
+    return model.Detector(xp_grid, det_grid, np.real(plot.vector("i(vdet)")).reshape(shape).T)
+
+
+def regulation(codes, tables, name="alc_held"):
+    """Each code's DC state with DET held over a sweep, down to where the amplifier carries 3% of its full current."""
+    det, rail_net = probe("alc", "det"), probe("amp", "vrail")
+    start, stop, step = DET_HELD
+    control = ["option sparse"]
+    for code in codes:
+        control += [set_trim(code), f"dc Vdet {start} {stop} {step}",
+                    f"write {name}_{code}.raw v(xdut.xp) v(xo) v(xdut.pamp) i(vdd)"]
+    simulate(name, fixture(f"Vdet {det} 0 0", trim=codes[0], board=False), "\n".join(control))
+    nmos = tables[0]
+    held = {}
+    for code in codes:
+        plot = read_plot(f"{name}_{code}.raw", "sweep")
+        levels = np.real(plot.scale)
+        xp, xo = np.real(plot.voltage("xdut.xp")), np.real(plot.voltage("xo"))
+        current = nmos(xp, xo)
+        # keep the falling part, since the current flattens where the DAC is cut off
+        keep = [0]
+        for index in range(1, len(levels)):
+            if current[index] < current[keep[-1]] and current[keep[-1]] > CUT_FLOOR * current[0]:
+                keep.append(index)
+        if len(keep) < 10:
+            raise SimulationError(f"{name}: code {code}'s amplifier current does not fall with DET")
+        keep = np.array(keep)
+        held[code] = model.Regulation(
+            det=levels[keep], amplifier_current=current[keep], xp_dc=xp[keep], xo_dc=xo[keep],
+            pamp=np.real(plot.voltage("xdut.pamp"))[keep], supply_current=-np.real(plot.vector("i(vdd)"))[keep])
+    return held
+
+
+def filters(code, name="alc_filter"):
+    """DET's capacitance and PAMP's time constant, from .ac runs with DET held through 1 MOhm at
+    a set of levels. The resistor's conductance is real, so DET's capacitance is read past it."""
+    det = probe("alc", "det")
+    body = fixture(f"Vhold det_hold 0 0\nRhold det_hold {det} {FILTER_HOLD:g}\n"
+                   f"Idet 0 {det} dc 0 ac 1\nIpamp 0 xdut.pamp dc 0 ac 0", trim=code, board=False)
+    control = ["option sparse"]
+    for index, level in enumerate(FILTER_LEVELS):
+        control += [f"alter vhold dc = {level:.4g}",
+                    "alter @idet[acmag] = 1", "alter @ipamp[acmag] = 0", "op",
+                    f"write {name}_op_{index}.raw v({det})",
+                    f"ac lin 1 {FILTER_FREQ:g} {FILTER_FREQ:g}", f"write {name}_det_{index}.raw v({det})",
+                    "alter @idet[acmag] = 0", "alter @ipamp[acmag] = 1",
+                    f"ac lin 1 {FILTER_FREQ:g} {FILTER_FREQ:g}", f"write {name}_pamp_{index}.raw v(xdut.pamp)"]
+    simulate(name, body, "\n".join(control))
+    omega = 2 * math.pi * FILTER_FREQ
+    rows = []
+    for index in range(len(FILTER_LEVELS)):
+        level = float(np.real(read_plot(f"{name}_op_{index}.raw", "operating").voltage(det)[0]))
+        det_admittance = 1 / complex(read_plot(f"{name}_det_{index}.raw", "frequency").voltage(det)[0])
+        pamp_admittance = 1 / complex(read_plot(f"{name}_pamp_{index}.raw", "frequency").voltage("xdut.pamp")[0])
+        capacitance = det_admittance.imag / omega
+        if capacitance <= 0 or pamp_admittance.real <= 0 or pamp_admittance.imag <= 0:
+            raise SimulationError(f"{name}: DET or PAMP is not a conductance and a capacitance at {level:.3g} V")
+        rows.append((level, capacitance, pamp_admittance.imag / omega / pamp_admittance.real))
+    rows = sorted(rows)
+    levels = np.array([row[0] for row in rows])
+    if np.any(np.diff(levels) <= 1e-4):
+        raise SimulationError(f"{name}: DET did not follow its hold: {levels}")
+    return Filter(levels, np.array([row[1] for row in rows]), np.array([row[2] for row in rows]))
+
+
+OPERATING_POINTS = 7
+SMALLEST_SHARE = 0.05
+MOTIONAL_POINTS = 20
+
+
+def regulated_model(parameters, tables, loads, detector_table, held, low=5e-6, settle_mean=True):
+    """The regulated steady state at one code, and the curves it was found on.
+
+    The large-signal runs sit at operating points of the held-DET sweep from the code's full
+    current down to 5% of it, and at motional currents up to where XI would swing to the pin
+    loads' headroom with C1 alone.
+    """
+    base = amplifier(parameters, tables, loads)
+    full = held.amplifier_current[0]
+    targets = full * np.geomspace(SMALLEST_SHARE, 1, OPERATING_POINTS)
+    targets[-1] = full
+    amplifiers = []
+    for target in targets:
+        level = held.det_for(target)
+        xp_dc, xo_dc = held.at(level, "xp_dc"), held.at(level, "xo_dc")
+        amplifiers.append(amplifier_at(base, loads, tables, xp_dc, xo_dc))
+    network = parameters.network()
+    headroom = VDD + PIN_HEADROOM - 0.05 - parameters.xp_dc
+    currents = np.geomspace(low, 2 * math.pi * FREQ * network.c1 * headroom, MOTIONAL_POINTS)
+    curves = model.regulated_curves(network, amplifiers, parameters.pass_ratio, FREQ, currents, detector_table, settle_mean)
+    return curves, model.regulated_steady_state(curves, held, CRYSTAL)
+
+
+def amplifier_at(base, loads, tables, xp_dc, xo_dc):
+    """The same gain pair at another operating point: the rail balanced again, the pin loads zeroed there."""
+    nmos, pmos = tables
+    rail = model.balanced_rail(nmos, pmos, xp_dc, xo_dc, VDD)
+    xi_load = loads[0].zeroed_at(xp_dc)
+    feedback = base.feedback_conductance
+    xi_load = model.PinLoad(xi_load.voltage, xi_load.current - feedback * (xi_load.voltage - xp_dc))
+    return model.Amplifier(nmos=nmos, pmos=pmos, xp_dc=xp_dc, xo_dc=xo_dc, rail_dc=rail,
+                           rail_capacitance=base.rail_capacitance, xi_load=xi_load,
+                           xo_load=loads[1].zeroed_at(xo_dc), feedback_conductance=feedback)

@@ -335,7 +335,7 @@ class LargeSignal:
 
 
 def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, measured=4, steps=128, newton=30,
-                     settle_mean=False, corrections=8, correct_every=6):
+                     settle_mean=False, corrections=6, correct_every=6):
     """Large-signal negative resistance at each motional current amplitude, in one vector run.
 
     Trapezoidal steps over the charge balance of XI, XO and the rail, each step solved by
@@ -511,8 +511,11 @@ class Detector:
             raise ModelError(f"detector table is {self.current.shape}, grid is {len(self.xp)} x {len(self.det)}")
 
     def averaged(self, xp):
-        """Mean over the first axis of xp (one cycle's levels) at every DET of the grid."""
-        index, share = _position(self.xp, xp, "XP")
+        """Mean over the first axis of xp (one cycle's levels) at every DET of the grid.
+
+        XP beyond the table is read at its edge, where one side of the pair carries the whole tail.
+        """
+        index, share = _position(self.xp, np.clip(xp, self.xp[0], self.xp[-1]), "XP")
         share = share[..., None]
         return ((1 - share) * self.current[index] + share * self.current[index + 1]).mean(axis=0)
 
@@ -596,9 +599,9 @@ class RegulatedCurves:
         return value.reshape(det.shape)
 
 
-def regulated_curves(network, amplifiers, pass_ratio, freq, currents, detector):
-    """Large-signal runs at each amplifier operating point, XI's mean settled, amplifiers by rising current."""
-    columns = [large_signal_run(network, amplifier, pass_ratio, freq, currents, settle_mean=True)
+def regulated_curves(network, amplifiers, pass_ratio, freq, currents, detector, settle_mean=True):
+    """Large-signal runs at each amplifier operating point, amplifiers by rising current."""
+    columns = [large_signal_run(network, amplifier, pass_ratio, freq, currents, settle_mean=settle_mean)
                for amplifier in amplifiers]
     stack = lambda values: np.stack(values, axis=1)
     return RegulatedCurves(
@@ -618,15 +621,18 @@ def regulated_curves(network, amplifiers, pass_ratio, freq, currents, detector):
 def det_balance(curves, regulation, im):
     """DET's level at motional current im: the lowest where its net current is zero, since DET
     charges up from its idle level near VSS."""
-    net = curves.detector_at(im, regulation.amplifier_current, regulation.det)
+    inside = regulation.amplifier_current >= curves.amplifier_currents[0]
+    levels, currents = regulation.det[inside], regulation.amplifier_current[inside]
+    net = curves.detector_at(im, np.minimum(currents, curves.amplifier_currents[-1]), levels)
     if net[0] <= 0:
-        return float(regulation.det[0])
+        return float(levels[0])
     above = np.nonzero(net <= 0)[0]
     if len(above) == 0:
-        raise ModelError(f"DET rises past {regulation.det[-1]:.3g} V, the top of its held range, at {im:.4g} A")
+        # the pair outruns the diode all the way up: DET runs to where the DAC is cut
+        return float(levels[-1])
     j = above[0]
     share = net[j - 1] / (net[j - 1] - net[j])
-    return float(regulation.det[j - 1] + share * (regulation.det[j] - regulation.det[j - 1]))
+    return float(levels[j - 1] + share * (levels[j] - levels[j - 1]))
 
 
 def regulated_resistance(curves, regulation, im):
@@ -671,6 +677,9 @@ def regulated_steady_state(curves, regulation, crystal, points=400):
     j = below[0]
     im = math.exp(math.log(ims[j - 1]) + excess[j - 1] / (excess[j - 1] - excess[j]) * math.log(ims[j] / ims[j - 1]))
     _, det, current = regulated_resistance(curves, regulation, im)
+    if det >= regulation.det[regulation.amplifier_current >= curves.amplifier_currents[0]][-1]:
+        raise ModelError(f"at {im:.4g} A DET has no balance below the cut-off, so the regulator latches "
+                         f"instead of holding the amplitude")
     again = np.nonzero(excess[j:] > 0)[0]
     if len(again):
         cut = 1 - current / regulation.amplifier_current[0]
