@@ -3,6 +3,7 @@ transistors' negative resistance that the model is judged against."""
 
 import csv
 import math
+from dataclasses import replace
 
 import numpy as np
 
@@ -12,10 +13,21 @@ from husk import model, nres
 
 CODES = list(range(8))
 REPORTED_CODES = (0, 4, 7)
+LOOP_CODES = (0, 7)
 SWEEP = (3.9e6, 4.1e6, 41)
 NOISE_SWEEP = (1e3, 1e9, 20)
 OFFSETS = np.geomspace(10, 1e6, 51)
 SENSE = 1e3
+LOOP_BAND = (1e-1, 1e9)
+
+# the envelope runs over three times the quasi-static start-up, in fixed steps
+ENVELOPE_SPAN = 3
+ENVELOPE_STEPS = 30000
+
+CODE_FIGURES = (("amplitude", "ua"), ("amplifier", "ua"), ("amplifier_full", "ua"), ("xi_low", "v"), ("xi_high", "v"),
+                ("xp_low", "v"), ("det", "v"), ("pamp", "v"), ("det_pole", "us"), ("pamp_pole", "us"),
+                ("phase_margin", "deg"), ("crossing", "rad_s"), ("overshoot", "pct"), ("settling", "ms"),
+                ("startup", "ms"), ("power_regulated", "uw"), ("jitter", "ps"), ("jitter_squarer", "ps"))
 
 # the nres bench's arrangement: crystal without its motional arm, 1 A from XO's pin into XI's
 STATIC_ARM = "Xcrystal PXI PXO crystal_static\nItest PXO PXI dc 0 ac 1"
@@ -38,20 +50,21 @@ def transistor_sweeps():
     return sweeps
 
 
-def noise_spectra(codes, squarer_input):
-    """Open-circuit noise between the pins and at the squarer's input, each code, with KLU off."""
+def noise_spectra(codes, squarer_input, det_levels):
+    """Open-circuit noise between the pins and at the squarer's input, each code with DET held at
+    its regulated level, with KLU off."""
     start, stop, points = NOISE_SWEEP
     control = ["option sparse"]
     runs = []
     for code in codes:
-        control.append(fixture.set_trim(code))
+        control += [fixture.set_trim(code), f"alter vdet dc = {det_levels[code]:.6g}"]
         for name, output in (("pins", "v(pxi,pxo)"), ("squarer", f"v({squarer_input})")):
             control += [f"noise {output} itest dec {points} {start:g} {stop:g}",
                         f"setplot noise{2 * len(runs) + 1}",
                         f"write noise_{name}_{code}.raw onoise_spectrum"]
             runs.append((name, code))
-    log = simulate("noise", fixture.fixture(STATIC_ARM, trim=codes[0]),
-                   "\n".join(control))
+    arm = f"{STATIC_ARM}\nVdet {fixture.probe('alc', 'det')} 0 0"
+    log = simulate("noise", fixture.fixture(arm, trim=codes[0]), "\n".join(control))
     if "KLU" in log or "SPARSE" not in log:
         raise SimulationError("noise: the run did not use the Sparse solver, and KLU breaks .noise")
     spectra = {}
@@ -101,6 +114,45 @@ def flicker_corner(parameters):
     return float(math.exp(math.log(frequency[low]) + share * math.log(frequency[high] / frequency[low])))
 
 
+def regulated(parameters, tables, loads, detector, held, filters):
+    """The regulated steady state at one code, the loop's phase margin there, and the envelope from the noise."""
+    curves, state = fixture.regulated_model(parameters, tables, loads, detector, held)
+    det_capacitance, pamp_time = filters.at(state.det)
+    coefficients = model.loop_coefficients(curves, held, state, det_capacitance, pamp_time, CRYSTAL)
+    margin, crossing = model.phase_margin(model.regulation_loop(coefficients), LOOP_BAND[0], LOOP_BAND[1])
+
+    # below the curves' least amplifier current the regulator has cut the DAC off
+    floor = curves.amplifier_currents[0]
+    resistance = lambda im, current: curves.resistance_at(im, max(current, floor))
+    net = lambda im, current, det: float(curves.detector_at(im, max(current, floor), det))
+    held_current = lambda det: held.at(det, "amplifier_current")
+    quasi_static = lambda im: model.regulated_resistance(curves, held, im)[0]
+    estimate = model.start_up_time(quasi_static, state.motional_current, CRYSTAL, TEMP)
+    seed = model.noise_seed(CRYSTAL, TEMP)
+    envelope = model.regulated_envelope(resistance, net, held_current, det_capacitance, pamp_time, CRYSTAL, seed,
+                                        model.det_balance(curves, held, seed), ENVELOPE_SPAN * estimate,
+                                        ENVELOPE_STEPS)
+    startup, overshoot, settling = model.envelope_figures(envelope, state.motional_current)
+    return curves, state, {
+        "amplitude_ua": state.motional_current * 1e6,
+        "amplifier_ua": state.amplifier_current * 1e6,
+        "amplifier_full_ua": state.full_current * 1e6,
+        "xi_low_v": state.xi_low,
+        "xi_high_v": state.xi_high,
+        "xp_low_v": state.xp_low,
+        "det_v": state.det,
+        "pamp_v": state.pamp,
+        "det_pole_us": det_capacitance / coefficients.detector_conductance * 1e6,
+        "pamp_pole_us": pamp_time * 1e6,
+        "phase_margin_deg": margin,
+        "crossing_rad_s": crossing,
+        "overshoot_pct": 100 * overshoot,
+        "settling_ms": settling * 1e3,
+        "startup_ms": startup * 1e3,
+        "power_regulated_uw": model.power(state.supply_current, VDD) * 1e6,
+    }
+
+
 def main():
     fixture.check_environment("model")
     squarer_input = fixture.probe("squarer", "sqin")
@@ -108,7 +160,9 @@ def main():
     tables = fixture.device_tables()
     loads = fixture.pin_loads(parameters[0])
     sweeps = transistor_sweeps()
-    spectra = noise_spectra(list(REPORTED_CODES), squarer_input)
+    detector = fixture.detector()
+    held = fixture.regulation(list(REPORTED_CODES), tables)
+    filters = fixture.filters(REPORTED_CODES[0])
     figures, rows = {}, []
 
     # small signal at every code
@@ -120,7 +174,6 @@ def main():
             raise SimulationError(f"the .ac sweep misses {FREQ:g} Hz")
         results[code] = {
             "network": network,
-            "amplifier": fixture.amplifier(parameters[code], tables, loads),
             "nres_model": float(model.negative_resistance(network, FREQ)),
             "nres_ac": float(np.interp(FREQ, frequency, transistors)),
             "power_uw": model.power(parameters[code].supply_current, VDD) * 1e6,
@@ -128,32 +181,27 @@ def main():
         rows += [("neg_res_code", code, results[code]["nres_model"]),
                  ("neg_res_code_ac", code, results[code]["nres_ac"]),
                  ("power", code, results[code]["power_uw"])]
+    results[0]["tau_ms"] = model.envelope_time_constant(results[0]["nres_model"], CRYSTAL) * 1e3
 
-    # large signal, start-up and noise
-    for code in CODES:
-        result = results[code]
-        network, amplifier = result["network"], result["amplifier"]
-        ratio = parameters[code].pass_ratio
-        headroom = VDD + fixture.PIN_HEADROOM - 0.05 - parameters[code].xp_dc
-        steady = model.steady_amplitude(network, amplifier, ratio, CRYSTAL, FREQ, swing_limit=headroom)
-        # the envelope spends most of its start-up close to the steady amplitude
-        currents = np.concatenate([np.geomspace(model.noise_seed(CRYSTAL, TEMP), 0.3 * steady, 6)[:-1],
-                                   np.linspace(0.3, 0.9, 13) * steady])
-        curve = model.resistance_curve(network, amplifier, ratio, FREQ, currents)
-        resistance_at = lambda im: float(np.interp(math.log(im), np.log(currents), curve))
-        result["amplitude_ua"] = steady * 1e6
-        result["startup_ms"] = model.start_up_time(resistance_at, steady, CRYSTAL, TEMP) * 1e3
-        result["tau_ms"] = model.envelope_time_constant(result["nres_model"], CRYSTAL) * 1e3
-        rows += [("amplitude", code, result["amplitude_ua"]), ("startup", code, result["startup_ms"])]
-
+    # regulated steady state, loop and envelope
+    states = {}
     for code in REPORTED_CODES:
-        result = results[code]
+        curves, states[code], regulated_figures = regulated(parameters[code], tables, loads, detector,
+                                                            held[code], filters)
+        results[code].update(regulated_figures)
+        rows += [("amplitude", code, results[code]["amplitude_ua"]), ("startup", code, results[code]["startup_ms"])]
+
+    # noise at the regulated operating point
+    spectra = noise_spectra(list(REPORTED_CODES), squarer_input, {code: states[code].det for code in REPORTED_CODES})
+    for code in REPORTED_CODES:
+        result, state = results[code], states[code]
         network = result["network"]
         frequency, density = spectra["pins", code]
         factor = model.noise_factor(float(np.interp(FREQ, frequency, density)), CRYSTAL, TEMP)
-        im = result["amplitude_ua"] * 1e-6
+        im = state.motional_current
         signal = model.signal_power(im, CRYSTAL)
-        corner = flicker_corner(parameters[code])
+        rail = model.balanced_rail(*tables, state.xp_dc, state.xo_dc, VDD)
+        corner = flicker_corner(replace(parameters[code], xp_dc=state.xp_dc, xo_dc=state.xo_dc, rail=rail))
         noise = model.phase_noise_dbc(OFFSETS, FREQ, factor, signal, CRYSTAL.q, corner, TEMP)
         rows += [(f"phase_noise_code{code}", offset, value) for offset, value in zip(OFFSETS, noise)]
 
@@ -183,6 +231,8 @@ def main():
     figures.update({
         "nres_error_pct": 100 * abs(base["nres_model"] - base["nres_ac"]) / base["nres_ac"],
         "jitter_ps": max(results[code]["jitter_ps"] for code in REPORTED_CODES),
+        "alc_phase_margin_deg": min(results[code]["phase_margin_deg"] for code in LOOP_CODES),
+        "alc_settling_ms": max(results[code]["settling_ms"] for code in LOOP_CODES),
         "nres_model_ohm": base["nres_model"],
         "nres_ac_ohm": base["nres_ac"],
         "gm_us": abs(network.gm) * 1e6,
@@ -192,29 +242,25 @@ def main():
         "c1_pf": network.c1 * 1e12,
         "c2_pf": network.c2 * 1e12,
         "c3_pf": network.c3 * 1e12,
-        "rail_c_pf": base["amplifier"].rail_capacitance * 1e12,
+        "rail_c_pf": fixture.amplifier(parameters[0], tables).rail_capacitance * 1e12,
         "gm_crit_us": base["gm_crit_us"],
         "nres_max_ohm": r_max,
         "gm_peak_us": gm_peak * 1e6,
         "pulling_ppm": 1e6 * (model.oscillation_frequency(network, CRYSTAL) / CRYSTAL.fs - 1),
         "pulling_load_ppm": model.pulling_ppm(network, CRYSTAL),
         "rhigh_noise_ratio": resistor_noise_ratio(),
+        "tau_code0_ms": base["tau_ms"],
     })
     for code in REPORTED_CODES:
         result = results[code]
-        figures.update({
-            f"power_code{code}_uw": result["power_uw"],
-            f"amplitude_code{code}_ua": result["amplitude_ua"],
-            f"startup_code{code}_ms": result["startup_ms"],
-            f"tau_code{code}_ms": result["tau_ms"],
-            f"phase_noise_1k_code{code}_dbc": result["pn_1k"],
-            f"phase_noise_100k_code{code}_dbc": result["pn_100k"],
-            f"jitter_code{code}_ps": result["jitter_ps"],
-            f"jitter_squarer_code{code}_ps": result["jitter_squarer_ps"],
-            f"noise_factor_code{code}": result["noise_factor"],
-            f"flicker_corner_code{code}_khz": result["flicker_khz"],
-        })
-    figures["startup_max_ms"] = max(results[code]["startup_ms"] for code in CODES)
+        figures[f"power_code{code}_uw"] = result["power_uw"]
+        for stem, unit in CODE_FIGURES:
+            figures[f"{stem}_code{code}_{unit}"] = result[f"{stem}_{unit}"]
+        figures[f"noise_factor_code{code}"] = result["noise_factor"]
+        figures[f"flicker_corner_code{code}_khz"] = result["flicker_khz"]
+        figures[f"phase_noise_1k_code{code}_dbc"] = result["pn_1k"]
+        figures[f"phase_noise_100k_code{code}_dbc"] = result["pn_100k"]
+    figures["startup_max_ms"] = max(results[code]["startup_ms"] for code in REPORTED_CODES)
 
     if not 0.8 < figures["rhigh_noise_ratio"] < 1.25:
         raise SimulationError(f"rhigh makes {figures['rhigh_noise_ratio']:.3g} of its thermal noise")

@@ -248,3 +248,115 @@ def test_pin_load_rejects_bad_tables():
         model.PinLoad(np.array([0.0, 1.0]), np.array([0.0, float("nan")]))
     with pytest.raises(model.ModelError):
         model.PinLoad(np.array([0.0, 1.0]), np.zeros(2))(1.5)
+
+
+# amplitude regulation
+
+def two_pole(gain, first, second):
+    return lambda s: gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    # 10 / ((1 + s)(1 + s / 10)): |L| = 1 where (1 + w^2)(1 + w^2 / 100) = 100, w^2 = 61.08,
+    # w = 7.815 rad/s; the phase there is -atan(7.815) - atan(0.7815) = -120.71, so 59.29 degrees
+    margin, crossing = model.phase_margin(two_pole(10, 1, 10), 1e-3, 1e4)
+    assert crossing == pytest.approx(7.815, rel=2e-3)
+    assert margin == pytest.approx(59.29, abs=0.1)
+    # twice the gain crosses at 12.47 rad/s with 43.3 degrees, so a factor of 2 cannot pass
+    doubled, _ = model.phase_margin(two_pole(20, 1, 10), 1e-3, 1e4)
+    assert doubled == pytest.approx(43.3, abs=0.1)
+    with pytest.raises(model.ModelError):
+        model.phase_margin(two_pole(-10, 1, 10), 1e-3, 1e4)
+
+
+def test_phase_margin_without_a_crossing():
+    assert model.phase_margin(two_pole(0.5, 1, 10), 1e-3, 1e4) == (180.0, 0.0)
+
+
+def test_regulation_loop_is_the_envelope_in_series_with_two_poles():
+    # no detector gain from the amplifier current, a 1 ms envelope pole and two fast poles:
+    # L(0) = -I' D_x R_I / (-R_x g) = 2e-5 * 1e-9 * 1e6 / (1 * 1e-8) = 2
+    coefficients = model.LoopCoefficients(
+        resistance_slope=-1.0, resistance_gain=1e6, detector_slope=1e-9, detector_gain=0.0,
+        detector_conductance=1e-8, regulator_gain=-2e-5, det_capacitance=1e-14, pamp_time=1e-6, lm=5e-4)
+    loop = model.regulation_loop(coefficients)
+    assert loop(0) == pytest.approx(2.0)
+    # the envelope pole 1 / (2 Lm / |R_x|) = 1000 rad/s and the DET pole g / C = 1e6 rad/s
+    assert loop(1j * 1000) == pytest.approx(2.0 / (1 + 1j) / (1 + 1e-3j) / (1 + 1e-3j), rel=1e-9)
+    margin, crossing = model.phase_margin(loop, 1e-1, 1e9)
+    assert crossing == pytest.approx(1732, rel=0.01)
+    assert margin == pytest.approx(180 - 60 - 0.2, abs=0.2)
+
+
+def logistic_envelope(excess, steps=20000):
+    # R = Rm + excess (1 - Im / 100 uA) with the regulator idle
+    rm = CRYSTAL.rm
+    return model.regulated_envelope(lambda im, current: rm + excess * (1 - im / 100e-6),
+                                    lambda im, current, det: -1e-8 * det, lambda det: 1e-6,
+                                    1e-12, 1e-6, CRYSTAL, 1e-9, 0.0, 0.2, steps)
+
+
+def test_envelope_settles_like_a_logistic():
+    # r = 100 / (2 Lm) = 157.91 /s. From 1 nA, 90% of 100 uA takes
+    # (ln 9 + ln((1 - 1e-5) / 1e-5)) / r = (2.1972 + 11.5129) / 157.91 = 86.82 ms, and from
+    # there into the 2% band ln(49 / 9) / r = 10.73 ms; a logistic never overshoots
+    start, overshoot, settling = model.envelope_figures(logistic_envelope(100), 100e-6)
+    assert start == pytest.approx(86.82e-3, rel=5e-3)
+    assert settling == pytest.approx(10.73e-3, rel=5e-3)
+    assert overshoot == 0
+    # twice the excess halves both
+    start, _, settling = model.envelope_figures(logistic_envelope(200), 100e-6)
+    assert start == pytest.approx(43.41e-3, rel=5e-3)
+    assert settling == pytest.approx(5.365e-3, rel=5e-3)
+
+
+def test_envelope_without_excess_stalls():
+    with pytest.raises(model.ModelError):
+        model.envelope_figures(logistic_envelope(-100), 100e-6)
+
+
+def synthetic_regulator(bump=False):
+    """D = s(Im) - 1e-8 V, I_held = 10 uA (1 - V): DET follows s / 1e-8 and cuts the current.
+
+    R = Rm + 100 I / 10 uA - 50, so R = Rm where DET = 0.5. With s = 1e-8 (Im / 50 uA - 1)
+    above 50 uA that is Im = 75 uA. The bump adds 0.8 V of DET between 20 and 30 uA.
+    """
+    currents = np.geomspace(1e-6, 200e-6, 401)
+    amplifier = np.linspace(1e-6, 10e-6, 10)
+    det = np.linspace(0.0, 1.0, 101)
+    drive = 1e-8 * np.maximum(currents / 50e-6 - 1, 0)
+    if bump:
+        drive += np.where((currents > 20e-6) & (currents < 30e-6), 0.8e-8, 0)
+    shape = (len(currents), len(amplifier))
+    resistance = np.broadcast_to(CRYSTAL.rm + 100 * amplifier / 10e-6 - 50, shape).copy()
+    detector = drive[:, None, None] - 1e-8 * det[None, None, :] + np.zeros(shape + (len(det),))
+    zeros = np.zeros(shape)
+    curves = model.RegulatedCurves(currents, amplifier, resistance, det, detector, zeros, zeros, zeros, zeros, zeros)
+    levels = np.linspace(0.0, 0.9, 91)
+    held = model.Regulation(levels, 10e-6 * (1 - levels), np.full(91, 0.4), np.full(91, 0.4), levels,
+                            np.full(91, 15e-6))
+    return curves, held
+
+
+def test_regulated_steady_state():
+    curves, held = synthetic_regulator()
+    state = model.regulated_steady_state(curves, held, CRYSTAL)
+    assert state.motional_current == pytest.approx(75e-6, rel=0.01)
+    assert state.det == pytest.approx(0.5, abs=0.01)
+    assert state.amplifier_current == pytest.approx(5e-6, rel=0.02)
+
+
+def test_start_up_stalls_where_the_regulator_cuts_early():
+    curves, held = synthetic_regulator(bump=True)
+    with pytest.raises(model.ModelError, match="stalls"):
+        model.regulated_steady_state(curves, held, CRYSTAL)
+
+
+def test_large_signal_run_settles_the_mean_of_a_linear_pair():
+    # A linear pair has no class-C shift, so XI's mean stays at the operating point
+    nmos, pmos = linear_tables(60e-6, 40e-6, 10e-6, 0.45, 0.45, 0.85)
+    amplifier = model.Amplifier(nmos=nmos, pmos=pmos, xp_dc=0.45, xo_dc=0.45, rail_dc=0.85, rail_capacitance=1e-6,
+                                feedback_conductance=5e-7)
+    run = model.large_signal_run(network(gm=100e-6), amplifier, 1.0, FREQ, [10e-6], settle_mean=True)
+    assert run.xi.mean() == pytest.approx(0.45, abs=2e-3)
+    assert run.resistance[0] == pytest.approx(188.16, rel=0.03)
