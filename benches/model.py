@@ -186,7 +186,7 @@ def main():
     # regulated steady state, loop and envelope
     states = {}
     for code in REPORTED_CODES:
-        curves, states[code], regulated_figures = regulated(parameters[code], tables, loads, detector,
+        _, states[code], regulated_figures = regulated(parameters[code], tables, loads, detector,
                                                             held[code], filters)
         results[code].update(regulated_figures)
         rows += [("amplitude", code, results[code]["amplitude_ua"]), ("startup", code, results[code]["startup_ms"])]

@@ -804,7 +804,7 @@ MODEL_FIGURES = (
     ("startup_code0_ms", "ms", "Start-up from the noise seed to 90% amplitude, code 0"),
     ("startup_code4_ms", "ms", "Start-up from the noise seed to 90% amplitude, code 4"),
     ("startup_code7_ms", "ms", "Start-up from the noise seed to 90% amplitude, code 7"),
-    ("startup_max_ms", "ms", "Start-up, longest over codes 0 to 7"),
+    ("startup_max_ms", "ms", "Start-up, longest over codes 0, 4 and 7"),
     ("phase_noise_1k_code4_dbc", "dBc/Hz", "Phase noise at 1 kHz, code 4 (estimate)"),
     ("phase_noise_100k_code4_dbc", "dBc/Hz", "Phase noise at 100 kHz, code 4 (estimate)"),
     ("noise_factor_code4", "", "Leeson noise factor F, code 4 (estimate)"),

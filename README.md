@@ -169,6 +169,46 @@ found about the cause. The model's start-up times at those two points rest on th
 Under mismatch the model's gain-pair tables stay nominal while the core's pair draws its
 mismatch, so the eight osc samples at tt, code 0 show residuals up to 15.1 Ohm.
 
+### Amplitude regulation in the model
+
+husk_alc is characterised from the core's own runs at the bench's corner. A DC sweep with DET
+held by a source gives each code's operating point against DET (XP, XO, PAMP, the supply and,
+from the gain pair's tables, the amplifier current). A second sweep holds XP and DET and reads
+the net current into DET, which is the pair's XP side less the dead zone's and the diode's
+sinks. DET's capacitance and PAMP's time constant come from .ac runs with DET held through
+1 MOhm at a set of levels. The large-signal runs are then repeated at seven operating points,
+from the code's full current down to 5% of it, and the pair's current is averaged over XP's
+last cycle at every DET level. The model follows three equations:
+
+| Node | Equation |
+|---|---|
+| envelope | dIm/dt = Im (R(Im, I) - Rm) / (2 Lm) |
+| DET | C_det dV/dt = D(Im, I, V), the net current into DET over a cycle |
+| PAMP | tau dI/dt = I_held(V) - I |
+
+The steady state is the first motional current at which R, with DET at its lowest balance,
+falls to Rm. The loop is linearised there and broken at the amplifier current for its phase
+margin, and the envelope is stepped in time from the crystal's noise for the start-up,
+overshoot and settling. The start-up check fails when R rises above Rm again above the first
+crossing, and the steady state fails when DET has no balance short of the DAC's cut-off.
+
+In these large-signal runs XI's mean is settled first. The class-C shift moves XO's mean
+within a few cycles, but it reaches XI only through RF, which takes over 50 us, so the run
+corrects XI's mean every six cycles by a secant on the cycle's mean current through RF and
+XI's loads. The osc bench presets XI, XP and XO to the model's means, and DET and PAMP to its
+levels, in the seeded run and in every balance run.
+
+With the mean settled the model finds no regulated steady state on the schematic. At tt,
+code 0 DET balances up to 102 uA of motional current with the amplifier at 90% of its full
+current, and above that it has no balance short of the cut-off (139.8 uA at ss_cold,
+56.7 uA at ff_hot, model bench, schematic). The cause is XP's own operating point: as the DAC
+is cut, the inverter's trip point and with it XI's mean fall by about n UT per e-fold of
+current, the valley deepens and the detector cuts further. A fixed cosine motional current
+on the schematic at tt, code 0, run for 200 us from the operating point, shows the same thing.
+At 90 uA DET settles at 18 mV with PAMP at PBIAS and R at 199.8 Ohm. At 120 uA XI's mean falls
+from 0.354 V to 0.182 V, DET runs up to 0.236 V, PAMP reaches 0.996 V and R ends at -5.3 Ohm.
+A crystal would therefore squeg between full current and cut-off rather than settle.
+
 ## Receive robustness
 
 A host's edge is not ours to choose, so at the sign-off corners the stress rows hold for host
