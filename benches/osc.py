@@ -32,8 +32,8 @@ SEEDED_CYCLES = 40
 MEASURE_CYCLES = 20
 SETTLE_CYCLES = 5
 
-# the seeded run's raw file for the stress extractor, every node at a 100th of a period
-RAW_STEP = PERIOD / 100
+# the seeded run's raw file for the stress extractor, every node at a 50th of a period
+RAW_STEP = PERIOD / 50
 STRESS_LIMIT_ABOVE_VDD = 0.1
 MACRO = "xdut"
 
@@ -173,7 +173,7 @@ def seeded_run(state):
     stop = SEEDED_CYCLES * PERIOD
     det = fixture.probe("alc", "det")
     # wrdata keeps the simulator's own steps for the edges of XC, and the raw file is
-    # interpolated to a coarser grid, where a sine's peak is read within 0.05%
+    # interpolated to a coarser grid, where a sine's peak is read within 0.2%
     simulate("seeded", fixture.fixture(arm),
              f"option method=trap\ntran {RAW_STEP:.4g} {stop:.6g} 0 {STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"

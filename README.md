@@ -207,7 +207,11 @@ current, the valley deepens and the detector cuts further. A fixed cosine motion
 on the schematic at tt, code 0, run for 200 us from the operating point, shows the same thing.
 At 90 uA DET settles at 18 mV with PAMP at PBIAS and R at 199.8 Ohm. At 120 uA XI's mean falls
 from 0.354 V to 0.182 V, DET runs up to 0.236 V, PAMP reaches 0.996 V and R ends at -5.3 Ohm.
-A crystal would therefore squeg between full current and cut-off rather than settle.
+We therefore expect the crystal's envelope to squeg between full current and cut-off rather
+than settle. At tt, code 7 the model puts the end of DET's balance between 126 and 136 uA,
+while the same fixed-current run holds at 140 uA (DET 92 mV after 200 us, R 422 Ohm) and
+latches at 185 uA, so near the fold the model is about 10% low in current.
+runs/alc_balance_preset.md records these runs.
 
 ## Receive robustness
 
