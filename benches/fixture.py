@@ -315,7 +315,7 @@ def amplifier(parameters, tables, loads=None):
 # amplitude regulation, from the core with DET, and XP for the detector, held by sources
 
 DET_HELD = (0.0, 0.4, 0.0025)
-DETECTOR_XP = (-0.3, 0.9, 0.02)
+DETECTOR_G = (-0.3, 0.9, 0.02)
 DETECTOR_DET = (0.0, 0.4, 0.01)
 FILTER_FREQ = 1e6
 FILTER_HOLD = 1e6
@@ -335,23 +335,33 @@ class Filter:
 
 
 def detector(name="alc_detector"):
-    """Net current into DET with XP and DET held, from a DC sweep of both."""
-    det = probe("alc", "det")
-    body = fixture(f"Vdet {det} 0 0\nVxp xdut.xp 0 0.4", board=False)
-    (xp_start, xp_stop, xp_step), (det_start, det_stop, det_step) = DETECTOR_XP, DETECTOR_DET
-    simulate(name, body, f"option sparse\ndc Vxp {xp_start} {xp_stop} {xp_step} Vdet {det_start} {det_stop} {det_step}\n"
-                         f"write {name}.raw v(xdut.xp) v({det}) i(vdet)")
-    xp_grid = np.linspace(xp_start, xp_stop, round((xp_stop - xp_start) / xp_step) + 1)
+    """Net current into DET with G and DET held, from a DC sweep of both; G's resting level and
+    its coupling to XP at FREQ, from an operating point and an .ac run with XI driven."""
+    det, g, rep = probe("alc", "det"), probe("alc", "g"), probe("alc", "rep")
+    ports = "Cport_xi PXI port_xi 1\nVport_xi port_xi 0 dc 0 ac 1\nVhold PXO 0 0\n"
+    simulate(f"{name}_coupling", fixture(ports, board=False),
+             f"option sparse\nop\nwrite {name}_op.raw v({rep}) v({g})\n"
+             f"ac lin 1 {FREQ:g} {FREQ:g}\nwrite {name}_ac.raw v(xdut.xp) v({g})")
+    op = read_plot(f"{name}_op.raw", "operating")
+    rest = float(np.real(op.voltage(g)[0]))
+    ac = read_plot(f"{name}_ac.raw", "frequency")
+    coupling = abs(complex(ac.voltage(g)[0]) / complex(ac.voltage("xdut.xp")[0]))
+
+    body = fixture(f"Vdet {det} 0 0\nVg {g} 0 0.3", board=False)
+    (g_start, g_stop, g_step), (det_start, det_stop, det_step) = DETECTOR_G, DETECTOR_DET
+    simulate(name, body, f"option sparse\ndc Vg {g_start} {g_stop} {g_step} Vdet {det_start} {det_stop} {det_step}\n"
+                         f"write {name}.raw v({g}) v({det}) i(vdet)")
+    g_grid = np.linspace(g_start, g_stop, round((g_stop - g_start) / g_step) + 1)
     det_grid = np.linspace(det_start, det_stop, round((det_stop - det_start) / det_step) + 1)
     plot = read_plot(f"{name}.raw", "sweep")
-    if plot.points != len(xp_grid) * len(det_grid):
-        raise SimulationError(f"{name}: {plot.points} points, expected {len(xp_grid) * len(det_grid)}")
-    shape = (len(det_grid), len(xp_grid))
-    xp = np.real(plot.voltage("xdut.xp")).reshape(shape)
-    if not (np.allclose(xp[0], xp_grid, atol=1e-6) and np.allclose(np.real(plot.voltage(det)).reshape(shape)[:, 0], det_grid, atol=1e-6)):
+    if plot.points != len(g_grid) * len(det_grid):
+        raise SimulationError(f"{name}: {plot.points} points, expected {len(g_grid) * len(det_grid)}")
+    shape = (len(det_grid), len(g_grid))
+    held_g = np.real(plot.voltage(g)).reshape(shape)
+    if not (np.allclose(held_g[0], g_grid, atol=1e-6) and np.allclose(np.real(plot.voltage(det)).reshape(shape)[:, 0], det_grid, atol=1e-6)):
         raise SimulationError(f"{name}: sweep grid is not the one asked for")
     # the source's current flows into its + node, which is DET, so i(vdet) is what the circuit puts into DET
-    return model.Detector(xp_grid, det_grid, np.real(plot.vector("i(vdet)")).reshape(shape).T)
+    return model.Detector(g_grid, det_grid, np.real(plot.vector("i(vdet)")).reshape(shape).T, rest, coupling)
 
 
 def regulation(codes, tables, name="alc_held"):

@@ -380,3 +380,18 @@ The startup deck presets PBIAS at VDD for its zero-current run. With husk_alc dr
 operating point of that state failed at ss_bcs_cold_1v08 and ss_bcs_cold_1v32 (startup bench,
 extracted), and a node shunt did not help. PAMP, the regulator's copy of PBIAS, is now preset
 with PBIAS, as it sits in that state, and the run converges and starts within 0.11 us there.
+
+Regulator latching through XP's own operating point
+---------------------------------------------------
+
+The first husk_alc compared XP itself with a fixed VREF. Cutting the DAC lowers the
+inverter's trip point, and RF brings XI's and XP's mean down after it over 50 us and more, so
+the valley deepens and the detector cuts further. That inner loop is positive, and with the
+regulator's gain it was well above one, so the amplifier ran to cut-off: at tt, code 0 with a
+fixed 120 uA cosine motional current XI's mean fell from 0.354 V to 0.182 V in 200 us and the
+large-signal resistance ended at -5.3 Ohm (osc balance arrangement, schematic). The model
+found no regulated steady state at any corner once it let XI's mean settle. Our own 30 us
+balance runs had not shown it, since the mean had barely moved by then. The detector now sees
+XP's swing, AC-coupled through 0.3 pF onto REP, the level of a replica of the gain NMOS at a
+fixed current, and compares it with 7/12 of REP. A change of the DAC's current no longer
+reaches the detector's input, and REP still follows the trip point's spread over the corners.

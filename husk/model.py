@@ -499,23 +499,31 @@ def _rising(name, *axes):
 
 @dataclass(frozen=True)
 class Detector:
-    """Net current into DET with XP and DET held: the pair's XP side less the dead zone's and the diode's sinks."""
-    xp: np.ndarray
+    """Net current into DET with G and DET held: the pair's G side less the dead zone's and the diode's sinks.
+
+    G is XP's swing coupled onto the replica's level, so over a cycle G = rest + coupling (XP - mean XP).
+    """
+    g: np.ndarray
     det: np.ndarray
     current: np.ndarray
+    rest: float
+    coupling: float
 
     def __post_init__(self):
-        _rising("detector", self.xp, self.det)
-        _finite("detector", self.current)
-        if self.current.shape != (len(self.xp), len(self.det)):
-            raise ModelError(f"detector table is {self.current.shape}, grid is {len(self.xp)} x {len(self.det)}")
+        _rising("detector", self.g, self.det)
+        _finite("detector", self.current, self.rest, self.coupling)
+        if self.current.shape != (len(self.g), len(self.det)):
+            raise ModelError(f"detector table is {self.current.shape}, grid is {len(self.g)} x {len(self.det)}")
+        if not 0 < self.coupling <= 1.05:
+            raise ModelError(f"G's coupling to XP must be a positive share, not {self.coupling:.4g}")
 
     def averaged(self, xp):
         """Mean over the first axis of xp (one cycle's levels) at every DET of the grid.
 
-        XP beyond the table is read at its edge, where one side of the pair carries the whole tail.
+        G beyond the table is read at its edge, where one side of the pair carries the whole tail.
         """
-        index, share = _position(self.xp, np.clip(xp, self.xp[0], self.xp[-1]), "XP")
+        g = self.rest + self.coupling * (xp - np.mean(xp, axis=0))
+        index, share = _position(self.g, np.clip(g, self.g[0], self.g[-1]), "G")
         share = share[..., None]
         return ((1 - share) * self.current[index] + share * self.current[index + 1]).mean(axis=0)
 

@@ -360,3 +360,24 @@ def test_large_signal_run_settles_the_mean_of_a_linear_pair():
     run = model.large_signal_run(network(gm=100e-6), amplifier, 1.0, FREQ, [10e-6], settle_mean=True)
     assert run.xi.mean() == pytest.approx(0.45, abs=2e-3)
     assert run.resistance[0] == pytest.approx(188.16, rel=0.03)
+
+
+def test_detector_reads_the_coupled_swing_about_the_rest_level():
+    # current = G^2 on the table, so a swing of amplitude a about the rest level r averages
+    # r^2 + a^2 / 2; with XP's swing 0.2 V and a coupling of 0.5, a = 0.1 V
+    g = np.linspace(-0.3, 0.9, 241)
+    det = np.array([0.0, 0.1])
+    table = np.stack([g ** 2, g ** 2], axis=1)
+    detector = model.Detector(g, det, table, rest=0.3, coupling=0.5)
+    phase = np.linspace(0, 2 * np.pi, 400, endpoint=False)
+    xp = (0.4 + 0.2 * np.cos(phase))[:, None]
+    averaged = detector.averaged(xp).ravel()
+    assert averaged == pytest.approx([0.095, 0.095], rel=1e-3)
+    # XP's own mean never reaches G
+    assert detector.averaged(xp + 0.1).ravel() == pytest.approx(averaged, rel=1e-9)
+
+
+def test_detector_rejects_a_coupling_past_one():
+    g = np.linspace(0, 1, 11)
+    with pytest.raises(model.ModelError):
+        model.Detector(g, np.array([0.0, 0.1]), np.zeros((11, 2)), rest=0.3, coupling=2.0)
