@@ -1,6 +1,6 @@
 HUSK oscillation after a disturbance that lifts XI above VDD
-* EN and XCEN high, trim code 4, a cosine motional current at the steady amplitude of code 4
-* (362 uA at tt, the osc bench's energy balance). At 3.1 us a current doublet into the XI pin lifts XI at least
+* EN and XCEN high, trim code 4, a cosine motional current at the regulated amplitude of code 4
+* (161 uA at tt, the osc bench's energy balance, extracted). At 3.1 us a current doublet into the XI pin lifts XI at least
 * 0.5 V above VDD for 2 ns (kick_above_vdd_mv) and takes the charge back. The figure is the
 * time from the kick until every later period of XC is within 1% of the crystal's.
 

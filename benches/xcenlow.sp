@@ -19,10 +19,10 @@ Cload_xi PXI 0 20p
 Cload_xo PXO 0 20p
 Xload XC VDD VSS xc_load
 
-* motional current held at 530 uA, just above the steady amplitude that the osc bench's energy
-* balance finds at code 7, ff_hot (523 uA); a cosine switched on after the operating point, so
-* the pads start at their mean as in the steady state
-Barm PXI PXO I=250u*cos(6.28318531*4.0007e6*time)*u(time-1e-12)
+* motional current held at 275 uA, just above the highest regulated amplitude that the model
+* finds at any code and corner (269 uA at ss_cold, code 7, schematic); a cosine switched on
+* after the operating point, so the pads start at their mean as in the steady state
+Barm PXI PXO I=275u*cos(6.28318531*4.0007e6*time)*u(time-1e-12)
 
 .control
 option method=trap
