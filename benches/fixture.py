@@ -349,7 +349,8 @@ def detector(name="alc_detector"):
 
     body = fixture(f"Vdet {det} 0 0\nVg {g} 0 0.3", board=False)
     (g_start, g_stop, g_step), (det_start, det_stop, det_step) = DETECTOR_G, DETECTOR_DET
-    simulate(name, body, f"option sparse\ndc Vg {g_start} {g_stop} {g_step} Vdet {det_start} {det_stop} {det_step}\n"
+    # the node shunt lets the sweep's first point converge at ss_cold on the extracted core
+    simulate(name, body, f"option sparse rshunt=1e15\ndc Vg {g_start} {g_stop} {g_step} Vdet {det_start} {det_stop} {det_step}\n"
                          f"write {name}.raw v({g}) v({det}) i(vdet)")
     g_grid = np.linspace(g_start, g_stop, round((g_stop - g_start) / g_step) + 1)
     det_grid = np.linspace(det_start, det_stop, round((det_stop - det_start) / det_step) + 1)
@@ -368,7 +369,7 @@ def regulation(codes, tables, name="alc_held"):
     """Each code's DC state with DET held over a sweep, down to where the amplifier carries 3% of its full current."""
     det, rail_net = probe("alc", "det"), probe("amp", "vrail")
     start, stop, step = DET_HELD
-    control = ["option sparse"]
+    control = ["option sparse rshunt=1e15"]
     for code in codes:
         control += [set_trim(code), f"dc Vdet {start} {stop} {step}",
                     f"write {name}_{code}.raw v(xdut.xp) v(xo) v(xdut.pamp) i(vdd)"]

@@ -6,17 +6,18 @@ Xen_n ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 Xen_p ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * XP's swing, AC-coupled onto the replica's level
+* With EN low REP sits at VSS and a host's edges at XP swing G about it, at most VDD/2 below
+* VSS, so the pair sits in a well of its own.
 * The detector sees XP's swing about the level that a replica of the gain NMOS sets, not XP
 * itself. Cutting the DAC lowers the inverter's trip point and XP's mean through RF, which a
 * detector of XP's own valley takes for a deeper swing, so it cuts further and latches.
-Xcc_tg_n XP EN XPC VSS sg13_lv_nmos w=1u l=0.13u                    ; off with EN low, so G never sees a host's edges
-Xcc_tg_p XP ENB XPC VDD sg13_lv_pmos w=2u l=0.13u
-Xcc XPC G cap_cmim w=14u l=14u                                      ; about 0.3 pF, ten times G's own load
+Xcc XP G cap_cmim w=14u l=14u                                       ; about 0.3 pF, ten times G's own load
 Xrb1 G rb1 VSS rhigh w=0.5u l=184u                                  ; 1 MOhm, corner near 0.5 MHz
 Xrb2 rb1 REP VSS rhigh w=0.5u l=184u
 Xrep_src rep_d PBIAS VDD VDD sg13_lv_pmos w=2u l=8u                ; about 120 nA, half of it into the divider
 Xrep_sw REP ENB rep_d VDD sg13_lv_pmos w=0.5u l=0.13u
 Xrep REP REP VSS VSS sg13_lv_nmos w=0.5u l=0.13u                    ; the gain NMOS's length, so REP follows its threshold
+Xrep_cap REP VDD VDD VDD sg13_lv_pmos w=5u l=5u                     ; about 0.3 pF, so a host's edges coupled onto G leave REP within 30 mV
 
 * reference, 7/12 of REP
 * XP's mean in oscillation spreads about half as far over the corners as REP does, so the
@@ -40,8 +41,9 @@ Xvr12 vr11 VSS VSS rhigh w=0.5u l=184u
 * resting level, and the NMOS leakage at ff_hot, take nothing from the DAC.
 Xtail_src tail_d PBIAS VDD VDD sg13_lv_pmos w=2u l=16u             ; about 60 nA
 Xtail_sw VCS ENB tail_d VDD sg13_lv_pmos w=0.5u l=0.13u
-Xpair_xp DET G VCS VDD sg13_lv_pmos w=2u l=1u
-Xpair_ref DZ VREF VCS VDD sg13_lv_pmos w=2u l=1u
+Xtail_off VCS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u                ; holds VCS at VSS with EN low, against G's swing
+Xpair_xp DET G VCS VCS sg13_lv_pmos w=2u l=1u                      ; in a well on VCS, since G swings below VSS when EN rises during a host clock
+Xpair_ref DZ VREF VCS VCS sg13_lv_pmos w=2u l=1u
 Xdz_in DZ DZ VSS VSS sg13_lv_nmos w=2u l=8u
 Xdz_out DET DZ VSS VSS sg13_lv_nmos w=0.5u l=32u                    ; a sixteenth of the tail, about 4 nA
 Xdet_diode DET DET VSS VSS sg13_lv_nmos w=0.5u l=16u

@@ -581,7 +581,13 @@ class RegulatedCurves:
     def _cell(self, im, current):
         im = min(max(im, self.currents[0]), self.currents[-1])
         row, u = _position(np.log(self.currents), math.log(im), "motional current")
-        column, v = _position(np.log(self.amplifier_currents), np.log(current), "amplifier current")
+        # the held sweep's full current and the grid's top, recomputed from the tables at that
+        # operating point, differ by a rounding, so a current within 2% of an end reads there
+        logs = np.log(self.amplifier_currents)
+        wanted = np.log(current)
+        wanted = np.where(np.abs(wanted - np.clip(wanted, logs[0], logs[-1])) <= 0.02,
+                          np.clip(wanted, logs[0], logs[-1]), wanted)
+        column, v = _position(logs, wanted, "amplifier current")
         return row, float(u), column, v
 
     def _read(self, table, im, current):

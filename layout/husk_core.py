@@ -650,15 +650,16 @@ def regulation(core, x, y):
     steal = [f"xalc.xsteal_u{index}" for index in range(1, 9)]
     y = core.row([("dummy", "0.5u", "16u")] + steal[:4] + ["xalc.xdet_diode"] + steal[4:]
                  + [("dummy", "0.5u", "16u")], y, "n")
-    y = core.row(["xalc.xen_n", "xalc.xcc_tg_n", "xalc.xrep", "xalc.xdz_in", "xalc.xdz_out", ("dummy", "2u", "8u"),
+    y = core.row(["xalc.xen_n", "xalc.xtail_off", "xalc.xrep", "xalc.xdz_in", "xalc.xdz_out", ("dummy", "2u", "8u"),
                   "xalc.xcopy_in", "xalc.xcopy_out", ("dummy", "2u", "8u"), "xalc.xcopy_cas_in",
                   "xalc.xcopy_cas_out"], y, "n")
     # Xcopy_src and Xpamp_diode set PAMP against PBIAS, and the pair sets the swing, so each
     # pair is matched
-    return core.row(["xalc.xen_p", "xalc.xcc_tg_p", "xalc.xrep_src", "xalc.xrep_sw", "xalc.xtail_sw",
-                     "xalc.xcopy_sw", "xalc.xpamp_off", "xalc.xtail_src", ("dummy", "2u", "1u"), "xalc.xpair_xp",
-                     "xalc.xpair_ref", ("dummy", "2u", "1u"), ("dummy", "2u", "16u"), "xalc.xcopy_src",
-                     "xalc.xpamp_diode", ("dummy", "2u", "16u")], y, "p", "VDD")
+    y = core.row(["xalc.xen_p", "xalc.xrep_cap", "xalc.xrep_src", "xalc.xrep_sw", "xalc.xtail_sw",
+                  "xalc.xcopy_sw", "xalc.xpamp_off", "xalc.xtail_src", ("dummy", "2u", "16u"), "xalc.xcopy_src",
+                  "xalc.xpamp_diode", ("dummy", "2u", "16u")], y, "p", "VDD")
+    return core.row([("dummy", "2u", "1u"), "xalc.xpair_xp", "xalc.xpair_ref", ("dummy", "2u", "1u")],
+                    y, "p", "xalc.VCS")
 
 
 def regulation_passives(core, x, y):
