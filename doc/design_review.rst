@@ -240,3 +240,35 @@ bench, corner and netlist are named.
        supply's, since EN's track beside it kicked it by about 100 mV on the drawn core. Four
        attempts are recorded in runs/recv_enphase_stress.md.
      - recv_enphase bench, row recv_enphase_stress
+   * - DR19
+     - medium
+     - Regulated oscillation at ff_hot with an amplitude band that fits ss_cold. XP's trip
+       point is 0.34 V at ff_hot and 0.47 V at ss_cold, and the class-C shift lowers the mean
+       by up to 0.23 V, so a fixed amplitude takes XI below -0.1 V at ff_hot.
+     - husk_alc holds XP's swing to a share of REP, the level of a replica of the gain NMOS,
+       so the swing allowed follows the trip point over the corners and XP's lowest level
+       stays near 0.1 V. It does not compare XP's own valley with a fixed reference, since
+       that version latched (R9).
+     - osc_stress at codes 0, 4 and 7 at every corner; the osc bench prints xi_min_v and
+       xi_max_v; alc_rest and alc_cut
+   * - DR20
+     - medium
+     - The osc bench's energy balance with a regulator. A balance run that starts at the
+       code's full current and averages after 4.5 us still carries much of the excess current
+       of a filter of a few microseconds, and reads the amplitude high.
+     - Every balance run and the seeded run preset DET, PAMP and the pins' means to the
+       model's steady state, and the bench prints the drift of DET and PAMP.
+     - osc bench figures det_drift_mv, pamp_drift_mv and balance_det_drift_mv; the preset
+       balance against a 25 us balance with no preset at tt, code 7 (runs/alc_balance_preset.md)
+   * - R9
+     - high
+     - Found by the model once it let XI's mean settle: the first husk_alc, which compared XP
+       itself with a fixed VREF, cut the DAC, the inverter's trip point and XI's mean fell
+       through RF, the valley deepened and the detector cut further. At tt, code 0 with a
+       fixed 120 uA motional current XI's mean fell from 0.354 V to 0.182 V in 200 us and the
+       amplifier ran to cut-off (osc balance arrangement, schematic).
+     - The detector sees XP's swing AC-coupled onto REP and compares it with 7/12 of REP, so a
+       change of the DAC's current does not reach its input.
+     - model bench (alc_phase_margin at every corner, the regulated steady state at codes 0,
+       4 and 7); 60 us balance runs at fixed motional currents at tt, ss_cold and ff_hot,
+       codes 0 and 7 (runs/alc_balance_preset.md)

@@ -581,12 +581,12 @@ class RegulatedCurves:
     def _cell(self, im, current):
         im = min(max(im, self.currents[0]), self.currents[-1])
         row, u = _position(np.log(self.currents), math.log(im), "motional current")
-        # the held sweep's full current and the grid's top, recomputed from the tables at that
-        # operating point, differ by a rounding, so a current within 2% of an end reads there
+        # The grid's top is the code's full current recomputed from the tables at that operating
+        # point, so a current above it, which the DAC cannot carry, reads at the top; one within
+        # 2% below the grid's bottom reads there too.
         logs = np.log(self.amplifier_currents)
-        wanted = np.log(current)
-        wanted = np.where(np.abs(wanted - np.clip(wanted, logs[0], logs[-1])) <= 0.02,
-                          np.clip(wanted, logs[0], logs[-1]), wanted)
+        wanted = np.minimum(np.log(current), logs[-1])
+        wanted = np.where(wanted >= logs[0] - 0.02, np.maximum(wanted, logs[0]), wanted)
         column, v = _position(logs, wanted, "amplifier current")
         return row, float(u), column, v
 

@@ -2,8 +2,9 @@
 
 HUSK is a 4 MHz Pierce crystal oscillator macro for IHP SG13G2, built only from 1.2 V
 sg13_lv devices. In oscillation mode (EN high) a current-starved CMOS inverter drives the
-crystal between the XI and XO pads, and a squaring buffer turns the sine into the clock XC,
-for 16 uW at typical. In receive mode (EN low) the amplifier is off, XO is held at VSS, and XI
+crystal between the XI and XO pads, and a squaring buffer turns the sine into the clock XC.
+An amplitude regulator (husk_alc) takes current from the amplifier as the swing grows, so the
+core runs at 5.4 uW at typical (osc bench, tt, code 4, extracted). In receive mode (EN low) the amplifier is off, XO is held at VSS, and XI
 takes a host clock of 0 to VDD or 0 to 2xVDD. A single-path tolerant input keeps every
 thin-oxide device within VDD + 100 mV in both modes. The kit's DRC and LVS never check that,
 so the project carries its own per-device terminal-stress extractor. The core is drawn by a
@@ -23,13 +24,23 @@ there is no logic testbench and no OpenROAD flow.
           |   well and gate switches+--[ husk_squarer ]-+--> XC
           |          |                  AC-coupled NAND, inverter
       crystal        +----- RECV ---------->  (mode)
-      (board)                   [ husk_bias ] --> PBIAS to amplifier DAC and squarer
+      (board)                   [ husk_bias ] --> PBIAS to husk_alc and squarer
  XO pad --+                      beta multiplier with start-up
+                                [ husk_alc ] XP's swing --> PAMP to the amplifier's DAC
 ```
 
 XP is the protected node: everything to its right sees at most VDD. RECV is high with EN low
 or while the tolerant input remembers a recent host clock above VDD, and it sets the
 squarer's mode.
+
+## Getting started
+
+From a clone, with the IHP SG13G2 kit under PDK_ROOT and `signoff` on the PATH:
+
+```
+make sim     # installs the Python package, draws and extracts the core, then runs osc and recv at tt
+make check   # the CI job: tests, layout, every sign-off configuration, datasheet check, pending list
+```
 
 ## Pins
 
@@ -47,12 +58,13 @@ All pins are on Metal4 at the top edge of the core.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/husk.toml` on the extracted netlist of
-the drawn core (Magic's, with the floating well's capacitance added, see Layout). Where a row
-runs at codes 0 and 7, the cell gives the one further from the limit's middle. The corners are
-tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs
-passives). The verdict of that run is SIGNOFF OPEN, with everything that failed listed in
-signoff/pending, and the core's own configuration signoff/husk_core.toml says SIGNOFF PASS.
+The table below is from the last complete `signoff run signoff/husk.toml` of the core before
+amplitude regulation, on the extracted netlist of the drawn core (Magic's, with the floating
+well's capacitance added, see Layout), so its oscillation figures are of the unregulated
+amplifier. The regulated core's figures that were run are in the section Amplitude
+regulation below, and what is still open is in signoff/pending. Where a row runs at codes 0
+and 7, the cell gives the one further from the limit's middle. The corners are tt (1.2 V,
+27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -169,49 +181,44 @@ found about the cause. The model's start-up times at those two points rest on th
 Under mismatch the model's gain-pair tables stay nominal while the core's pair draws its
 mismatch, so the eight osc samples at tt, code 0 show residuals up to 15.1 Ohm.
 
-### Amplitude regulation in the model
+## Amplitude regulation
 
-husk_alc is characterised from the core's own runs at the bench's corner. A DC sweep with DET
-held by a source gives each code's operating point against DET (XP, XO, PAMP, the supply and,
-from the gain pair's tables, the amplifier current). A second sweep holds XP and DET and reads
-the net current into DET, which is the pair's XP side less the dead zone's and the diode's
-sinks. DET's capacitance and PAMP's time constant come from .ac runs with DET held through
-1 MOhm at a set of levels. The large-signal runs are then repeated at seven operating points,
-from the code's full current down to 5% of it, and the pair's current is averaged over XP's
-last cycle at every DET level. The model follows three equations:
+Without regulation the amplitude is set only by the starved inverter's limiting, so it grew
+with the trim code and at code 4 took XI to -0.25 V at ff_hot. husk_alc takes current from the
+amplifier once the swing at XP is large enough. The DAC legs' gates sit on PAMP, a copy of
+PBIAS made by a cascoded mirror, so at rest the code's full current starts the crystal. XP's
+swing is coupled through 0.3 pF onto G, which rests at REP, the level of a replica of the gain
+NMOS at a fixed current. A PMOS pair compares G with VREF, 7/12 of REP, and the current of its
+G side, averaged on DET, steals from the mirror's input, so PAMP rises and the DAC current
+falls. REP follows the inverter's trip point over the corners, which keeps XI's lowest level
+near 0.1 V, and a change of the DAC's current does not reach G. The first version compared XP
+itself with a fixed VREF and latched, because cutting the DAC lowers XP's mean through RF
+(doc/failures.rst, design review R9).
 
-| Node | Equation |
-|---|---|
-| envelope | dIm/dt = Im (R(Im, I) - Rm) / (2 Lm) |
-| DET | C_det dV/dt = D(Im, I, V), the net current into DET over a cycle |
-| PAMP | tau dI/dt = I_held(V) - I |
+Balance runs at fixed motional currents, 60 us from the operating point with C0 in place (osc
+balance arrangement, schematic, with VREF at 7/12 of REP but the coupling capacitor still
+behind a transmission gate and the pair's bulk on VDD, the version before the last one) put
+the regulated point where R falls to Rm at:
 
-The steady state is the first motional current at which R, with DET at its lowest balance,
-falls to Rm. The loop is linearised there and broken at the amplifier current for its phase
-margin, and the envelope is stepped in time from the crystal's noise for the start-up,
-overshoot and settling. The start-up check fails when R rises above Rm again above the first
-crossing, and the steady state fails when DET has no balance short of the DAC's cut-off.
+| Corner, code | Motional current (uA) | XI lowest (V) |
+|---|---|---|
+| tt, code 0 | about 129 | about 0.09 |
+| tt, code 7 | about 139 | about 0.095 |
+| ss_cold, code 0 | about 145 | about 0.13 |
+| ss_cold, code 7 | about 162 | about 0.12 |
+| ff_hot, code 0 | about 112 | about 0.085 |
+| ff_hot, code 7 | about 128 | about 0.085 |
 
-In these large-signal runs XI's mean is settled first. The class-C shift moves XO's mean
-within a few cycles, but it reaches XI only through RF, which takes over 50 us, so the run
-corrects XI's mean every six cycles by a secant on the cycle's mean current through RF and
-XI's loads. The osc bench presets XI, XP and XO to the model's means, and DET and PAMP to its
-levels, in the seeded run and in every balance run.
-
-With the mean settled the model finds no regulated steady state on the schematic. At tt,
-code 0 DET balances up to 102 uA of motional current with the amplifier at 90% of its full
-current, and above that it has no balance short of the cut-off (139.8 uA at ss_cold,
-56.7 uA at ff_hot, model bench, schematic). The cause is XP's own operating point: as the DAC
-is cut, the inverter's trip point and with it XI's mean fall by about n UT per e-fold of
-current, the valley deepens and the detector cuts further. A fixed cosine motional current
-on the schematic at tt, code 0, run for 200 us from the operating point, shows the same thing.
-At 90 uA DET settles at 18 mV with PAMP at PBIAS and R at 199.8 Ohm. At 120 uA XI's mean falls
-from 0.354 V to 0.182 V, DET runs up to 0.236 V, PAMP reaches 0.996 V and R ends at -5.3 Ohm.
-We therefore expect the crystal's envelope to squeg between full current and cut-off rather
-than settle. At tt, code 7 the model puts the end of DET's balance between 126 and 136 uA,
-while the same fixed-current run holds at 140 uA (DET 92 mV after 200 us, R 422 Ohm) and
-latches at 185 uA, so near the fold the model is about 10% low in current.
-runs/alc_balance_preset.md records these runs.
+On the extracted core of that version, at tt, code 4, the osc bench gives 5.42 uW and 53.1% duty, its energy
+balance settles at 161 uA, and the stress extractor leaves 74.7 mV of margin in the seeded run
+(osc_stress). The model (husk/model.py, from the core's own runs: DC sweeps with DET held,
+the pair's current with G and DET held, and .ac runs for DET's capacitance and PAMP's time
+constant) finds the regulated state with a phase margin of 95 to 108 degrees at tt and ff_hot
+(schematic) and settles within 1.1 to 2.4 ms, but its amplitude is above the transistors'
+(202 uA against 161 uA at tt, code 4, extracted), since its detector is a DC table and the
+pair's common node follows G's valley only in part. The osc bench seeds at the model's
+amplitude and presets DET, PAMP and the pins' means, so stress is judged at a larger swing
+than the core settles at. runs/alc_balance_preset.md records the balance runs.
 
 ## Receive robustness
 
@@ -264,8 +271,8 @@ its own mismatch, but no row judges the steps and they have not been run over mi
 
 layout/husk_core.py draws husk_core from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rhigh,
 cap_cmim) and writes build/gds/husk_core.gds (`make gds`). The picture above was made by
-`make layout-picture` (layout/picture.py) from that file; it is 245 x 313 um (76 757 um2 of
-bounding box, signoff's area figure). Devices sit in rows, each with its own ring: NMOS rows
+`make layout-picture` (layout/picture.py) from an earlier drawing, before the amplitude
+regulator; the core is now 245 x 421 um (103 090 um2 of bounding box, signoff's area figure). Devices sit in rows, each with its own ring: NMOS rows
 in a P+ ring on VSS, PMOS rows in an N-well with an N+ ring on their bulk net (VDD, VRAIL for
 the gain PMOS, FNW for the floating well, which also has a P+ ring on VSS outside it).
 Resistors and MIM capacitors sit in rows of their own over field oxide. The script reads the
@@ -281,6 +288,9 @@ Matching follows the figures that depend on it:
   sources share one row, each leg spread evenly over both halves and mirrored about the
   centre, with dummies at both ends.
 - The rail bypass array is two rows of MOS capacitors, each row inside its own P+ ring.
+- In husk_alc the DET diode sits in the middle of its eight steal units, the copy mirror and
+  its cascodes sit in pairs, the detector pair and the PAMP copy each sit between dummies (the
+  pair in a well of its own on VCS), and REP's divider is one chain of like rhigh segments.
 
 Wiring is one fixed pattern. Each terminal rises on Metal2 to one Metal3 track a net over its
 row, the nets with the most terminals nearest. Rows whose tracks can reach a common x share one
@@ -293,7 +303,7 @@ Checks on the drawn core:
 | Check | Tool | Result |
 |---|---|---|
 | DRC, kit deck | `signoff run signoff/husk_core.toml` | no violation (density and antenna rules not run) |
-| LVS | same | 196 devices and 10 ports match |
+| LVS | same | match, 10 ports |
 | core_neg_res, the layout fault | same | met at three corners; the fault is caught by LVS |
 | LU.b, every part of every N+ area within 20 um of a tie | `make latchup` (layout/latchup.py) | passes |
 | floating-well capacitance | `make extracted` (layout/well_cap.py) | 36.8 fF added to Magic's netlist |
@@ -368,6 +378,7 @@ size when the file is opened and raises on anything cut or garbled.
 | amp_offset_leg | seven offset-leg units wired to the 1x leg | neg_res; it also moves the model (below) |
 | bias_no_startup | the start-up injector disabled | bias_startup |
 | tolerant_gate_switch_on_vdd | MP1's gate switch with its gate on VDD | recv_stress |
+| alc_dead_zone_as_input | husk_alc's dead-zone device drawn at its mirror input's size | alc_cut |
 | ring_without_via | the tie rings' Via1 left out of the layout script | LVS of husk_core |
 
 The circuit faults are drawn and extracted again before their rows run, since the drawn core
@@ -380,14 +391,13 @@ from 34.7 to 623.7 ms and the steady amplitude at code 0 from 233 to 117 uA.
 
 signoff/pending is the one list of what is open, and CI prints it. In short:
 
-- At code 7 of ss_cold and ff_hot the model's steady amplitude is 6.3% and 3.9% off the
-  energy balance's, so the run seeded there grows or decays at up to 10.1 Ohm, beyond the
-  5 Ohm aimed for (runs/model_amplitude.md, doc/failures.rst). No row judges it.
-- In oscillation at code 7 the sine takes XI below VSS, so at 530 uA the well switch and the
-  gain PMOS see up to VDD + 0.35 V (xcenlow_stress). The amplitude is not regulated.
+- The regulator's coupling capacitor loads XP, and recv_edge_stress now misses by 5.4 to
+  18.9 mV on the first 0.3 ns host edge. alc_rest is 10.35 mV at ff_hot against its 10 mV.
+- The model's regulated amplitude is 25% above the transistors' energy balance at tt, code 4,
+  so the osc bench judges stress at a larger swing than the core settles at.
 - A host that starts or resumes while EN is high overstresses the first edge
   (host_start_stress, host_burst_stress), and at ff_hot the oscillator does not restart after
-  a kick of XI (host_memory_release). The attempts are recorded in runs/recv_edge_stress.md
-  and runs/host_memory_release.md.
-- The receive stress margin is 20.4 to 30.7 mV, short of the plan's 50 mV design target, and
-  the bias start-up branch draws 16 nA at ff_hot against a 10 nA target. Neither is a limit.
+  a kick of XI within the bench's run (host_memory_release).
+- The final regulator has not been run at the crossings, and the 3xVDD variant is not built.
+- The receive stress margin is short of the plan's 50 mV design target, and the bias start-up
+  branch draws 16 nA at ff_hot against a 10 nA target. Neither is a limit.

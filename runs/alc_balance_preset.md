@@ -6,6 +6,30 @@ from the operating point carries the code's full current until DET and PAMP have
 XI's mean still has its class-C shift ahead of it, which RF brings in over 50 us and more. The
 bench therefore presets DET, PAMP and the pins' means to the model's steady state.
 
+## Final detector (XP's swing coupled onto REP)
+
+The comparison at tt, code 7 of a preset balance against a 25 us balance with no preset was not
+run on the final regulator. What was run:
+
+- The osc bench at tt, code 4, extracted, on the version with the coupling behind a
+  transmission gate and the pair's bulk on VDD: the preset balance runs at 202.4, 135.0 and
+  172.9 uA read -4.4, 97.0 and 10.7 Ohm, with DET drifting 43.3, -2.4 and 29.2 mV over each
+  7.5 us run, and settle the amplitude at 161 uA against the model's 202 uA.
+- Balance runs at fixed motional currents, 60 us from the operating point with no preset, on
+  the same version (schematic). DET reaches its level within 30 us and holds it to 60 us in
+  every run, so the loop settles instead of latching:
+
+| Corner, code | Im (uA) | R (Ohm) | XI lowest (V) | XI mean (V) | DET at 30 us / 60 us (V) |
+|---|---|---|---|---|---|
+| tt, code 0 | 120 / 140 / 160 | 72.3 / -4.0 / -9.8 | 0.115 / 0.058 / 0.045 | 0.289 / 0.262 / 0.277 | 0.154 / 0.153, 0.179 / 0.179, 0.193 / 0.193 |
+| tt, code 7 | 130 / 150 / 170 | 116.6 / -6.5 / -12.3 | 0.118 / 0.069 / 0.055 | 0.306 / 0.287 / 0.302 | 0.169 / 0.168, 0.187 / 0.187, 0.198 / 0.198 |
+| ss_cold, code 0 | 140 / 165 / 190 | 47.2 / -4.9 / -8.2 | 0.137 / 0.091 / 0.069 | 0.341 / 0.331 / 0.346 | 0.207 / 0.205, 0.239 / 0.238, 0.252 / 0.251 |
+| ss_cold, code 7 | 150 / 175 / 200 | 82.7 / -6.0 / -11.1 | 0.141 / 0.099 / 0.076 | 0.358 / 0.354 / 0.367 | 0.225 / 0.223, 0.245 / 0.245, 0.255 / 0.255 |
+| ff_hot, code 0 | 95 / 115 / 135 | 103.2 / 9.3 / -13.2 | 0.114 / 0.079 / 0.066 | 0.251 / 0.245 / 0.261 | 0.104 / 0.104, 0.126 / 0.126, 0.143 / 0.142 |
+| ff_hot, code 7 | 105 / 125 / 145 | 184.4 / 47.0 / 11.0 | 0.124 / 0.087 / 0.072 | 0.275 / 0.268 / 0.282 | 0.116 / 0.116, 0.135 / 0.135, 0.149 / 0.149 |
+
+## First detector (XP against a fixed VREF)
+
 The preset balance could not be run. On the schematic the model bench finds no regulated
 steady state at tt, ss_cold or ff_hot (code 0, DET has no balance short of the DAC's cut-off
 above 102.8, 139.8 and 56.7 uA), so the osc bench has nothing to preset and stops at its model
