@@ -271,8 +271,7 @@ its own mismatch, but no row judges the steps and they have not been run over mi
 
 layout/husk_core.py draws husk_core from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rhigh,
 cap_cmim) and writes build/gds/husk_core.gds (`make gds`). The picture above was made by
-`make layout-picture` (layout/picture.py) from an earlier drawing, before the amplitude
-regulator; the core is now 245 x 421 um (103 090 um2 of bounding box, signoff's area figure). Devices sit in rows, each with its own ring: NMOS rows
+`make layout-picture` (layout/picture.py) from that file; it is 245 x 421 um (103 090 um2 of bounding box, signoff's area figure). Devices sit in rows, each with its own ring: NMOS rows
 in a P+ ring on VSS, PMOS rows in an N-well with an N+ ring on their bulk net (VDD, VRAIL for
 the gain PMOS, FNW for the floating well, which also has a P+ ring on VSS outside it).
 Resistors and MIM capacitors sit in rows of their own over field oxide. The script reads the
