@@ -240,6 +240,31 @@ def printed_figure(path, name):
     return parse_number(lines[0].split("=", 1)[1], f"{path}: {name}")
 
 
+def bench_stop(folder):
+    """The message with which a command bench stopped in this run folder, or None if it finished.
+
+    run_bench exits with 'BENCH: message' as the log's last line.
+    """
+    try:
+        lines = [line for line in (Path(folder) / "command.log").read_text(errors="replace").splitlines() if line.strip()]
+    except OSError as error:
+        raise DatasheetError(f"{folder}/command.log: {error.strerror}") from None
+    if lines and re.match(r"(model|osc): ", lines[-1]):
+        return lines[-1]
+    return None
+
+
+def accept_stop(folder, pending, config, bench):
+    """A stopped run is drawn as not measured only while a row of its bench is on signoff/pending."""
+    stop = bench_stop(folder)
+    if stop is None:
+        return None
+    rows = [row.name for row in config.rows if row.figure.startswith(f"{bench}.")]
+    if not any(f"husk:spec:{name}" in pending for name in rows):
+        raise DatasheetError(f"{folder}: the {bench} bench stopped ({stop}) and none of its rows is on signoff/pending")
+    return stop
+
+
 def read_columns(path, names):
     """Named columns of a wrdata file with a header line of vector names."""
     try:
@@ -337,6 +362,8 @@ def model_curve(config, run, corner, curve):
     """
     if "model" not in config.benches:
         return None
+    if accept_stop(run_folder(run, "model", corner), read_pending(), config, "model"):
+        return None
     path = run_folder(run, "model", corner) / MODEL_CURVES
     try:
         with open(path, newline="") as handle:
@@ -364,7 +391,7 @@ TOLERANT_MODE = {"xtolerant_enb", "xtolerant_arm", "xtolerant_armb", "xtolerant_
                  "xtolerant_detb", "xtolerant_host", "xtolerant_host_leak", "xtolerant_recvb",
                  "xtolerant_recvb_mid", "recv"}
 STRESS_CLASSES = ("pass devices MN1, MP1", "well switches", "MP1 gate switches", "keeper and boost",
-                  "arming, detector, host memory", "amplifier and DAC", "squarer", "bias")
+                  "arming, detector, host memory", "amplifier and DAC", "amplitude regulation", "squarer", "bias")
 
 
 def net_name(node):
@@ -399,6 +426,8 @@ def device_class(nodes):
         return "arming, detector, host memory"
     if "xo" in nets or any(net.startswith("xamp_") for net in nets):
         return "amplifier and DAC"
+    if "pamp" in nets or any(net.startswith("xalc_") for net in nets):
+        return "amplitude regulation"
     if "xc" in nets or any(net.startswith("xsquarer_") for net in nets):
         return "squarer"
     if "pbias" in nets or any(net.startswith("xbias_") for net in nets):
@@ -584,6 +613,8 @@ def plot_trim_resistance(plt, config, run, path, label):
         check_extracted(run_folder(run, "model", corner))
         transistors = model_curve(config, run, corner, "neg_res_code_ac")
         estimate = model_curve(config, run, corner, "neg_res_code")
+        if transistors is None or estimate is None:
+            continue
         axes.plot(transistors[0], transistors[1], color=COLOURS[corner], marker="o", label=f"{corner}, transistors")
         axes.plot(estimate[0], estimate[1], color=COLOURS[corner], linestyle="--", label=f"{corner}, model")
     limit = next(row for row in config.rows if row.name == "neg_res").minimum
@@ -829,12 +860,21 @@ def model_lines(config, run):
         return ["The configuration has no model bench."]
     lines = ["| Figure | tt | ss_cold | ff_hot | Unit |", "|---|---|---|---|---|"]
     folders = {corner: run_folder(run, "model", corner) for corner in CORNERS}
-    for folder in folders.values():
+    pending = read_pending()
+    stops = {}
+    for corner, folder in folders.items():
         check_extracted(folder)
+        stop = accept_stop(folder, pending, config, "model")
+        if stop:
+            stops[corner] = stop
     for name, unit, description in MODEL_FIGURES:
-        cells = [number(printed_figure(folders[corner] / "command.log", name), unit) for corner in CORNERS]
+        cells = ["not measured" if corner in stops else number(printed_figure(folders[corner] / "command.log", name), unit)
+                 for corner in CORNERS]
         lines.append(f"| {description} | {' | '.join(cells)} | {unit} |")
-    return lines + ["", f"Model bench, tt, ss_cold and ff_hot, extracted netlist, from {run}."]
+    lines += ["", f"Model bench, tt, ss_cold and ff_hot, extracted netlist, from {run}."]
+    lines += [f"At {corner} the model bench stopped ({cell(stop)}), so its figures there are not measured; "
+              "signoff/pending says why." for corner, stop in stops.items()]
+    return lines
 
 
 def seeded_lines(run):

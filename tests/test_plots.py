@@ -117,6 +117,8 @@ def test_extracted_check(tmp_path):
     (("0", "xdut.xamp_vrail", "0", "0"), "amplifier and DAC"),
     (("xdut.xp", "xdut.recv", "xdut.xsquarer_sqin", "0"), "squarer"),
     (("xdut.pbias", "xdut.pbias", "vdd", "vdd"), "bias"),
+    (("xdut.pamp", "xdut.pamp", "vdd", "vdd"), "amplitude regulation"),
+    (("xdut.xalc_det", "xdut.xalc_g", "xdut.xalc_vcs", "xdut.xalc_vcs"), "amplitude regulation"),
     (("xdut.xtolerant.keepb", "xdut.xtolerant.arm", "vdd", "vdd"), "keeper and boost"),
     (("vdd", "vdd", "vdd", "vdd"), None),
 ])
@@ -134,7 +136,8 @@ def one_of_each_class(worst_v):
              ("xdut.xtolerant_gate", "xi", "xdut.xtolerant_gate_low", "xdut.xtolerant_fnw"),
              ("xdut.xp", "xdut.xtolerant_keepb", "vdd", "vdd"),
              ("xdut.xtolerant_det", "xdut.xtolerant_detb", "0", "0"), ("xo", "xdut.xp", "0", "0"),
-             ("xc", "xdut.xsquarer_ndo", "0", "0"), ("xdut.pbias", "xdut.pbias", "vdd", "vdd")]
+             ("xc", "xdut.xsquarer_ndo", "0", "0"), ("xdut.pbias", "xdut.pbias", "vdd", "vdd"),
+             ("xdut.xalc_det", "xdut.xalc_g", "xdut.xalc_vcs", "xdut.xalc_vcs")]
     return [stress.DeviceStress(f"xdut.x{index}", "sg13_lv_nmos", worst_v, "gs", 0.0, nodes=terminals)
             for index, terminals in enumerate(nodes)]
 
@@ -166,3 +169,13 @@ def test_block_markers():
         plots.replace_block(text.replace(end, ""), "printed", ["new"])
     with pytest.raises(plots.DatasheetError, match="marker lines"):
         plots.replace_block(text, "characteristics", ["new"])
+
+
+def test_stopped_model_run_needs_a_pending_row(tmp_path):
+    config = plots.read_config(plots.CONFIG)
+    (tmp_path / "command.log").write_text("nres_ac_ohm = 300\nmodel: XI's mean is still moving\n")
+    assert plots.accept_stop(tmp_path, {"husk:spec:model_agreement": "why"}, config, "model").startswith("model:")
+    with pytest.raises(plots.DatasheetError, match="none of its rows is on signoff/pending"):
+        plots.accept_stop(tmp_path, {"husk:spec:recv_stress": "why"}, config, "model")
+    (tmp_path / "command.log").write_text("nres_model_ohm = 300\n")
+    assert plots.accept_stop(tmp_path, {}, config, "model") is None

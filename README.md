@@ -61,8 +61,10 @@ All pins are on Metal4 at the top edge of the core.
 The table below is from the last complete `signoff run signoff/husk.toml` of the core before
 amplitude regulation, on the extracted netlist of the drawn core (Magic's, with the floating
 well's capacitance added, see Layout), so its oscillation figures are of the unregulated
-amplifier. The regulated core's figures that were run are in the section Amplitude
-regulation below, and what is still open is in signoff/pending. Where a row runs at codes 0
+amplifier. The regulated core's full table, from the `signoff run` of `.ci/run` on a clean
+clone of the regulated core, is the characteristics block of doc/datasheet.md (SIGNOFF OPEN,
+everything that failed on signoff/pending; signoff/husk_core.toml SIGNOFF PASS). The section
+Amplitude regulation below gives the regulator's own figures. Where a row runs at codes 0
 and 7, the cell gives the one further from the limit's middle. The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives).
 
