@@ -6,11 +6,11 @@ Xen_n ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 Xen_p ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * XP's swing, AC-coupled onto the replica's level
-* With EN low REP sits at VSS and a host's edges at XP swing G about it, at most VDD/2 below
-* VSS, so the pair sits in a well of its own.
 * The detector sees XP's swing about the level that a replica of the gain NMOS sets, not XP
 * itself. Cutting the DAC lowers the inverter's trip point and XP's mean through RF, which a
 * detector of XP's own valley takes for a deeper swing, so it cuts further and latches.
+* A host clock's edges at XP swing G about REP too, down to about VDD/2 below it, so the pair
+* sits in a well of its own.
 Xcc XP G cap_cmim w=14u l=14u                                       ; about 0.3 pF, ten times G's own load
 Xrb1 G rb1 VSS rhigh w=0.5u l=184u                                  ; 1 MOhm, corner near 0.5 MHz
 Xrb2 rb1 REP VSS rhigh w=0.5u l=184u
@@ -42,7 +42,7 @@ Xvr12 vr11 VSS VSS rhigh w=0.5u l=184u
 Xtail_src tail_d PBIAS VDD VDD sg13_lv_pmos w=2u l=16u             ; about 60 nA
 Xtail_sw VCS ENB tail_d VDD sg13_lv_pmos w=0.5u l=0.13u
 Xtail_off VCS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u                ; holds VCS at VSS with EN low, against G's swing
-Xpair_xp DET G VCS VCS sg13_lv_pmos w=2u l=1u                      ; in a well on VCS, since G swings below VSS when EN rises during a host clock
+Xpair_xp DET G VCS VCS sg13_lv_pmos w=2u l=1u                      ; in a well on VCS, since a host clock swings G below VSS
 Xpair_ref DZ VREF VCS VCS sg13_lv_pmos w=2u l=1u
 Xdz_in DZ DZ VSS VSS sg13_lv_nmos w=2u l=8u
 Xdz_out DET DZ VSS VSS sg13_lv_nmos w=0.5u l=32u                    ; a sixteenth of the tail, about 4 nA
