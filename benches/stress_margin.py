@@ -3,7 +3,7 @@
 Arguments are RAW=FIGURE pairs, where RAW may join several raw files with '+'. Each prints
 FIGURE = (VDD + 100 mV less the worst terminal pair) in mV over the macro's devices (those
 under xdut) and over every file named, for the netlist that signoff simulated in
-$SIGNOFF_DIR. The worst device of the whole deck, which includes the bench's own XC load, is
+$SIGNOFF_DIR. FIGURE@BLOCK judges only that block's devices, such as alc for husk_alc. The worst device of the whole deck, which includes the bench's own XC load, is
 printed as a note.
 """
 
@@ -32,11 +32,17 @@ def main(pairs):
 
     for pair in pairs:
         raw_names, figure = pair.split("=")
+        figure, _, block = figure.partition("@")
         judged = []
         for raw_name in raw_names.split("+"):
             records = stress.extract(run_dir / raw_name, netlist)
-            worst_here = stress.worst([record for record in records if stress.is_under(record.device, MACRO)])
-            print(f"worst under {MACRO} in {raw_name}: {describe(worst_here)}")
+            macro = [record for record in records if stress.is_under(record.device, MACRO)]
+            if block:
+                macro = [record for record in macro if stress.in_block(record, MACRO, block)]
+                if not macro:
+                    sys.exit(f"no device of block {block} in {raw_name}")
+            worst_here = stress.worst(macro)
+            print(f"worst under {MACRO}{' in ' + block if block else ''} in {raw_name}: {describe(worst_here)}")
             print(f"worst in the whole deck in {raw_name}: {describe(stress.worst(records))}")
             judged.append(worst_here)
         print(f"{figure} = {(vdd + LIMIT_ABOVE_VDD - stress.worst(judged).worst_v) * 1e3:.1f}")

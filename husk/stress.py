@@ -107,6 +107,18 @@ def is_under(path, top):
     return path == top or path.startswith(top + ".")
 
 
+def in_block(record, top, block):
+    """True for a device of block, an instance under top such as alc under xdut.
+
+    The schematic keeps the block's instance path. The extracted core is flat and renumbers its
+    devices, but the block's own nets keep the block's prefix (xdut.xalc_g), so a device with a
+    terminal on one of them is the block's. Ports shared with other blocks carry no prefix.
+    """
+    instance = f"{top.lower()}.x{block.lower()}"
+    return is_under(record.device, instance) or any(
+        node.startswith(instance + "_") or node.startswith(instance + ".") for node in record.nodes)
+
+
 def worst(records):
     if not records:
         raise ValueError("no records")

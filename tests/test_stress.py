@@ -163,3 +163,20 @@ def test_netlist_errors(tmp_path, body, message):
         stress.extract(tmp_path / "unused.raw", deck)
     done = cli(tmp_path / "unused.raw", deck)
     assert done.returncode != 0 and message in done.stderr
+
+
+# block membership: by instance path on the schematic, by the block's net prefix on the flat extracted core
+
+def record_at(device, *nodes):
+    return stress.DeviceStress(device=device, model="sg13_lv_pmos", worst_v=1.0, pair="gd", time_s=0.0, nodes=nodes)
+
+
+@pytest.mark.parametrize("record, inside", [
+    (record_at("xdut.xalc.xpair_xp", "xdut.xalc.det", "xdut.xp", "xdut.xalc.vcs", "xdut.xalc.vcs"), True),
+    (record_at("xdut.x24", "xdut.xalc_det", "xdut.xalc_g", "xdut.xalc_vcs", "xdut.xalc_vcs"), True),
+    (record_at("xdut.x13", "xdut.xamp_d_2x", "xdut.pamp", "vdd", "vdd"), False),
+    (record_at("xdut.xalcx.xa", "xdut.xalcx_n", "xdut.xp", "0", "0"), False),
+    (record_at("xdut.xamp.xmn", "xo", "xdut.xp", "0", "0"), False),
+])
+def test_block_membership(record, inside):
+    assert stress.in_block(record, "xdut", "alc") is inside
