@@ -25,9 +25,14 @@ sim: install gds extracted
 	grep -h "^row .*, missed" build/sim/*.log || echo "none"; \
 	exit $$failed
 
-# the short benches and the oscillation stress benches at the crossing corners, outside CI, two runs at a time
+# the short benches and the oscillation stress benches at the crossing corners, outside CI, two runs
+# at a time; the seeded oscillation at codes 0 and 7 in a second pass
+CROSSING_CORES ?= 2
 crossings:
-	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/signoff/crossings
+	@status=0; \
+	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_CORES) --out build/signoff/crossings || status=1; \
+	$(SIGNOFF) sim runs/crossings.toml osc --corner $(CROSSINGS) --samples 0 --at trim=0,7 -j $(CROSSING_CORES) --out build/signoff/crossings_osc || status=1; \
+	exit $$status
 
 # the CI job, timing each stage
 check:

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation against the
 specification, and a second set of cases came in later from another reading of the plan. DR10 and DR11
 came from a review of the receive repairs, and R7 from runs of the first cut.
-No case was simulated by the reviewers. The table keeps every case that held for the plan,
+No case was simulated by the reviewers. DR ids are the plan's review findings, and R ids are
+cases that the project's own runs found. The table keeps every case that held for the plan,
 the fix we made, and the bench or run that now covers it. Where a figure is quoted, the
 bench, corner and netlist are named.
 
@@ -218,7 +219,7 @@ bench, corner and netlist are named.
        every N+ area outside a well and runs in CI (make latchup). Its row in
        signoff/pending starts with 'tool:'.
      - make latchup on the drawn core; tests/test_latchup.py with a planted far strip
-   * - DR16
+   * - R10
      - high
      - Found on the first extraction of the drawn core, receive mode at ss_cold: the wiring
        couples fast logic nodes of the tolerant input to their neighbours (15 fF from
