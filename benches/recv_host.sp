@@ -35,16 +35,19 @@ set num_threads=1
 * 0.3 ns edges
 tran 0.1n 400n
 meas tran vhost_top max v(clk)
+meas tran xp_peak_fast_v max v(xdut.xp)
 write host_fast.raw
 
 * 1 ns edges
 alter @vclk[pulse] = [ 0 $&vhost_top 100n 1n 1n 24n 50n ]
 tran 0.1n 400n
+meas tran xp_peak_1ns_v max v(xdut.xp)
 write host_1ns.raw
 
 * two bursts of ten cycles, 6 us apart
 alter @vwindow[pwl] = [ 0 1 590n 1 591n 0 6590n 0 6591n 1 ]
 tran 0.2n 7100n
+meas tran xp_peak_burst_v max v(xdut.xp)
 write host_burst.raw
 .endc
 .end

@@ -9,10 +9,13 @@ Xen_p ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 * The detector sees XP's swing about the level that a replica of the gain NMOS sets, not XP
 * itself. Cutting the DAC lowers the inverter's trip point and XP's mean through RF, which a
 * detector of XP's own valley takes for a deeper swing, so it cuts further and latches.
-* A host clock's edges at XP swing G about REP too, down to about VDD/2 below it, so the pair
-* sits in a well of its own.
-Xcc XP G cap_cmim w=14u l=14u                                       ; about 0.3 pF, ten times G's own load
-Xrb1 G rb1 VSS rhigh w=0.5u l=184u                                  ; 1 MOhm, corner near 0.5 MHz
+* XP carries the coupling in series with G's own load, about 12 fF. With 0.3 pF there it was
+* 27 fF, which slowed the bootstrap's lift of XP on a 0.3 ns host edge until MP1 passed the limit.
+* About 3/4 of XP's swing reaches G. A host clock swings G about REP, below VSS as well, so the
+* pair sits in a well of its own, and a host's first edge with EN high lifts G to about 1.4 V
+* while DET sits at VSS, so each branch of the pair has a cascode.
+Xcc XP G cap_cmim w=5.8u l=5.8u                                     ; about 50 fF, three times G's own load
+Xrb1 G rb1 VSS rhigh w=0.5u l=184u                                  ; 1 MOhm, corner near 1 MHz
 Xrb2 rb1 REP VSS rhigh w=0.5u l=184u
 Xrep_src rep_d PBIAS VDD VDD sg13_lv_pmos w=2u l=8u                ; about 120 nA, half of it into the divider
 Xrep_sw REP ENB rep_d VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -42,19 +45,17 @@ Xvr12 vr11 VSS VSS rhigh w=0.5u l=184u
 Xtail_src tail_d PBIAS VDD VDD sg13_lv_pmos w=2u l=16u             ; about 60 nA
 Xtail_sw VCS ENB tail_d VDD sg13_lv_pmos w=0.5u l=0.13u
 Xtail_off VCS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u                ; holds VCS at VSS with EN low, against G's swing
-Xpair_xp DET G VCS VCS sg13_lv_pmos w=2u l=1u                      ; in a well on VCS, since a host clock swings G below VSS
-Xpair_ref DZ VREF VCS VCS sg13_lv_pmos w=2u l=1u
+Xpair_xp xp_d G VCS VCS sg13_lv_pmos w=1u l=0.5u                   ; small, since its gate is most of G's load
+Xpair_ref ref_d VREF VCS VCS sg13_lv_pmos w=1u l=0.5u
+Xcas_xp DET VSS xp_d VCS sg13_lv_pmos w=2u l=0.5u                  ; gate at VSS holds xp_d a threshold up; wide, for the pair's headroom
+Xcas_ref DZ VSS ref_d VCS sg13_lv_pmos w=2u l=0.5u                  ; as Xcas_xp, so the branches match
 Xdz_in DZ DZ VSS VSS sg13_lv_nmos w=2u l=8u
-Xdz_out DET DZ VSS VSS sg13_lv_nmos w=0.5u l=32u                    ; a sixteenth of the tail, about 4 nA
+Xdz_out DET DZ VSS VSS sg13_lv_nmos w=0.5u l=16u                    ; an eighth of the tail, about 7 nA
 Xdet_diode DET DET VSS VSS sg13_lv_nmos w=0.5u l=16u
-Xsteal_u1 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u                  ; eight units of the diode, narrow and long for under 4 nA of leakage at ff_hot
+Xsteal_u1 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u                  ; four units of the diode; eight leaked 20 nA at rest at ff_hot
 Xsteal_u2 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u
 Xsteal_u3 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u
 Xsteal_u4 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u
-Xsteal_u5 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u
-Xsteal_u6 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u
-Xsteal_u7 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u
-Xsteal_u8 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u
 
 * PAMP: a copy of PBIAS, less the detector's current
 * Xcopy_src and Xpamp_diode are the same device at the same current, so PAMP equals PBIAS

@@ -645,10 +645,10 @@ def regulation(core, x, y):
     """The dead-zone mirror beside the DET diode and its steal units, the diode in the middle of
     the units so that the mirror's gain holds against a gradient along the row; the copy mirror
     and its cascodes in pairs side by side; the detector pair and the PAMP copy each between
-    dummies."""
+    dummies, with the pair's cascodes outside the dummies."""
     core.left = x
-    steal = [f"xalc.xsteal_u{index}" for index in range(1, 9)]
-    y = core.row([("dummy", "0.5u", "16u")] + steal[:4] + ["xalc.xdet_diode"] + steal[4:]
+    steal = [f"xalc.xsteal_u{index}" for index in range(1, 5)]
+    y = core.row([("dummy", "0.5u", "16u")] + steal[:2] + ["xalc.xdet_diode"] + steal[2:]
                  + [("dummy", "0.5u", "16u")], y, "n")
     y = core.row(["xalc.xen_n", "xalc.xtail_off", "xalc.xrep", "xalc.xdz_in", "xalc.xdz_out", ("dummy", "2u", "8u"),
                   "xalc.xcopy_in", "xalc.xcopy_out", ("dummy", "2u", "8u"), "xalc.xcopy_cas_in",
@@ -658,16 +658,17 @@ def regulation(core, x, y):
     y = core.row(["xalc.xen_p", "xalc.xrep_cap", "xalc.xrep_src", "xalc.xrep_sw", "xalc.xtail_sw",
                   "xalc.xcopy_sw", "xalc.xpamp_off", "xalc.xtail_src", ("dummy", "2u", "16u"), "xalc.xcopy_src",
                   "xalc.xpamp_diode", ("dummy", "2u", "16u")], y, "p", "VDD")
-    return core.row([("dummy", "2u", "1u"), "xalc.xpair_xp", "xalc.xpair_ref", ("dummy", "2u", "1u")],
-                    y, "p", "xalc.VCS")
+    return core.row(["xalc.xcas_xp", ("dummy", "1u", "0.5u"), "xalc.xpair_xp", "xalc.xpair_ref",
+                     ("dummy", "1u", "0.5u"), "xalc.xcas_ref"], y, "p", "xalc.VCS")
 
 
 def regulation_passives(core, x, y):
     """REP's divider as one chain of like segments, so that VREF's share of REP holds at every
-    corner, then G's bias resistor and the coupling capacitor."""
+    corner, then the coupling capacitor left of G's bias resistor, so that G's track ends at the
+    resistor's near end. Run past the 184 um chain, it put 14 fF on G."""
     core.left = x
     y = core.row([("resistors",) + tuple(f"xalc.xvr{index}" for index in range(1, 13))], y, "passive")
-    return core.row([("resistors", "xalc.xrb1", "xalc.xrb2"), "xalc.xcc"], y, "passive")
+    return core.row(["xalc.xcc", ("resistors", "xalc.xrb1", "xalc.xrb2")], y, "passive")
 
 
 def squarer(core, x, y):
