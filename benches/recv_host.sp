@@ -2,7 +2,7 @@ HUSK host clock arriving while EN is high
 * EN high from the start, so the host memory is clear, then a 20 MHz clock of 0 to 2xVDD with
 * 0.3 ns edges, and again with 1 ns edges. A third run sends two bursts of ten cycles with
 * 1 ns edges, 6 us apart, longer than the memory's release. Each run is written to its own
-* raw file for the stress extractor.
+* raw file for the stress extractor, and XP's peak is printed, since husk_alc's margin follows it.
 
 .include benches/husk_bench.spice
 

@@ -395,3 +395,35 @@ balance runs had not shown it, since the mean had barely moved by then. The dete
 XP's swing, AC-coupled through 0.3 pF onto REP, the level of a replica of the gain NMOS at a
 fixed current, and compares it with 7/12 of REP. A change of the DAC's current no longer
 reaches the detector's input, and REP still follows the trip point's spread over the corners.
+
+Coupling capacitor slowing the bootstrap on a fast host edge
+------------------------------------------------------------
+
+husk_alc coupled XP through 0.3 pF onto G, whose own load was the 2/1 um pair's gate and
+35 fF of wiring, 14 fF of it a track run past the 184 um bias resistor. In series that put
+about 27 fF on XP, so the bootstrap across MN1 lifted XP less on a 0.3 ns host edge and MP1's
+drain-source passed the limit: recv_edge_stress -18.9, -12.1 and -5.4 mV at tt, ss_cold and
+ff_hot, against +20.0, +28.3 and +18.1 mV before husk_alc (recv_edge bench, extracted). The
+capacitor is now about 50 fF onto a 1/0.5 um pair, and is drawn left of the resistor, so that
+G's track stays short (8.6 fF of wiring). About 3/4 of XP's swing still reaches G, and the
+row is met at 20.3, 28.5 and 18.4 mV.
+
+G's first edge with EN high
+---------------------------
+
+A host's first edge with EN high took XP to about 2 V, and 10/11 of the step reached G while
+DET sat at VSS, so the pair's gate-drain reached 1.97 V at tt (recv_host bench, extracted).
+Each branch of the pair now has a PMOS cascode with its gate at VSS, which holds the pair's
+drain a threshold above VSS, and the smaller coupling share lowers G's step. For XP up to
+VDD + 0.1 V, husk_alc's worst pair is an ordinary rail level at every corner (the
+alc_xp_step deck of runs/, schematic). XP itself still passes VDD + 0.1 V on that edge, because MP1's
+gate sits at VSS with EN high, and there G reaches 1.85 V at tt.
+
+Steal units' leakage at rest, again
+-----------------------------------
+
+With the dead zone at an eighth of the reference side's current, DET rests at 17.7 mV at
+ff_hot and the pair's G side takes nothing, but eight steal units of 0.5/16 um still leaked
+enough at that gate voltage to put PAMP 7.45 mV above PBIAS at rest (alc bench, extracted;
+-1.16 mV with the units removed from a copy of the deck). Four units halve the leakage, and
+PAMP rests 3.10 mV above PBIAS there, while a deep valley still lifts PAMP by 124 to 167 mV.

@@ -189,10 +189,12 @@ Without regulation the amplitude is set only by the starved inverter's limiting,
 with the trim code and at code 4 took XI to -0.25 V at ff_hot. husk_alc takes current from the
 amplifier once the swing at XP is large enough. The DAC legs' gates sit on PAMP, a copy of
 PBIAS made by a cascoded mirror, so at rest the code's full current starts the crystal. XP's
-swing is coupled through 0.3 pF onto G, which rests at REP, the level of a replica of the gain
-NMOS at a fixed current. A PMOS pair compares G with VREF, 7/12 of REP, and the current of its
-G side, averaged on DET, steals from the mirror's input, so PAMP rises and the DAC current
-falls. REP follows the inverter's trip point over the corners, which keeps XI's lowest level
+swing is coupled through about 50 fF onto G, which rests at REP, the level of a replica of the
+gain NMOS at a fixed current, so about 3/4 of the swing reaches G and XP carries about 12 fF of
+it. A PMOS pair compares G with VREF, 7/12 of REP, and the current of its G side, averaged on
+DET past a dead zone, steals from the mirror's input, so PAMP rises and the DAC current falls.
+Each branch of the pair has a cascode, since a host's first edge with EN high lifts G well
+above VDD less DET. REP follows the inverter's trip point over the corners, which keeps XI's lowest level
 near 0.1 V, and a change of the DAC's current does not reach G. The first version compared XP
 itself with a fixed VREF and latched, because cutting the DAC lowers XP's mean through RF
 (doc/failures.rst, design review R9).
@@ -289,9 +291,10 @@ Matching follows the figures that depend on it:
   sources share one row, each leg spread evenly over both halves and mirrored about the
   centre, with dummies at both ends.
 - The rail bypass array is two rows of MOS capacitors, each row inside its own P+ ring.
-- In husk_alc the DET diode sits in the middle of its eight steal units, the copy mirror and
+- In husk_alc the DET diode sits in the middle of its four steal units, the copy mirror and
   its cascodes sit in pairs, the detector pair and the PAMP copy each sit between dummies (the
-  pair in a well of its own on VCS), and REP's divider is one chain of like rhigh segments.
+  pair and its cascodes in a well of their own on VCS), REP's divider is one chain of like
+  rhigh segments, and the coupling capacitor sits beside G's end of its bias resistor.
 
 Wiring is one fixed pattern. Each terminal rises on Metal2 to one Metal3 track a net over its
 row, the nets with the most terminals nearest. Rows whose tracks can reach a common x share one
@@ -392,8 +395,9 @@ from 34.7 to 623.7 ms and the steady amplitude at code 0 from 233 to 117 uA.
 
 signoff/pending is the one list of what is open, and CI prints it. In short:
 
-- The regulator's coupling capacitor loads XP, and recv_edge_stress now misses by 5.4 to
-  18.9 mV on the first 0.3 ns host edge. alc_rest is 10.35 mV at ff_hot against its 10 mV.
+- A host's first edge with EN high takes XP to about 2 V, and husk_alc's pair then misses
+  alc_host_stress at tt and ss_cold (-96.5 and -183.6 mV). With XP held within VDD + 0.1 V
+  husk_alc keeps about 99 mV at every corner (runs/alc_coupling.md).
 - The model's regulated amplitude is 25% above the transistors' energy balance at tt, code 4,
   so the osc bench judges stress at a larger swing than the core settles at.
 - A host that starts or resumes while EN is high overstresses the first edge
