@@ -64,8 +64,8 @@ MP1's gate sits at VSS with EN high in these runs, so XP passes VDD + 0.1 V on t
 | Corner | XP peak, 0.3 ns / 1 ns / bursts (V) | G's peak (V) | alc_margin_mv | husk_alc's worst pair |
 |---|---|---|---|---|
 | tt | 1.955 / 2.031 / 2.036 | 1.851 | -96.5 | Xpair_xp gate-drain (G to xp_d), 1.397 V |
-| ss_cold | 1.749 / 1.901 / 1.916 | not read | -183.6 | as tt |
-| ff_hot | 2.092 / 2.106 / 2.106 | not read | 24.1 | |
+| ss_cold | 1.749 / 1.901 / 1.916 | 1.884 | -183.6 | the same pair, 1.364 V |
+| ff_hot | 2.092 / 2.106 / 2.106 | 1.776 | 24.1 | the same pair, 1.396 V |
 
 For XP within VDD + 0.1 V, husk_alc's margin comes from runs/alc_xp_step.sp
 (`signoff sim runs/alc_xp_step.toml alc_xp_step --corner C --schematic`): husk_alc and the bias
@@ -107,3 +107,22 @@ sine of 0.17 V peak about 0.35 V (runs/alc_current.sp, schematic, last 5 of 20 u
 same drive. At that drive the new cell's DET sits lower (56 against 134 mV), so less of the
 copy is stolen and more of it flows through the PAMP diode. The cell's branches are unchanged
 (REP's source, the tail, the copy and PAMP's diode), so its largest current is the same.
+
+## The planted fault and the layout
+
+tests/faults/alc_dead_zone_as_input.patch follows the cell (Xdz_out drawn at Xdz_in's 2/8 um)
+and applies to it. Run by hand on a patched copy, drawn and extracted again (alc bench,
+attempt 2), alc_cut gives 37.1 mV at tt and 11.3 mV at ff_hot, so the row catches the fault
+there, but 122.4 mV at ss_cold, where it does not. The landed version with the same fault gives
+119.8 mV at ss_cold as well (alc bench, extracted), so this corner was not caught before either.
+In the faulty run at ss_cold the 400 uA drive pumps REP's mean down to 0.387 V (from about
+0.45 V at rest), DZ sits at 0.21 V and DET at 0.275 V, so the G side carries about 70% of the
+tail on average while G sits below VREF for about 37% of the cycle. A likely cause, not
+checked, is VCS's swing with G, which charges the pair's well through the G side. Attempt 3
+removed Xcas_ref (VREF never sees a host's edge) to give the reference branch more headroom;
+the faulty copy still gave 120.8 mV at ss_cold, so it was not taken.
+
+`signoff run signoff/husk.toml --only faults` was started and stopped: its clean baseline runs
+every row, osc at every corner and code included, which does not fit the time left. The layout
+configuration passes whole (`signoff run signoff/husk_core.toml`: DRC, LVS, extraction,
+core_neg_res and the layout fault, SIGNOFF PASS), and `make latchup` passes.
