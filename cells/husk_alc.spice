@@ -12,7 +12,7 @@ Xen_p ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 * XP carries the coupling in series with G's own load, about 12 fF. With 0.3 pF there it was
 * 27 fF, which slowed the bootstrap's lift of XP on a 0.3 ns host edge until MP1 passed the limit.
 * About 3/4 of XP's swing reaches G. A host clock swings G about REP, below VSS as well, so the
-* pair sits in a well of its own, and a host's first edge with EN high lifts G to about 1.4 V
+* pair sits in a well of its own. A host's first edge with EN high lifts G by 3/4 of XP's step
 * while DET sits at VSS, so each branch of the pair has a cascode.
 Xcc XP G cap_cmim w=5.8u l=5.8u                                     ; about 50 fF, three times G's own load
 Xrb1 G rb1 VSS rhigh w=0.5u l=184u                                  ; 1 MOhm, corner near 1 MHz
@@ -52,7 +52,7 @@ Xcas_ref DZ VSS ref_d VCS sg13_lv_pmos w=2u l=0.5u                  ; as Xcas_xp
 Xdz_in DZ DZ VSS VSS sg13_lv_nmos w=2u l=8u
 Xdz_out DET DZ VSS VSS sg13_lv_nmos w=0.5u l=16u                    ; an eighth of the tail, about 7 nA
 Xdet_diode DET DET VSS VSS sg13_lv_nmos w=0.5u l=16u
-Xsteal_u1 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u                  ; four units of the diode; eight leaked 20 nA at rest at ff_hot
+Xsteal_u1 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u                  ; four units of the diode, since eight leaked PAMP 7 mV off PBIAS at rest at ff_hot
 Xsteal_u2 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u
 Xsteal_u3 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u
 Xsteal_u4 N1 DET VSS VSS sg13_lv_nmos w=0.5u l=16u
