@@ -9,12 +9,12 @@ Xen_p ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 * The detector sees XP's swing about the level that a replica of the gain NMOS sets, not XP
 * itself. Cutting the DAC lowers the inverter's trip point and XP's mean through RF, which a
 * detector of XP's own valley takes for a deeper swing, so it cuts further and latches.
-* XP carries the coupling in series with G's own load, about 12 fF. With 0.3 pF there it was
+* XP carries the coupling in series with G's own load, about 15 fF. With 0.3 pF there it was
 * 27 fF, which slowed the bootstrap's lift of XP on a 0.3 ns host edge until MP1 passed the limit.
-* About 3/4 of XP's swing reaches G. A host clock swings G about REP, below VSS as well, so the
-* pair sits in a well of its own. A host's first edge with EN high lifts G by 3/4 of XP's step
+* About 4/5 of XP's swing reaches G. A host clock swings G about REP, below VSS as well, so the
+* pair sits in a well of its own. A host's first edge with EN high lifts G by 4/5 of XP's step
 * while DET sits at VSS, so each branch of the pair has a cascode.
-Xcc XP G cap_cmim w=5.8u l=5.8u                                     ; about 50 fF, three times G's own load
+Xcc XP G cap_cmim w=7.2u l=7.2u                                     ; about 80 fF, four times G's own load
 Xrb1 G rb1 VSS rhigh w=0.5u l=184u                                  ; 1 MOhm, corner near 1 MHz
 Xrb2 rb1 REP VSS rhigh w=0.5u l=184u
 Xrep_src rep_d PBIAS VDD VDD sg13_lv_pmos w=2u l=8u                ; about 120 nA, half of it into the divider

@@ -404,9 +404,10 @@ husk_alc coupled XP through 0.3 pF onto G, whose own load was the 2/1 um pair's 
 about 27 fF on XP, so the bootstrap across MN1 lifted XP less on a 0.3 ns host edge and MP1's
 drain-source passed the limit: recv_edge_stress -18.9, -12.1 and -5.4 mV at tt, ss_cold and
 ff_hot, against +20.0, +28.3 and +18.1 mV before husk_alc (recv_edge bench, extracted). The
-capacitor is now about 50 fF onto a 1/0.5 um pair, and is drawn left of the resistor, so that
-G's track stays short (8.6 fF of wiring). About 3/4 of XP's swing still reaches G, and the
-row is met at 20.3, 28.5 and 18.4 mV.
+capacitor is now about 80 fF onto a 1/0.5 um pair, and is drawn left of the resistor, so that
+G's track stays short (8.9 fF of wiring). About 4/5 of XP's swing still reaches G, and the
+row is met at 20.4, 28.5 and 18.5 mV. With 50 fF (about 3/4 of the swing) the row was met as
+well, but the regulated swing grew and osc_stress missed at ss_cold, code 7 (-13.9 mV).
 
 G's first edge with EN high
 ---------------------------
@@ -414,10 +415,10 @@ G's first edge with EN high
 A host's first edge with EN high took XP to about 2 V, and 10/11 of the step reached G while
 DET sat at VSS, so the pair's gate-drain reached 1.97 V at tt (recv_host bench, extracted).
 Each branch of the pair now has a PMOS cascode with its gate at VSS, which holds the pair's
-drain a threshold above VSS, and the smaller coupling share lowers G's step. For XP up to
+drain a threshold above VSS, and the smaller coupling share lowers G's step a little. For XP up to
 VDD + 0.1 V, husk_alc's worst pair is an ordinary rail level at every corner (the
 alc_xp_step deck of runs/, schematic). XP itself still passes VDD + 0.1 V on that edge, because MP1's
-gate sits at VSS with EN high, and there G reaches 1.85 V at tt.
+gate sits at VSS with EN high, and there the pair's gate-drain still reaches 1.53 V at tt.
 
 Steal units' leakage at rest, again
 -----------------------------------

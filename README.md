@@ -189,8 +189,8 @@ Without regulation the amplitude is set only by the starved inverter's limiting,
 with the trim code and at code 4 took XI to -0.25 V at ff_hot. husk_alc takes current from the
 amplifier once the swing at XP is large enough. The DAC legs' gates sit on PAMP, a copy of
 PBIAS made by a cascoded mirror, so at rest the code's full current starts the crystal. XP's
-swing is coupled through about 50 fF onto G, which rests at REP, the level of a replica of the
-gain NMOS at a fixed current, so about 3/4 of the swing reaches G and XP carries about 12 fF of
+swing is coupled through about 80 fF onto G, which rests at REP, the level of a replica of the
+gain NMOS at a fixed current, so about 4/5 of the swing reaches G and XP carries about 15 fF of
 it. A PMOS pair compares G with VREF, 7/12 of REP, and the current of its G side, averaged on
 DET past a dead zone, steals from the mirror's input, so PAMP rises and the DAC current falls.
 Each branch of the pair has a cascode, since a host's first edge with EN high lifts G well
@@ -396,8 +396,8 @@ from 34.7 to 623.7 ms and the steady amplitude at code 0 from 233 to 117 uA.
 signoff/pending is the one list of what is open, and CI prints it. In short:
 
 - A host's first edge with EN high takes XP to about 2 V, and husk_alc's pair then misses
-  alc_host_stress at tt and ss_cold (-96.5 and -183.6 mV). With XP held within VDD + 0.1 V
-  husk_alc keeps about 99 mV at every corner (runs/alc_coupling.md).
+  alc_host_stress (-227.3 mV at tt). With XP held within VDD + 0.1 V husk_alc keeps about
+  99 mV at every corner (runs/alc_coupling.md).
 - The model's regulated amplitude is 25% above the transistors' energy balance at tt, code 4,
   so the osc bench judges stress at a larger swing than the core settles at.
 - A host that starts or resumes while EN is high overstresses the first edge

@@ -126,3 +126,38 @@ the faulty copy still gave 120.8 mV at ss_cold, so it was not taken.
 every row, osc at every corner and code included, which does not fit the time left. The layout
 configuration passes whole (`signoff run signoff/husk_core.toml`: DRC, LVS, extraction,
 core_neg_res and the layout fault, SIGNOFF PASS), and `make latchup` passes.
+
+## Attempt 4: a larger coupling share
+
+Attempt 2's regulated swing is larger than the landed version's, and osc_stress missed at
+ss_cold, code 7 (osc bench, seeded at the model's 355.5 uA, balance 240.4 uA): -13.9 mV, XI's
+lowest level -0.114 V. At tt, code 0 it gave 63.3 mV and 5.58 uW. Attempt 4 takes Xcc to
+7.2 x 7.2 um (about 80 fF), so about 4/5 of XP's swing reaches G and XP carries about 15 fF.
+Everything else is as attempt 2, and this is the version taken.
+
+| Row, bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| recv_edge_stress (mV), recv_edge | 20.4 | 28.5 | 18.5 |
+| alc_rest (mV), alc, code 7 | -0.43 | -0.10 | 3.10 |
+| alc_cut (mV), alc, code 7 | 167.0 | 124.2 | 171.1 |
+| osc_stress (mV), osc, code 7 | not run | 3.6 | 50.3 |
+| osc_stress (mV), osc, code 4 | 25.2 | not run | not run |
+| osc_power (uW), osc | 5.40 (code 4) | 2.39 (code 7) | 17.90 (code 7) |
+| balance motional current (uA), osc | 206.5 (code 4) | 217.5 (code 7) | 225.0 (code 7) |
+| model's motional current (uA), osc | 289.4 (code 4) | 338.1 (code 7) | 284.9 (code 7) |
+| alc_host_stress (mV), recv_host | -227.3 (XP 2.036 V) | not run | not run |
+| husk_alc's margin for XP up to VDD + 0.1 V (mV), alc_xp_step, schematic | 99.0 (G 1.501 V) | 99.1 (G 1.489 V) | 98.7 (G 1.507 V) |
+
+With the larger share, G follows XP's 2 V first edge further, and alc_host_stress at tt falls
+from -96.5 to -227.3 mV (the G-side pair's gate-drain, 1.527 V). For XP within VDD + 0.1 V the
+worst pair of husk_alc is still an ordinary rail level. recv_host was not run again at ss_cold
+and ff_hot.
+
+The planted fault on attempt 4 (alc bench, patched copy, extracted) gives alc_cut 58.0 mV at tt,
+met, and 14.9 mV at ff_hot, missed, so the row catches it at ff_hot only; ss_cold was not run
+again. The layout configuration passes whole on attempt 4 (SIGNOFF PASS), and `make latchup`
+passes.
+
+Not run on attempt 4: recv, recv_enphase, xcenlow, nres, hostrelease and the osc bench at other
+codes, and husk_alc's own current. Attempt 4 changes only Xcc, so those decks were judged on
+attempt 2, except that XP's extra 3 fF was not run through them.
