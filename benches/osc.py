@@ -6,10 +6,12 @@ over its last 20 cycles. Its envelope's growth, 2 Lm d(ln Im)/dt, is the residua
 resistance that the seed leaves. The transistors' own amplitude comes from an energy
 balance: the motional arm is replaced by a cosine current source beside C0, and the power
 the core gives it over whole cycles is its large-signal negative resistance, 2 P / Im^2,
-which equals Rm at the steady amplitude.
+which equals Rm at the steady amplitude. XI's mean takes RF C1 (30 to 70 us) to settle, so
+each balance point solves for the regulated state instead of waiting for it.
 """
 
 import math
+import os
 
 import numpy as np
 
@@ -20,17 +22,20 @@ from husk import model, raw, stress
 RM = CRYSTAL.rm
 LM = CRYSTAL.lm
 F_PULLED = FREQ * (1 + CRYSTAL.cm / (2 * (CRYSTAL.c0 + (C_BOARD + 1e-12) / 2)))
+SAMPLE = bool(os.environ.get("SIGNOFF_SEED"))
 
 # integration: trapezoidal, step capped at a 300th of a period where the crystal is simulated;
-# the balance runs have no motional arm to damp and take a 100th
+# the balance runs have no motional arm to damp and take a 50th, which moves R by under 0.5 Ohm
+# against a 100th (tt, code 4, extracted)
 PERIOD = 1 / FREQ
 STEP = PERIOD / 300
-BALANCE_STEP = PERIOD / 100
-BALANCE_CYCLES = 30
+BALANCE_STEP = PERIOD / 50
+BALANCE_CYCLES = 20
 BALANCE_MEASURE_CYCLES = 12
 SEEDED_CYCLES = 40
 MEASURE_CYCLES = 20
 SETTLE_CYCLES = 5
+DRIFT_CYCLES = 5
 
 # the seeded run's raw file for the stress extractor, every node at a 50th of a period
 RAW_STEP = PERIOD / 50
@@ -38,9 +43,23 @@ STRESS_LIMIT_ABOVE_VDD = 0.1
 MACRO = "xdut"
 
 # amplitude search, bounded by count
+IM_FIRST_STEP = 1.1
 IM_STEP = 1.5
-IM_MIN_STEP = 1.05
-MAX_BALANCE_RUNS = 7
+IM_MIN_STEP = 1.02
+IM_CLOSE = 1.01
+R_CLOSE = 1.0
+MAX_BALANCE_POINTS = 6
+
+# regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero
+STATE_NAMES = ("xi", "xo", "det", "pamp")
+SETTLED = 0.002
+MAX_SETTLE_RUNS = 6
+MAX_STATE_STEP = 0.15
+# share of each state's error left after one balance run, before any run has shown it:
+# XI's mean through RF C1, XO's mean tied to it, DET in a few microseconds, PAMP slower
+PRIOR_REMAINING = (0.85, 0.3, 0.1, 0.6)
+PERTURBATION = (0.01, 0.01, 0.01, 0.02)
+PAST_CUTOFF = 0.03
 
 
 def whole_cycles(time, value, cycles, period):
@@ -51,75 +70,192 @@ def whole_cycles(time, value, cycles, period):
 
 
 def presets(state):
-    """.ic lines that start husk_alc's filter nodes and the pins' means at the model's steady state.
+    """.ic lines that start husk_alc's filter nodes and the pins at a regulated state (XI, XO, DET, PAMP).
 
-    DET and PAMP take microseconds, and XI's mean, which the class-C shift of XO's mean reaches
-    only through RF, takes over 50 us, so a run that started from the operating point would
-    average a regulator and a bias still on their way.
+    XP and the pads start at their pin's level, as at the sine's mean crossing, where the
+    cosine of the motional current starts.
     """
-    det = fixture.probe("alc", "det")
-    return (f".ic v({det})={state.det:.6g} v(xdut.pamp)={state.pamp:.6g}\n"
-            f".ic v(xi)={state.xi_mean:.6g} v(pxi)={state.xi_mean:.6g} v(xdut.xp)={state.xi_mean:.6g}\n"
-            f".ic v(xo)={state.xo_mean:.6g} v(pxo)={state.xo_mean:.6g}")
+    xi, xo, det, pamp = state
+    return (f".ic v({fixture.probe('alc', 'det')})={det:.6g} v(xdut.pamp)={pamp:.6g}\n"
+            f".ic v(xi)={xi:.6g} v(pxi)={xi:.6g} v(xdut.xp)={xi:.6g}\n"
+            f".ic v(xo)={xo:.6g} v(pxo)={xo:.6g}")
 
 
-def filter_drift(time, data, state, cycles, period):
-    """DET's and PAMP's mean over the last cycles less their preset levels."""
-    det = fixture.probe("alc", "det")
-    return (whole_cycles(time, data[f"v({det})"], cycles, period) - state.det,
-            whole_cycles(time, data["v(xdut.pamp)"], cycles, period) - state.pamp)
+def state_nodes():
+    return ("v(xi)", "v(xo)", f"v({fixture.probe('alc', 'det')})", "v(xdut.pamp)")
 
 
-def arm_resistance(im, state):
-    """Large-signal negative resistance at motional current amplitude im, C0 in place, and DET's drift."""
+def model_preset(state):
+    return np.array([state.xi_mean, state.xo_mean, state.det, state.pamp])
+
+
+def show(state):
+    return ", ".join(f"{name} {value:.4f}" for name, value in zip(STATE_NAMES, state))
+
+
+def arm_resistance(im, state, name):
+    """Large-signal negative resistance at motional current amplitude im, C0 in place, from a
+    preset state; and the state at the run's end, at the cosine's phase zero."""
     # a cosine switched on after the operating point: the pads start at their mean, as in the steady state
     arm = (f"Barm PXI PXO I={im:.6g}*cos({2 * math.pi * F_PULLED:.9g}*time)*u(time-1e-12)\n"
            f"Xc0 PXI PXO crystal_static")
     stop = BALANCE_CYCLES / F_PULLED
-    name = f"balance_{im * 1e6:.0f}u"
-    det = fixture.probe("alc", "det")
     simulate(name, fixture.fixture(f"{arm}\n{presets(state)}"),
              f"option method=trap\ntran {BALANCE_STEP:.4g} {stop:.6g} 0 {BALANCE_STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"
-             f"wrdata {name}.txt v(pxi) v(pxo) v({det}) v(xdut.pamp)")
+             f"wrdata {name}.txt v(pxi) v(pxo) {' '.join(state_nodes())}")
     data = read_columns(RUN_DIR / f"{name}.txt")
     time = data["time"]
     current = im * np.cos(2 * math.pi * F_PULLED * time)
     power = (data["v(pxi)"] - data["v(pxo)"]) * current
-    drift, _ = filter_drift(time, data, state, BALANCE_MEASURE_CYCLES, 1 / F_PULLED)
-    return 2 * whole_cycles(time, power, BALANCE_MEASURE_CYCLES, 1 / F_PULLED) / im ** 2, drift
+    end = np.array([np.interp(stop, time, data[node]) for node in state_nodes()])
+    return 2 * whole_cycles(time, power, BALANCE_MEASURE_CYCLES, 1 / F_PULLED) / im ** 2, end
 
 
-def balance_amplitude(state):
-    """Motional current amplitude where the transistors' negative resistance falls to Rm, with
-    DET's drift in the balance run nearest to it."""
-    points, drifts = [], {}
-    im = state.motional_current
-    for _ in range(MAX_BALANCE_RUNS):
-        resistance, drifts[im] = arm_resistance(im, state)
+class StateSolver:
+    """Newton steps on the map from a balance run's preset to its end state.
+
+    The Jacobian of (end less preset) comes from runs with one state moved, and Broyden's
+    update keeps it from run to run and from one motional current to the next. It is measured
+    again when a Newton step fails to halve the extrapolated error, and where the regime
+    changes (below). XO's mean integrates the pair's mean current against the DAC's, so a
+    millivolt of XI moves it by several millivolts over a run: no diagonal guess works.
+
+    Past the DAC's cut-off PAMP only creeps towards VDD on the picoamperes that its diode
+    still carries, and no longer moves the amplifier's current. There it follows its own
+    runs and is not judged, and the Newton step is taken in the other three states.
+    """
+
+    def __init__(self, cutoff):
+        self.cutoff = cutoff
+        self.jacobian = np.diag(np.array(PRIOR_REMAINING) - 1)
+        self.regime = None
+
+    def pinned(self, preset, change):
+        return preset[3] > self.cutoff and change[3] > 0
+
+    def measure(self, im, preset, change, pinned, count):
+        for index in range(3 if pinned else 4):
+            moved = preset.copy()
+            moved[index] += PERTURBATION[index]
+            _, end = arm_resistance(im, moved, f"balance_{im * 1e6:.1f}u_{count}_{STATE_NAMES[index]}")
+            self.jacobian[:, index] = (end - moved - change) / PERTURBATION[index]
+        self.regime = pinned
+
+    def newton(self, change, pinned):
+        """The extrapolated error: the Newton step from the run's preset."""
+        # a state keeps under 95% of its own error over a run, so no step is unbounded
+        diagonal = np.diag_indices(4)
+        self.jacobian[diagonal] = np.minimum(self.jacobian[diagonal], -0.05)
+        if not pinned:
+            return -np.linalg.solve(self.jacobian, change)
+        return np.append(-np.linalg.solve(self.jacobian[:3, :3], change[:3]), change[3])
+
+    def update(self, moved, changed, pinned):
+        """Broyden's update from two runs at the same motional current."""
+        free = slice(0, 3 if pinned else 4)
+        moved, changed = moved[free], changed[free]
+        if np.dot(moved, moved) > 0:
+            block = self.jacobian[free, free]
+            self.jacobian[free, free] = block + np.outer(changed - block @ moved, moved) / np.dot(moved, moved)
+
+    def settle(self, im, preset):
+        """The regulated state at motional current im, and the negative resistance there.
+
+        The state counts as settled when the extrapolated error is under SETTLED in every
+        state that is judged; the resistance is that run's.
+        """
+        last, tried = None, []
+        for count in range(MAX_SETTLE_RUNS):
+            resistance, end = arm_resistance(im, preset, f"balance_{im * 1e6:.1f}u_{count}")
+            tried.append(resistance)
+            change = end - preset
+            pinned = self.pinned(preset, change)
+            if self.regime is not pinned:
+                self.measure(im, preset, change, pinned, count)
+                error = self.newton(change, pinned)
+            else:
+                if last is not None:
+                    self.update(preset - last[0], change - last[1], pinned)
+                error = self.newton(change, pinned)
+                if last is not None and np.max(np.abs(error)) > np.max(np.abs(last[2])) / 2:
+                    self.measure(im, preset, change, pinned, count)
+                    error = self.newton(change, pinned)
+            print(f"balance: im {im * 1e6:.1f} uA, run {count}: from {show(preset)}; "
+                  f"negative resistance {resistance:.1f} ohm; change "
+                  + " ".join(f"{value * 1e3:+.1f}" for value in change) + " mV; extrapolated error "
+                  + " ".join(f"{value * 1e3:+.1f}" for value in error) + " mV"
+                  + ("; PAMP past the DAC's cut-off" if pinned else ""))
+            if np.max(np.abs(error[:3] if pinned else error)) < SETTLED:
+                return preset, resistance
+
+            # a long step on a Jacobian that no run has checked yet can leave the operating region
+            last = (preset, change, error)
+            preset = np.clip(preset + error * min(1.0, MAX_STATE_STEP / np.max(np.abs(error))), 0.0, VDD)
+            if not pinned:
+                preset[3] = min(preset[3], self.cutoff + PAST_CUTOFF)
+        raise SimulationError(f"the regulated state at {im * 1e6:.1f} uA did not settle in {MAX_SETTLE_RUNS} balance runs "
+                              f"(negative resistance {', '.join(f'{value:.1f}' for value in tried)} ohm)")
+
+
+def balance_amplitude(model_im, start, cutoff):
+    """Motional current amplitude where the transistors' settled negative resistance equals Rm,
+    and the settled state and resistance at the model's amplitude, where the search starts.
+
+    The regulator makes R fall steeply through Rm (tt, code 4, extracted: 52 Ohm at 150 uA and
+    under 0 Ohm with the DAC cut off at 167 uA), so the first step is short and the following
+    ones are secants in log(Im), bounded by IM_STEP.
+    """
+    solver = StateSolver(cutoff)
+    settled, points = {}, []
+    im, preset = model_im, start
+    for _ in range(MAX_BALANCE_POINTS):
+        state, resistance = solver.settle(im, preset)
+        settled[im] = state
         points.append((im, resistance))
-        print(f"balance: im {im * 1e6:.1f} uA, negative resistance {resistance:.1f} ohm, "
-              f"DET drift {drifts[im] * 1e3:.2f} mV")
-        if len(points) > 1 and (points[-2][1] >= RM) != (resistance >= RM):
-            break
-        # A limiting amplifier's negative resistance falls about as 1/Im, so the next try aims
-        # at Im R/Rm; at least 5% and at most IM_STEP away, since a long step past the steady
-        # current drives the ESD diodes hard enough to stop the run.
-        factor = min(max(resistance / RM, IM_MIN_STEP), IM_STEP) if resistance >= RM \
-            else max(min(resistance / RM, 1 / IM_MIN_STEP), 1 / IM_STEP)
-        im = im * factor
-    else:
-        raise SimulationError(f"no amplitude brackets Rm: {points}")
+        print(f"balance: im {im * 1e6:.1f} uA settled, negative resistance {resistance:.1f} ohm")
+        if abs(resistance - RM) < R_CLOSE:
+            return im, settled[model_im], points[0][1]
 
-    # one more run at the first estimate, then the tighter bracket
-    first, second = points[-2], points[-1]
-    im = bracket_estimate(first, second)
-    resistance, drifts[im] = arm_resistance(im, state)
-    middle = (im, resistance)
-    print(f"balance: im {im * 1e6:.1f} uA, negative resistance {resistance:.1f} ohm, DET drift {drifts[im] * 1e3:.2f} mV")
-    found = bracket_estimate(middle, second) if (middle[1] >= RM) == (first[1] >= RM) else bracket_estimate(first, middle)
-    nearest = min(drifts, key=lambda tried: abs(math.log(tried / found)))
-    return found, drifts[nearest]
+        above = [point for point in points if point[1] >= RM]
+        below = [point for point in points if point[1] < RM]
+        if above and below:
+            high, low = max(above), min(below)
+            if low[0] / high[0] < IM_CLOSE:
+                return bracket_estimate(high, low), settled[model_im], points[0][1]
+            following = bracket_estimate(high, low)
+        elif len(points) == 1:
+            following = im * (IM_FIRST_STEP if resistance > RM else 1 / IM_FIRST_STEP)
+        else:
+            nearest = sorted(points, key=lambda point: abs(point[1] - RM))[:2]
+            if nearest[0][1] == nearest[1][1]:
+                guess = im * (IM_STEP if resistance > RM else 1 / IM_STEP)
+            else:
+                guess = bracket_estimate(*nearest)
+            following = min(max(guess, im / IM_STEP), im * IM_STEP)
+        if abs(math.log(following / im)) < math.log(IM_MIN_STEP):
+            following = im * (IM_MIN_STEP if following > im else 1 / IM_MIN_STEP)
+
+        # The next preset follows the settled states' trend in log(Im). A state past the DAC's
+        # cut-off says nothing of one below it, where the model's state is the better start.
+        active = sorted((tried for tried in settled if settled[tried][3] <= cutoff),
+                        key=lambda tried: abs(math.log(tried / following)))
+        if len(active) > 1:
+            im_a, im_b = active[:2]
+            share = math.log(following / im_a) / math.log(im_b / im_a)
+            preset = settled[im_a] + share * (settled[im_b] - settled[im_a])
+        elif active:
+            preset = settled[active[0]]
+        else:
+            preset = start
+        im = following
+
+    above = [point for point in points if point[1] >= RM]
+    below = [point for point in points if point[1] < RM]
+    if above and below:
+        return bracket_estimate(max(above), min(below)), settled[model_im], points[0][1]
+    raise SimulationError(f"no amplitude within {MAX_BALANCE_POINTS} balance points brackets Rm: "
+                          + ", ".join(f"{im * 1e6:.1f} uA {resistance:.1f} ohm" for im, resistance in points))
 
 
 def bracket_estimate(first, second):
@@ -128,11 +264,13 @@ def bracket_estimate(first, second):
 
 
 def model_state():
-    """The model's regulated steady state at this corner and code, from the core's own parameter runs."""
+    """The model's regulated steady state at this corner and code, from the core's own parameter
+    runs, and PAMP where the held-DET sweep finds the DAC cut off."""
     parameters = fixture.core_parameters([TRIM], name="model_core")[TRIM]
     tables = fixture.device_tables()
     held = fixture.regulation([TRIM], tables)[TRIM]
-    return fixture.regulated_model(parameters, tables, fixture.pin_loads(parameters), fixture.detector(), held)[1]
+    state = fixture.regulated_model(parameters, tables, fixture.pin_loads(parameters), fixture.detector(), held)[1]
+    return state, float(held.pamp[-1])
 
 
 def crossings(time, value, level, rising):
@@ -166,18 +304,16 @@ def envelope_growth(time, current):
     return np.polyfit(centres, np.log(amplitudes), 1)[0]
 
 
-def seeded_run(state):
-    """The real crystal seeded at the model's steady state; duty, frequency, power, drift and the raw file of every node."""
-    im = state.motional_current
+def seeded_run(im, state):
+    """The real crystal seeded at im from a regulated state; duty, frequency, power, drift and the raw file of every node."""
     arm = f"Xcrystal PXI PXO crystal im0={im:.6g}\n{presets(state)}"
     stop = SEEDED_CYCLES * PERIOD
-    det = fixture.probe("alc", "det")
     # wrdata keeps the simulator's own steps for the edges of XC, and the raw file is
     # interpolated to a coarser grid, where a sine's peak is read within 0.2%
     simulate("seeded", fixture.fixture(arm),
              f"option method=trap\ntran {RAW_STEP:.4g} {stop:.6g} 0 {STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"
-             f"wrdata seeded.txt v(xc) i(vdd) i(v.xcrystal.vm) v(xi) v(xdut.xp) v(xo) v({det}) v(xdut.pamp)\n"
+             f"wrdata seeded.txt v(xc) i(vdd) i(v.xcrystal.vm) v(xdut.xp) {' '.join(state_nodes())}\n"
              f"linearize\nwrite seeded.raw")
     data = read_columns(RUN_DIR / "seeded.txt")
     time = data["time"]
@@ -203,10 +339,9 @@ def seeded_run(state):
 
     motional = data["i(v.xcrystal.vm)"]
     xi = data["v(xi)"][keep]
-    det_drift, pamp_drift = filter_drift(time, data, state, MEASURE_CYCLES, PERIOD)
+    drift = state_drift(time, data, motional, state)
     return {
-        "det_drift_mv": det_drift * 1e3,
-        "pamp_drift_mv": pamp_drift * 1e3,
+        **{f"{name}_drift_mv": value * 1e3 for name, value in zip(STATE_NAMES, drift)},
         "xi_min_v": float(xi.min()),
         "xi_max_v": float(xi.max()),
         "duty_pct": duty,
@@ -217,6 +352,14 @@ def seeded_run(state):
         "residual_ohm": 2 * LM * envelope_growth(time, motional),
         "xi_swing_mv": (xi.max() - xi.min()) / 2 * 1e3,
     }
+
+
+def state_drift(time, data, motional, state):
+    """Each preset's change over the seeded run, read at the last peak of the motional current,
+    the phase that the presets stand for."""
+    falls = crossings(time, motional, 0.0, False)
+    peak = falls[-1] - PERIOD / 4
+    return np.array([np.interp(peak, time, data[node]) for node in state_nodes()]) - state
 
 
 def crystal_loss(im):
@@ -246,17 +389,27 @@ def stress_margin():
 
 def main():
     fixture.check_environment("osc")
-    state = model_state()
+    state, cutoff = model_state()
     im_model = state.motional_current
-    print(f"model: steady amplitude {im_model * 1e6:.1f} uA, DET {state.det:.4f} V, PAMP {state.pamp:.4f} V, "
-          f"XI mean {state.xi_mean:.4f} V, XO mean {state.xo_mean:.4f} V")
-    im_balance, balance_drift = balance_amplitude(state)
-    figures = seeded_run(state)
+    start = model_preset(state)
+    print(f"model: steady amplitude {im_model * 1e6:.1f} uA, {show(start)}")
+
+    # A mismatch sample solves only the state at the model's amplitude, from its own devices,
+    # and runs no amplitude search; the nominal run's search is the one that the rows judge.
+    figures = {}
+    if SAMPLE:
+        settled, resistance = StateSolver(cutoff).settle(im_model, start)
+        figures["balance_model_im_ohm"] = resistance
+    else:
+        im_balance, settled, resistance = balance_amplitude(im_model, start, cutoff)
+        figures["balance_model_im_ohm"] = resistance
+        figures["model_im_ua"] = im_model * 1e6
+        figures["balance_im_ua"] = im_balance * 1e6
+        figures["model_im_error_pct"] = 100 * (im_model / im_balance - 1)
+    print(f"seeded run from the state settled at {im_model * 1e6:.1f} uA: {show(settled)}")
+
+    figures |= seeded_run(im_model, settled)
     figures["stress_margin_mv"] = stress_margin()
-    figures["model_im_ua"] = im_model * 1e6
-    figures["balance_im_ua"] = im_balance * 1e6
-    figures["balance_det_drift_mv"] = balance_drift * 1e3
-    figures["model_im_error_pct"] = 100 * (im_model / im_balance - 1)
     figures["xtal_loss_ohm"] = crystal_loss(im_model)
     fixture.print_figures(figures)
 
