@@ -122,8 +122,9 @@ class StateSolver:
     millivolt of XI moves it by several millivolts over a run: no diagonal guess works.
 
     Past the DAC's cut-off PAMP only creeps towards VDD on the picoamperes that its diode
-    still carries, and no longer moves the amplifier's current. There it follows its own
-    runs and is not judged, and the Newton step is taken in the other three states.
+    still carries, and no longer moves the amplifier's current. There its preset is held
+    and not judged, and the Newton step is taken in the other three states. Letting it
+    follow its own runs would move the map under the other three from run to run.
     """
 
     def __init__(self, cutoff):
@@ -149,7 +150,7 @@ class StateSolver:
         self.jacobian[diagonal] = np.minimum(self.jacobian[diagonal], -0.05)
         if not pinned:
             return -np.linalg.solve(self.jacobian, change)
-        return np.append(-np.linalg.solve(self.jacobian[:3, :3], change[:3]), change[3])
+        return np.append(-np.linalg.solve(self.jacobian[:3, :3], change[:3]), 0.0)
 
     def update(self, moved, changed, pinned):
         """Broyden's update from two runs at the same motional current."""
