@@ -48,7 +48,7 @@ IM_STEP = 1.5
 IM_MIN_STEP = 1.02
 IM_CLOSE = 1.01
 R_CLOSE = 1.0
-MAX_BALANCE_POINTS = 6
+MAX_BALANCE_POINTS = 8
 
 # regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero
 STATE_NAMES = ("xi", "xo", "det", "pamp")
@@ -208,7 +208,7 @@ def balance_amplitude(model_im, start, cutoff):
     ones are secants in log(Im), bounded by IM_STEP.
     """
     solver = StateSolver(cutoff)
-    settled, points = {}, []
+    settled, points, weight, last_kept = {}, [], {}, None
     im, preset = model_im, start
     for _ in range(MAX_BALANCE_POINTS):
         state, resistance = solver.settle(im, preset)
@@ -224,7 +224,12 @@ def balance_amplitude(model_im, start, cutoff):
             high, low = max(above), min(below)
             if low[0] / high[0] < IM_CLOSE:
                 return bracket_estimate(high, low), settled[model_im], points[0][1]
-            following = bracket_estimate(high, low)
+            # Illinois rule: an end kept twice in a row counts half as far from Rm, since past
+            # the DAC's cut-off R flattens and plain false position creeps from one side
+            kept = high if points[-1] is low else low
+            weight[kept] = weight.get(kept, 1.0) / 2 if last_kept == kept else 1.0
+            last_kept = kept
+            following = bracket_estimate(*[(point[0], RM + (point[1] - RM) * weight.get(point, 1.0)) for point in (high, low)])
         elif len(points) == 1:
             following = im * (IM_FIRST_STEP if resistance > RM else 1 / IM_FIRST_STEP)
         else:

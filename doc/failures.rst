@@ -395,3 +395,17 @@ balance runs had not shown it, since the mean had barely moved by then. The dete
 XP's swing, AC-coupled through 0.3 pF onto REP, the level of a replica of the gain NMOS at a
 fixed current, and compares it with 7/12 of REP. A change of the DAC's current no longer
 reaches the detector's input, and REP still follows the trip point's spread over the corners.
+
+Balance state solved from a diagonal guess
+------------------------------------------
+
+The first state solver of the osc bench took Newton steps on the balance run's map with a
+diagonal Jacobian guessed from the states' time constants and Broyden's update after each
+run (tt, code 4, extracted). At 136.5 uA it did not settle in six runs: XO's change over a run
+swung from -85 mV to +281 mV and back, because XO's mean integrates the pair's mean current
+against the DAC's and a millivolt of XI moves it by several millivolts over a run, which
+neither the guess nor a rank-one update captures in time. The Jacobian is now measured by
+runs with one state moved, once in each regime and again whenever a Newton step fails to
+halve the extrapolated error. At 204.8 uA, past the DAC's cut-off, PAMP creeps by about
+4 mV a run and XI's extrapolated error kept bouncing between -7 and +4 mV while PAMP followed
+its own runs. PAMP's preset is now held there and only the other three states are solved.
