@@ -46,8 +46,8 @@ MACRO = "xdut"
 IM_FIRST_STEP = 1.1
 IM_STEP = 1.5
 IM_MIN_STEP = 1.02
-IM_CLOSE = 1.01
-R_CLOSE = 1.0
+IM_CLOSE = 1.03
+R_CLOSE = 2.0
 MAX_BALANCE_POINTS = 8
 
 # regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero

@@ -1,0 +1,46 @@
+# The osc bench's settled balance
+
+XI's mean settles through RF with RF x C1 of 30 to 70 us, so a balance run of a few
+microseconds from the model's presets reads a state on its way. The osc bench now solves for
+the regulated state at each motional current it tries: Newton steps on the map from a
+balance run's preset (XI's mean, XO's mean, DET and PAMP, read at the cosine's phase zero) to
+the same four at the run's end, 20 cycles later. The Jacobian comes from runs with one state
+moved by 10 mV (PAMP 20 mV) and is kept by Broyden's update. The state counts as settled when
+the Newton step from the last run's preset, the extrapolated error, is under 2 mV in every
+state; that run's 2 P / Im^2 is the point's negative resistance. Past the DAC's cut-off (PAMP
+above its level where the held-DET sweep leaves the pair 3% of its full current) PAMP's preset
+is held and only the other three are solved.
+
+All runs below are on the extracted core.
+
+## What the state does on its own
+
+A balance run at tt, code 4, 167.4 uA, from the model's presets (XI 0.2899 V, XO 0.2853 V,
+DET 0.1707 V, PAMP 0.8457 V), 60 us, a 100th of a period. R is 2 P / Im^2 over the 12 cycles
+before each time.
+
+| Time (us) | XI (V) | XO (V) | DET (V) | PAMP (V) | R (Ohm) |
+|---|---|---|---|---|---|
+| 3 | 0.2827 | 0.2374 | 0.1816 | 0.8616 | 77.5 (from 0) |
+| 7.5 | 0.2789 | 0.2293 | 0.1886 | 0.8961 | 16.8 |
+| 15 | 0.2670 | 0.2271 | 0.1903 | 0.9270 | -3.1 |
+| 30 | 0.2594 | 0.2274 | 0.1905 | 0.9552 | -8.5 |
+| 60 | 0.2519 | 0.2280 | 0.1906 | 0.9666 | -9.4 |
+
+DET settles within about 15 us, XO's mean follows XI's, and XI's mean still falls by 0.65 mV
+every 2 us at 60 us. PAMP keeps rising past the DAC's cut-off, where the pair carries only a
+few percent of its current. The same run's first 7.5 us at a 50th of a period gave
+16.36 Ohm against 16.76 Ohm, so the balance runs take a 50th.
+
+## Solver attempts (tt, code 4 unless named)
+
+| Attempt | Result |
+|---|---|
+| Broyden's update from a diagonal guess (share of each state's error left after a run 0.85, 0.3, 0.1, 0.6), 30-cycle runs | 204.8 uA: PAMP's step grew to 150 mV once PAMP crept past the cut-off. 136.5 uA: not settled in 6 runs, XO's change over a run swung from -85 to +281 mV |
+| XI's and PAMP's columns measured once, then Broyden | 136.5 uA: not settled in 6 runs, since the columns came from 204.8 uA past the cut-off |
+| Every column measured in each regime and again when a step fails to halve the error, 20-cycle runs, PAMP following its own runs past the cut-off | 150 uA from the model's presets: settled in 4 runs, 51.6 Ohm. 204.8 uA: XI's extrapolated error bounced between -7 and +4 mV while PAMP crept 4 mV a run, not settled in 6 |
+| As above, PAMP's preset held past the cut-off | 204.8 uA settled in 3 runs at -16.9 Ohm, 186.2 uA in 3 at -10.5 Ohm, 124.1 uA in 5 at 282.2 Ohm. The search by false position crept from one side and the bench passed its 10 minutes |
+| False position with the Illinois rule, 8 points at most, 20 minutes | see the bench runs below |
+
+## Bench runs
+
