@@ -92,8 +92,8 @@ bench, corner and netlist are named.
        than CI allows, and gear integration adds 120 to 290 Ohm of numerical loss to the
        motional arm.
      - Oscillation runs use trapezoidal integration. The seeded run caps the step at a 300th
-       of a period and lasts 40 cycles; the balance runs have no motional arm, take a 100th
-       and last 30. The numerical loss of the crystal alone is printed.
+       of a period and lasts 40 cycles; the balance runs have no motional arm, take a 50th
+       and last 20. The numerical loss of the crystal alone is printed.
      - osc bench figure xtal_loss_ohm; CI prints its time
    * - R1
      - high

@@ -211,9 +211,25 @@ the regulated point where R falls to Rm at:
 | ff_hot, code 0 | about 112 | about 0.085 |
 | ff_hot, code 7 | about 128 | about 0.085 |
 
-On the extracted core of that version, at tt, code 4, the osc bench gives 5.42 uW and 53.1% duty, its energy
-balance settles at 161 uA, and the stress extractor leaves 74.7 mV of margin in the seeded run
-(osc_stress). The model (husk/model.py, from the core's own runs: DC sweeps with DET held,
+XI's mean settles through RF with RF x C1 of 30 to 70 us, far longer than a balance run, so
+the osc bench solves for the regulated state at each motional current instead of waiting for
+it. Newton steps on the map from a 20-cycle balance run's preset (XI's and XO's means, DET and
+PAMP) to its end state, with a Jacobian measured by runs with one state moved, bring the
+extrapolated error under 2 mV in two to five runs. The seeded run starts from the state
+settled at the model's amplitude, so its residual repeats that balance point's R - Rm
+(ff_hot, code 4, extracted: -31.9 Ohm seeded, -32.4 Ohm balance) and no preset drifts by more
+than 3 mV over it unless PAMP sits past the DAC's cut-off. runs/osc_balance_state.md records
+the solver and the bench runs.
+
+| osc run (extracted) | model (uA) | settled balance (uA) | model against balance | residual (Ohm) | power (uW) | duty (%) | osc_stress (mV) |
+|---|---|---|---|---|---|---|---|
+| tt, code 4 | 204.8 | 152.4 | +34.3% | -51.8 | 4.97 | 53.1 | 69.5 |
+| ff_hot, code 0 | 133.5 | 116.3 | +14.8% | -38.6 | 17.98 | 55.0 | 79.2 |
+| ff_hot, code 4 | 148.8 | 131.6 | +13.1% | -31.9 | 17.95 | 54.5 | 75.6 |
+
+On the extracted core of the version before, at tt, code 4, the osc bench gave 5.42 uW and
+53.1% duty, its energy balance (7.5 us runs from the model's presets) read 161 uA, and the
+stress extractor left 74.7 mV of margin in the seeded run (osc_stress). The model (husk/model.py, from the core's own runs: DC sweeps with DET held,
 the pair's current with G and DET held, and .ac runs for DET's capacitance and PAMP's time
 constant) finds the regulated state with a phase margin of 95 to 108 degrees at tt and ff_hot
 (schematic) and settles within 1.1 to 2.4 ms, but its amplitude is above the transistors'
