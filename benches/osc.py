@@ -53,7 +53,7 @@ MAX_BALANCE_POINTS = 8
 # regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero
 STATE_NAMES = ("xi", "xo", "det", "pamp")
 SETTLED = 0.002
-MAX_SETTLE_RUNS = 6
+MAX_SETTLE_RUNS = 8
 MAX_STATE_STEP = 0.15
 # share of each state's error left after one balance run, before any run has shown it:
 # XI's mean through RF C1, XO's mean tied to it, DET in a few microseconds, PAMP slower
