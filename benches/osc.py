@@ -117,7 +117,7 @@ class StateSolver:
 
     The Jacobian of (end less preset) comes from runs with one state moved, and Broyden's
     update keeps it from run to run and from one motional current to the next. It is measured
-    again when a Newton step fails to halve the extrapolated error, and where the regime
+    again when a Newton step leaves a larger extrapolated error than before, and where the regime
     changes (below). XO's mean integrates the pair's mean current against the DAC's, so a
     millivolt of XI moves it by several millivolts over a run: no diagonal guess works.
 
@@ -179,7 +179,7 @@ class StateSolver:
                 if last is not None:
                     self.update(preset - last[0], change - last[1], pinned)
                 error = self.newton(change, pinned)
-                if last is not None and np.max(np.abs(error)) > np.max(np.abs(last[2])) / 2:
+                if last is not None and np.max(np.abs(error)) > np.max(np.abs(last[2])):
                     self.measure(im, preset, change, pinned, count)
                     error = self.newton(change, pinned)
             print(f"balance: im {im * 1e6:.1f} uA, run {count}: from {show(preset)}; "
@@ -224,12 +224,16 @@ def balance_amplitude(model_im, start, cutoff):
             high, low = max(above), min(below)
             if low[0] / high[0] < IM_CLOSE:
                 return bracket_estimate(high, low), settled[model_im], points[0][1]
-            # Illinois rule: an end kept twice in a row counts half as far from Rm, since past
-            # the DAC's cut-off R flattens and plain false position creeps from one side
+            # Past the DAC's cut-off R flattens and says little of where it crosses Rm, so such an
+            # end is met halfway. Otherwise false position with the Illinois rule: an end kept
+            # twice in a row counts half as far from Rm.
             kept = high if points[-1] is low else low
             weight[kept] = weight.get(kept, 1.0) / 2 if last_kept == kept else 1.0
             last_kept = kept
-            following = bracket_estimate(*[(point[0], RM + (point[1] - RM) * weight.get(point, 1.0)) for point in (high, low)])
+            if settled[low[0]][3] > cutoff:
+                following = math.sqrt(high[0] * low[0])
+            else:
+                following = bracket_estimate(*[(point[0], RM + (point[1] - RM) * weight.get(point, 1.0)) for point in (high, low)])
         elif len(points) == 1:
             following = im * (IM_FIRST_STEP if resistance > RM else 1 / IM_FIRST_STEP)
         else:
