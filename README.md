@@ -223,6 +223,7 @@ the solver and the bench runs.
 
 | osc run (extracted) | model (uA) | settled balance (uA) | model against balance | residual (Ohm) | power (uW) | duty (%) | osc_stress (mV) |
 |---|---|---|---|---|---|---|---|
+| tt, code 0 | 185.9 | 144.4 | +28.7% | -49.4 | 5.00 | 53.3 | 72.2 |
 | tt, code 4 | 204.8 | 152.4 | +34.3% | -51.8 | 4.97 | 53.1 | 69.5 |
 | ff_hot, code 0 | 133.5 | 116.3 | +14.8% | -38.6 | 17.98 | 55.0 | 79.2 |
 | ff_hot, code 4 | 148.8 | 131.6 | +13.1% | -31.9 | 17.95 | 54.5 | 75.6 |
