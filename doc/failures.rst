@@ -409,3 +409,14 @@ runs with one state moved, once in each regime and again whenever a Newton step 
 halve the extrapolated error. At 204.8 uA, past the DAC's cut-off, PAMP creeps by about
 4 mV a run and XI's extrapolated error kept bouncing between -7 and +4 mV while PAMP followed
 its own runs. PAMP's preset is now held there and only the other three states are solved.
+
+Balance state that rings with the run's length
+----------------------------------------------
+
+The osc bench's state solver accepts a state when the four presets come back within 2 mV at
+the end of a 20-cycle balance run. At tt, code 4 (extracted) it accepted such a state at
+152.6 uA, but inside that run XO's cycle mean rang between 0.24 and 0.27 V and PAMP's between
+0.84 and 0.87 V: the regulation loop's ringing has a period near the run's 5 us, so a state on
+it returns to itself at the end. The crystal seeded from it for 240 us decayed at 26 Ohm and
+XI's mean fell by 21 mV (runs/osc_settled_240us.md). The residual must take the state at
+several cycle boundaries of the run, not its end alone.
