@@ -75,3 +75,12 @@ state settled there:
 
 Seeded 10% below the settled balance, the crystal's envelope grows over the run, so the
 presets drift further there than at the other runs.
+
+## What the settled criterion misses
+
+The 240 us run at tt, code 4 (runs/osc_settled_240us.md) showed that a state whose four
+presets return within 2 mV at the run's end is not always steady inside the run. The cycle
+means inside accepted runs move as well at ff_hot, code 4: at 132.1 uA DET's cycle mean goes
+0.1271, 0.1298, 0.1317, 0.1326, 0.1351 V at cycles 1, 5, 10, 15 and 19, and at 148.8 uA
+PAMP's between 1.0635 and 1.0799 V. The balance figures above are therefore those of the
+bench as it stands, not yet the transistors' steady amplitude.
