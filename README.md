@@ -219,7 +219,11 @@ extrapolated error under 2 mV in two to five runs. The seeded run starts from th
 settled at the model's amplitude, so its residual repeats that balance point's R - Rm
 (ff_hot, code 4, extracted: -31.9 Ohm seeded, -32.4 Ohm balance) and no preset drifts by more
 than 3 mV over it unless PAMP sits past the DAC's cut-off. runs/osc_balance_state.md records
-the solver and the bench runs.
+the solver and the bench runs. A 240 us run seeded at the balance's 152.4 uA from its state
+(tt, code 4) still decays at 26 Ohm over its last 100 us while XI's mean falls by 21 mV, because
+the regulation loop rings with a period near the balance run's 5 us and a state on that
+ringing returns to itself at the run's end (runs/osc_settled_240us.md). Until the solver asks
+for the state at several cycles within the run, the balance reads the amplitude high.
 
 | osc run (extracted) | model (uA) | settled balance (uA) | model against balance | residual (Ohm) | power (uW) | duty (%) | osc_stress (mV) |
 |---|---|---|---|---|---|---|---|
