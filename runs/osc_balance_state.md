@@ -54,10 +54,11 @@ settled balance's R - Rm at the model's amplitude are the same quantity, read tw
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, 4 | 204.8 | 152.4 | +34.3% | 204.8: -16.9, 186.2: -10.5, 124.1: 282.2, 174.8: -8.8, 166.0: -8.4, 153.9: 25.7, 149.6: 54.8, 152.6: 33.6 | -51.9 / -51.8 | +0.3 / -0.1 / +0.6 / +16.3 | 4.97 | 53.1 | 69.5 | -0.030 / 0.564 | 965, 173, 729 (79), 63 |
 | tt, 0 | 185.9 | 144.4 | +28.7% | 185.9: -14.1, 169.0: -10.3, 112.7: 158.3, 151.6: 11.0, 144.4: 35.7 | -49.1 / -49.4 | -0.0 / -0.0 / +0.8 / +14.9 | 5.00 | 53.3 | 72.2 | -0.020 / 0.517 | 721, 135, 532 (69), 54 |
+| tt, 7 | 210.5 | 155.2 | +35.6% | 210.5: -18.2, 191.4: -11.6, 127.6: 365.6, 156.2: 27.1, 153.2: 51.5 | -53.2 / -53.1 | -0.3 / -0.0 / +0.5 / +12.8 | 5.01 | 53.1 | 69.8 | -0.030 / 0.581 | 722, 159, 483 (47), 79 |
 | ff_hot, 0 | 133.5 | 116.3 | +14.8% | 133.5: -4.0, 121.4: 18.0, 112.8: 50.7, 116.8: 32.8, 114.5: 42.9 | -39.0 / -38.6 | -0.4 / -0.1 / +0.7 / +2.8 | 17.98 | 55.0 | 79.2 | 0.055 / 0.440 | 401, 175, 161 (15), 65 |
 | ff_hot, 4 | 148.8 | 131.6 | +13.1% | 148.8: 2.6, 135.3: 24.9, 129.6: 40.9, 132.1: 33.3 | -32.4 / -31.9 | -0.3 / -0.1 / +0.5 / +2.3 | 17.95 | 54.5 | 75.6 | 0.050 / 0.480 | 410, 189, 134 (11), 87 |
 
-The tt runs used the search before a bracket end past the DAC's cut-off was met
+The tt runs at codes 0 and 4 used the search before a bracket end past the DAC's cut-off was met
 halfway, and measured the Jacobian again whenever a step failed to halve the error: at tt, code 4, 14
 sets of Jacobian runs (50 of its 79 balance runs). The ff_hot, code 0 run used the search before
 the Illinois rule and went back to 116.8 uA once. At tt the model's amplitude sits past the
