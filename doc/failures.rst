@@ -428,3 +428,28 @@ ff_hot and the pair's G side takes nothing, but eight steal units of 0.5/16 um s
 enough at that gate voltage to put PAMP 7.45 mV above PBIAS at rest (alc bench, extracted;
 -1.16 mV with the units removed from a copy of the deck). Four units halve the leakage, and
 PAMP rests 3.10 mV above PBIAS there, while a deep valley still lifts PAMP by 124 to 167 mV.
+
+Balance state solved from a diagonal guess
+------------------------------------------
+
+The first state solver of the osc bench took Newton steps on the balance run's map with a
+diagonal Jacobian guessed from the states' time constants and Broyden's update after each
+run (tt, code 4, extracted). At 136.5 uA it did not settle in six runs: XO's change over a run
+swung from -85 mV to +281 mV and back, because XO's mean integrates the pair's mean current
+against the DAC's and a millivolt of XI moves it by several millivolts over a run, which
+neither the guess nor a rank-one update captures in time. The Jacobian is now measured by
+runs with one state moved, once in each regime and again whenever a Newton step fails to
+halve the extrapolated error. At 204.8 uA, past the DAC's cut-off, PAMP creeps by about
+4 mV a run and XI's extrapolated error kept bouncing between -7 and +4 mV while PAMP followed
+its own runs. PAMP's preset is now held there and only the other three states are solved.
+
+Balance state that rings with the run's length
+----------------------------------------------
+
+The osc bench's state solver accepts a state when the four presets come back within 2 mV at
+the end of a 20-cycle balance run. At tt, code 4 (extracted) it accepted such a state at
+152.6 uA, but inside that run XO's cycle mean rang between 0.24 and 0.27 V and PAMP's between
+0.84 and 0.87 V: the regulation loop's ringing has a period near the run's 5 us, so a state on
+it returns to itself at the end. The crystal seeded from it for 240 us decayed at 26 Ohm and
+XI's mean fell by 21 mV (runs/osc_settled_240us.md). The residual must take the state at
+several cycle boundaries of the run, not its end alone.

@@ -1,0 +1,87 @@
+# The osc bench's settled balance
+
+XI's mean settles through RF with RF x C1 of 30 to 70 us, so a balance run of a few
+microseconds from the model's presets reads a state on its way. The osc bench now solves for
+the regulated state at each motional current it tries: Newton steps on the map from a
+balance run's preset (XI's mean, XO's mean, DET and PAMP, read at the cosine's phase zero) to
+the same four at the run's end, 20 cycles later. The Jacobian comes from runs with one state
+moved by 10 mV (PAMP 20 mV) and is kept by Broyden's update. The state counts as settled when
+the Newton step from the last run's preset, the extrapolated error, is under 2 mV in every
+state; that run's 2 P / Im^2 is the point's negative resistance. Past the DAC's cut-off (PAMP
+above its level where the held-DET sweep leaves the pair 3% of its full current) PAMP's preset
+is held and only the other three are solved.
+
+All runs below are on the extracted core.
+
+## What the state does on its own
+
+A balance run at tt, code 4, 167.4 uA, from the model's presets (XI 0.2899 V, XO 0.2853 V,
+DET 0.1707 V, PAMP 0.8457 V), 60 us, a 100th of a period. R is 2 P / Im^2 over the 12 cycles
+before each time.
+
+| Time (us) | XI (V) | XO (V) | DET (V) | PAMP (V) | R (Ohm) |
+|---|---|---|---|---|---|
+| 3 | 0.2827 | 0.2374 | 0.1816 | 0.8616 | 77.5 (from 0) |
+| 7.5 | 0.2789 | 0.2293 | 0.1886 | 0.8961 | 16.8 |
+| 15 | 0.2670 | 0.2271 | 0.1903 | 0.9270 | -3.1 |
+| 30 | 0.2594 | 0.2274 | 0.1905 | 0.9552 | -8.5 |
+| 60 | 0.2519 | 0.2280 | 0.1906 | 0.9666 | -9.4 |
+
+DET settles within about 15 us, XO's mean follows XI's, and XI's mean still falls by 0.65 mV
+every 2 us at 60 us. PAMP keeps rising past the DAC's cut-off, where the pair carries only a
+few percent of its current. The same run's first 7.5 us at a 50th of a period gave
+16.36 Ohm against 16.76 Ohm, so the balance runs take a 50th.
+
+## Solver attempts (tt, code 4 unless named)
+
+| Attempt | Result |
+|---|---|
+| Broyden's update from a diagonal guess (share of each state's error left after a run 0.85, 0.3, 0.1, 0.6), 30-cycle runs | 204.8 uA: PAMP's step grew to 150 mV once PAMP crept past the cut-off. 136.5 uA: not settled in 6 runs, XO's change over a run swung from -85 to +281 mV |
+| XI's and PAMP's columns measured once, then Broyden | 136.5 uA: not settled in 6 runs, since the columns came from 204.8 uA past the cut-off |
+| Every column measured in each regime and again when a step fails to halve the error, 20-cycle runs, PAMP following its own runs past the cut-off | 150 uA from the model's presets: settled in 4 runs, 51.6 Ohm. 204.8 uA: XI's extrapolated error bounced between -7 and +4 mV while PAMP crept 4 mV a run, not settled in 6 |
+| As above, PAMP's preset held past the cut-off | 204.8 uA settled in 3 runs at -16.9 Ohm, 186.2 uA in 3 at -10.5 Ohm, 124.1 uA in 5 at 282.2 Ohm. The search by false position crept from one side and the bench passed its 10 minutes |
+| False position with the Illinois rule, 8 points at most, 20 minutes | see the bench runs below |
+
+## Bench runs
+
+Each run is one `signoff sim signoff/husk.toml osc --samples 0` on the extracted core, one
+ngspice thread, with the machine shared by two to four other simulations. Times are the
+command's wall time from its folder's files: the model step (the core's parameter runs and
+the model itself), the balance and the seeded run. The residual of the seeded run and the
+settled balance's R - Rm at the model's amplitude are the same quantity, read two ways.
+
+| Corner, code | Model (uA) | Settled balance (uA) | Model against balance | Balance points (uA: Ohm) | R - Rm at the model's amplitude, balance / seeded (Ohm) | Preset drift over the seeded run, XI / XO / DET / PAMP (mV) | Power (uW) | Duty (%) | osc_stress (mV) | XI lowest / highest (V) | Time: total, model, balance (runs), seeded (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 4 | 204.8 | 152.4 | +34.3% | 204.8: -16.9, 186.2: -10.5, 124.1: 282.2, 174.8: -8.8, 166.0: -8.4, 153.9: 25.7, 149.6: 54.8, 152.6: 33.6 | -51.9 / -51.8 | +0.3 / -0.1 / +0.6 / +16.3 | 4.97 | 53.1 | 69.5 | -0.030 / 0.564 | 965, 173, 729 (79), 63 |
+| tt, 0 | 185.9 | 144.4 | +28.7% | 185.9: -14.1, 169.0: -10.3, 112.7: 158.3, 151.6: 11.0, 144.4: 35.7 | -49.1 / -49.4 | -0.0 / -0.0 / +0.8 / +14.9 | 5.00 | 53.3 | 72.2 | -0.020 / 0.517 | 721, 135, 532 (69), 54 |
+| tt, 7 | 210.5 | 155.2 | +35.6% | 210.5: -18.2, 191.4: -11.6, 127.6: 365.6, 156.2: 27.1, 153.2: 51.5 | -53.2 / -53.1 | -0.3 / -0.0 / +0.5 / +12.8 | 5.01 | 53.1 | 69.8 | -0.030 / 0.581 | 722, 159, 483 (47), 79 |
+| ff_hot, 0 | 133.5 | 116.3 | +14.8% | 133.5: -4.0, 121.4: 18.0, 112.8: 50.7, 116.8: 32.8, 114.5: 42.9 | -39.0 / -38.6 | -0.4 / -0.1 / +0.7 / +2.8 | 17.98 | 55.0 | 79.2 | 0.055 / 0.440 | 401, 175, 161 (15), 65 |
+| ff_hot, 4 | 148.8 | 131.6 | +13.1% | 148.8: 2.6, 135.3: 24.9, 129.6: 40.9, 132.1: 33.3 | -32.4 / -31.9 | -0.3 / -0.1 / +0.5 / +2.3 | 17.95 | 54.5 | 75.6 | 0.050 / 0.480 | 410, 189, 134 (11), 87 |
+
+The tt runs at codes 0 and 4 used the search before a bracket end past the DAC's cut-off was met
+halfway, and measured the Jacobian again whenever a step failed to halve the error: at tt, code 4, 14
+sets of Jacobian runs (50 of its 79 balance runs). The ff_hot, code 0 run used the search before
+the Illinois rule and went back to 116.8 uA once. At tt the model's amplitude sits past the
+DAC's cut-off, so PAMP drifts by 15 to 16 mV over the seeded run there.
+
+At ss_cold the model step stops ("XI's mean is still moving by 5.66 mV a round after 6
+rounds", code 4), so the bench gives no figure. The balance was run at ss_cold, code 4 in a
+copy of that run's folder with hand presets in place of the model's state (165 uA, XI 0.34 V,
+XO 0.30 V, DET 0.22 V, PAMP 0.85 V), followed by the bench's own seeded run at 165 uA from the
+state settled there:
+
+| Corner, code | Hand start (uA) | Settled balance (uA) | Balance points (uA: Ohm) | R - Rm at 165 uA, balance / seeded (Ohm) | Preset drift over the seeded run (mV) | Power (uW) | Duty (%) | osc_stress (mV) | Time: balance (runs), seeded (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold, 4 | 165.0 | 183.0 | 165.0: 124.1, 181.5: 42.3, 185.1: 25.1 | +89.1 / +78.5 | -5.3 / -26.4 / +7.0 / +7.7 | 6.04 | 54.2 | 196.6 | 335 (39), 73 |
+
+Seeded 10% below the settled balance, the crystal's envelope grows over the run, so the
+presets drift further there than at the other runs.
+
+## What the settled criterion misses
+
+The 240 us run at tt, code 4 (runs/osc_settled_240us.md) showed that a state whose four
+presets return within 2 mV at the run's end is not always steady inside the run. The cycle
+means inside accepted runs move as well at ff_hot, code 4: at 132.1 uA DET's cycle mean goes
+0.1271, 0.1298, 0.1317, 0.1326, 0.1351 V at cycles 1, 5, 10, 15 and 19, and at 148.8 uA
+PAMP's between 1.0635 and 1.0799 V. The balance figures above are therefore those of the
+bench as it stands, not yet the transistors' steady amplitude.
