@@ -334,7 +334,7 @@ class Filter:
         return (float(np.interp(det, self.det, self.det_capacitance)), float(np.interp(det, self.det, self.pamp_time)))
 
 
-def detector(name="alc_detector"):
+def detector_static(name="alc_detector"):
     """Net current into DET with G and DET held, from a DC sweep of both; G's resting level and
     its coupling to XP at FREQ, from an operating point and an .ac run with XI driven."""
     det, g, rep = probe("alc", "det"), probe("alc", "g"), probe("alc", "rep")
@@ -363,6 +363,65 @@ def detector(name="alc_detector"):
         raise SimulationError(f"{name}: sweep grid is not the one asked for")
     # the source's current flows into its + node, which is DET, so i(vdet) is what the circuit puts into DET
     return model.Detector(g_grid, det_grid, np.real(plot.vector("i(vdet)")).reshape(shape).T, rest, coupling)
+
+
+SWEPT_DEPTH = tuple(round(0.05 * step, 2) for step in range(1, 11))
+SWEPT_DET = (0.1, 0.2, 0.3)
+SWEPT_DWELL = 5
+SWEPT_AVERAGED = 2
+SWEPT_STEPS = 40
+SWEPT_EDGE = 1e-9
+
+
+def detector(name="alc_swept"):
+    """The detector's describing function: mean current into DET with DET held, against the
+    depth of a sine at FREQ on XP, from one transient of the core.
+
+    XP is driven itself, through 1 F, so the coupling onto G, G's load and the pair's well are
+    the core's own, and the table's input is XP's swing, which the large-signal runs give; driven
+    at XI's pad, MN1's pass ratio would be counted again. XO is held at its operating point
+    through 1 F. The depth and DET step together as staircases, at the sine's zero crossings,
+    and the current is averaged over the last cycles of each step, once G's coupling has settled.
+    Depth runs up at one DET level and down at the next, so each step is one depth apart.
+    """
+    static = detector_static()
+    det_node, period = probe("alc", "det"), 1 / FREQ
+    dwell = SWEPT_DWELL * period
+    plan = []
+    for index, level in enumerate(SWEPT_DET):
+        depths = SWEPT_DEPTH if index % 2 == 0 else SWEPT_DEPTH[::-1]
+        plan += [(level, depth) for depth in depths]
+
+    def staircase(values):
+        points = []
+        for index, value in enumerate(values):
+            points += [(index * dwell + (SWEPT_EDGE if index else 0), value), ((index + 1) * dwell, value)]
+        return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
+
+    arm = (f"Vdepth depth 0 pwl({staircase([depth for _, depth in plan])})\n"
+           f"Bdrive drive 0 V = v(depth) * sin({2 * math.pi * FREQ:.10g} * time)\n"
+           f"Cdrive xdut.xp drive 1\nCxo PXO 0 1\n"
+           f"Vdet {det_node} 0 pwl({staircase([level for level, _ in plan])})")
+    step = period / SWEPT_STEPS
+    simulate(name, fixture(arm, board=False),
+             f"option method=trap\ntran {step:.4g} {len(plan) * dwell:.6g} 0 {step:.4g}\n"
+             f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt i(vdet) v(xdut.xp)")
+    data = read_columns(RUN_DIR / f"{name}.txt")
+    time = data["time"]
+    swept = np.empty((len(SWEPT_DEPTH), len(SWEPT_DET)))
+    for index, (level, depth) in enumerate(plan):
+        end = (index + 1) * dwell
+        keep = (time >= end - SWEPT_AVERAGED * period - 1e-13) & (time <= end + 1e-13)
+        span = time[keep][-1] - time[keep][0]
+        if span < 0.99 * SWEPT_AVERAGED * period:
+            raise SimulationError(f"{name}: the run has {span:.3g} s of DET {level} V, depth {depth} V")
+        xp = data["v(xdut.xp)"][keep]
+        seen = np.trapezoid(xp, time[keep]) / span - xp.min()
+        if abs(seen / depth - 1) > 0.02:
+            raise SimulationError(f"{name}: XP's swing is {seen:.4g} V deep, not {depth} V")
+        # the source's current flows into its + node, which is DET, so i(vdet) is what the circuit puts into DET
+        swept[SWEPT_DEPTH.index(depth), SWEPT_DET.index(level)] = np.trapezoid(data["i(vdet)"][keep], time[keep]) / span
+    return model.detector_response(static, SWEPT_DEPTH, SWEPT_DET, swept)
 
 
 def regulation(codes, tables, name="alc_held"):

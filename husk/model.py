@@ -323,6 +323,66 @@ def small_signal_gains(amplifier, freq):
     return sunk(1, 0), sunk(0, 1)
 
 
+class RisingRoot:
+    """Where each column's rising function is zero, from one value at a time.
+
+    Each update takes the function's values at x and returns the next x. Until a column has
+    values of both signs, it steps by -value / slope, doubling the step each time the sign
+    holds; slope is a lower bound of the function's slope, so a straight line is bracketed
+    at once. Once bracketed it narrows the bracket by false position with the Illinois
+    halving, so the root always stays inside it.
+    """
+
+    def __init__(self, start, inverse_slope, expansions=6):
+        self.x = np.array(start, dtype=float)
+        self.inverse_slope = inverse_slope
+        self.expansions = expansions
+        shape = self.x.shape
+        self.low, self.high = np.full(shape, np.nan), np.full(shape, np.nan)
+        self.value_low, self.value_high = np.full(shape, np.nan), np.full(shape, np.nan)
+        self.grown = np.zeros(shape)
+        self.side = np.zeros(shape, dtype=int)
+
+    @property
+    def bracketed(self):
+        return np.isfinite(self.low) & np.isfinite(self.high)
+
+    def update(self, value):
+        value = np.asarray(value, dtype=float)
+        _finite("root's function", value)
+        high_side = value >= 0
+        was = self.bracketed
+
+        # Illinois: halve the kept end's value when the same end moves twice running
+        kept_low = was & high_side & (self.side == 1)
+        kept_high = was & ~high_side & (self.side == -1)
+        self.value_low = np.where(kept_low, self.value_low / 2, self.value_low)
+        self.value_high = np.where(kept_high, self.value_high / 2, self.value_high)
+        self.high = np.where(high_side, self.x, self.high)
+        self.value_high = np.where(high_side, value, self.value_high)
+        self.low = np.where(high_side, self.low, self.x)
+        self.value_low = np.where(high_side, self.value_low, value)
+        self.side = np.where(high_side, 1, -1)
+
+        with np.errstate(invalid="ignore", divide="ignore"):
+            share = self.value_low / (self.value_low - self.value_high)
+            narrowed = self.low + np.nan_to_num(share, nan=0.5) * (self.high - self.low)
+        step = -value * self.inverse_slope * 2.0 ** np.minimum(self.grown, self.expansions)
+        self.grown = np.where(self.bracketed, self.grown, self.grown + 1)
+        self.x = np.where(value == 0, self.x, np.where(self.bracketed, narrowed, self.x + step))
+        return self.x.copy()
+
+
+def rising_root(function, start, inverse_slope, evaluations=20):
+    """Root of a rising function, one per column, after a fixed count of evaluations (see RisingRoot)."""
+    root = RisingRoot(start, inverse_slope)
+    for _ in range(evaluations):
+        root.update(function(root.x))
+    if not np.all(root.bracketed):
+        raise ModelError(f"no sign change found from {start} within {evaluations} evaluations")
+    return root.x
+
+
 @dataclass(frozen=True)
 class LargeSignal:
     """A large-signal run: the negative resistance at each motional current, and the levels of
@@ -335,7 +395,7 @@ class LargeSignal:
 
 
 def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, measured=4, steps=128, newton=30,
-                     settle_mean=False, corrections=6, correct_every=6):
+                     settle_mean=False, rounds=9, round_cycles=3):
     """Large-signal negative resistance at each motional current amplitude, in one vector run.
 
     Trapezoidal steps over the charge balance of XI, XO and the rail, each step solved by
@@ -345,8 +405,9 @@ def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, 
 
     With settle_mean, XI's mean is first moved to where no DC current leaves XI over a cycle,
     as in the crystal's steady state. RF and C1 would take over 50 us to get there, since the
-    class-C shift of XO's mean reaches XI only through RF, so the run corrects XI's mean after
-    every few cycles instead, by a secant on the cycle's mean current through RF and XI's loads.
+    class-C shift of XO's mean reaches XI only through RF, so XI's mean is solved for instead:
+    each round of a few cycles reads the last cycle's mean current through RF and XI's loads,
+    which rises with XI's mean, and a RisingRoot brackets and narrows the level where it is zero.
     """
     currents = np.asarray(currents, dtype=float)
     c1, c2, c3 = network.c1, network.c2, network.c3
@@ -373,14 +434,17 @@ def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, 
         return np.array([amplifier.xi_load(vi) + feedback,
                          amplifier.nmos(xp, vo) - pmos + amplifier.xo_load(vo) - feedback, pmos - bias])
 
-    settling = corrections * correct_every if settle_mean else 0
+    # the first round is twice as long, since it also carries the start from rest
+    round_ends = round_cycles * (2 + np.arange(rounds)) if settle_mean else np.array([], dtype=int)
+    settling = int(round_ends[-1]) if settle_mean else 0
     total = settling + cycles
     state = np.zeros((3, len(currents)))
     before = flows(state)
     energy = np.zeros_like(currents)
     power_before = np.zeros_like(currents)
     dc_flow = np.zeros_like(currents)
-    shift, previous, slope, move = np.zeros_like(currents), None, None, np.zeros_like(currents)
+    root = RisingRoot(np.zeros_like(currents), 1 / conductance) if settle_mean else None
+    applied = np.zeros_like(currents)
     last_cycle = []
     delta = 1e-6
     tolerance = 1e-8 * currents * h
@@ -412,22 +476,15 @@ def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, 
         state = trial
         before = flows(state)
 
-        # XI's mean, corrected at the end of each round of the settling cycles
+        # XI's mean, moved at the end of each round from the round's last cycle
         cycle, position = divmod(index + 1, steps)
-        if cycle < settling or (cycle == settling and position == 0):
-            if (cycle % correct_every == correct_every - 1 and position > 0) or (position == 0 and cycle % correct_every == 0):
+        if settle_mean and cycle <= settling:
+            if (np.any(round_ends == cycle + 1) and position > 0) or (np.any(round_ends == cycle) and position == 0):
                 dc_flow += before[0] / steps
-            if position == 0 and cycle % correct_every == 0:
-                # The first two rounds give the slope, between 1 and 4 times RF's conductance
-                # (XO's mean follows XI's back through the pair); later rounds keep it, since a
-                # secant on every round follows XO's own settling and wanders.
-                if previous is not None and slope is None:
-                    slope = (dc_flow - previous[1]) / (shift - previous[0])
-                    slope = np.clip(np.nan_to_num(slope, nan=conductance), conductance, 4 * conductance)
-                move = np.clip(-0.8 * dc_flow / (conductance if slope is None else slope), -0.1, 0.1)
-                previous = (shift.copy(), dc_flow.copy())
-                shift = shift + move
-                state[0] += move
+            if position == 0 and np.any(round_ends == cycle):
+                shift = root.update(dc_flow)
+                state[0] += shift - applied
+                applied = shift
                 before = flows(state)
                 dc_flow = np.zeros_like(currents)
 
@@ -437,8 +494,9 @@ def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, 
         if index >= (total - 1) * steps:
             last_cycle.append(state.copy())
         power_before = power
-    if settle_mean and np.max(np.abs(move)) > 5e-3:
-        raise ModelError(f"XI's mean is still moving by {1e3 * np.max(np.abs(move)):.3g} mV a round after {corrections} rounds")
+    if settle_mean and not np.all(root.bracketed):
+        raise ModelError(f"no level of XI's mean within {1e3 * np.max(np.abs(root.x)):.3g} mV of the operating point "
+                         f"carries zero mean current through RF and XI's loads")
     swing = np.array(last_cycle)
     return LargeSignal(currents=currents, resistance=2 * energy / (measured * steps * h) / currents ** 2,
                        xi=amplifier.xp_dc + swing[:, 0], xp=amplifier.xp_dc + k * swing[:, 0],
@@ -499,7 +557,7 @@ def _rising(name, *axes):
 
 @dataclass(frozen=True)
 class Detector:
-    """Net current into DET with G and DET held: the pair's G side less the dead zone's and the diode's sinks.
+    """Net current into DET with G and DET held by DC sources: the pair's G side less the dead zone's and the diode's sinks.
 
     G is XP's swing coupled onto the replica's level, so over a cycle G = rest + coupling (XP - mean XP).
     """
@@ -517,6 +575,11 @@ class Detector:
         if not 0 < self.coupling <= 1.05:
             raise ModelError(f"G's coupling to XP must be a positive share, not {self.coupling:.4g}")
 
+    def at_rest(self):
+        """The current at G's resting level, at every DET of the grid."""
+        index, share = _position(self.g, self.rest, "G's resting level")
+        return (1 - share) * self.current[index] + share * self.current[index + 1]
+
     def averaged(self, xp):
         """Mean over the first axis of xp (one cycle's levels) at every DET of the grid.
 
@@ -526,6 +589,55 @@ class Detector:
         index, share = _position(self.g, np.clip(g, self.g[0], self.g[-1]), "G")
         share = share[..., None]
         return ((1 - share) * self.current[index] + share * self.current[index + 1]).mean(axis=0)
+
+
+@dataclass(frozen=True)
+class DetectorResponse:
+    """Mean current into DET over whole cycles, against the depth of XP's swing below its mean and DET's level.
+
+    It is the detector's describing function: the pair's common node follows G's valley only
+    in part at 4 MHz, so a DC table read along the cycle says too little. A swing deeper than
+    the table is read at its last row.
+    """
+    depth: np.ndarray
+    det: np.ndarray
+    current: np.ndarray
+
+    def __post_init__(self):
+        _rising("detector response", self.depth, self.det)
+        _finite("detector response", self.current)
+        if self.depth[0] != 0 or self.current.shape != (len(self.depth), len(self.det)):
+            raise ModelError(f"detector response is {self.current.shape} from depth {self.depth[0]:.3g}, "
+                             f"grid is {len(self.depth)} x {len(self.det)}")
+
+    def at(self, depth):
+        """The row at each depth, one row a depth."""
+        index, share = _position(self.depth, np.clip(depth, 0, self.depth[-1]), "depth")
+        share = share[..., None]
+        return (1 - share) * self.current[index] + share * self.current[index + 1]
+
+    def averaged(self, xp):
+        """The row for each column of xp (one cycle's levels down the first axis)."""
+        return self.at(np.mean(xp, axis=0) - np.min(xp, axis=0))
+
+
+def detector_response(static, depth, det, swept):
+    """A DetectorResponse on the static table's DET grid.
+
+    swept holds the transient runs' mean current into DET at each depth (rows) and at the
+    levels det (columns), all depths above zero. The static table, read at G's resting level,
+    gives the zero-depth row, and with it the sharp rise of DET's own sinks along DET; what the
+    swing adds to it is read linearly between the swept levels.
+    """
+    depth, det, swept = np.asarray(depth, dtype=float), np.asarray(det, dtype=float), np.asarray(swept, dtype=float)
+    _rising("swept depth", depth)
+    _rising("swept DET", det)
+    if depth[0] <= 0 or swept.shape != (len(depth), len(det)):
+        raise ModelError(f"swept runs are {swept.shape}, for {len(depth)} depths above zero and {len(det)} levels")
+    rest = static.at_rest()
+    added = swept - np.array([np.interp(det, static.det, rest)])
+    rows = [rest] + [rest + np.interp(static.det, det, row) for row in added]
+    return DetectorResponse(np.concatenate([[0.0], depth]), static.det, np.array(rows))
 
 
 @dataclass(frozen=True)

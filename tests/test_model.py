@@ -381,3 +381,79 @@ def test_detector_rejects_a_coupling_past_one():
     g = np.linspace(0, 1, 11)
     with pytest.raises(model.ModelError):
         model.Detector(g, np.array([0.0, 0.1]), np.zeros((11, 2)), rest=0.3, coupling=2.0)
+
+
+def test_rising_root_finds_each_column_in_both_directions():
+    # x^3 + x - c has its one real root at 1, 2 and -3 for c = 2, 10 and -30
+    wanted = np.array([1.0, 2.0, -3.0])
+    targets = wanted ** 3 + wanted
+    root = model.rising_root(lambda x: x ** 3 + x - targets, np.zeros(3), 1.0, evaluations=25)
+    assert root == pytest.approx(wanted, abs=1e-6)
+
+
+def test_rising_root_keeps_its_bracket_on_a_steep_function():
+    # the slope bound is 1, the function's slope up to e^3: a steep side must not be overshot for good
+    root = model.RisingRoot(np.zeros(2), 1.0)
+    function = lambda x: np.exp(x) - np.array([5.0, 0.2])
+    for _ in range(30):
+        root.update(function(root.x))
+        assert np.all(~root.bracketed | ((root.low <= np.log([5.0, 0.2]) + 1e-12) & (root.high >= np.log([5.0, 0.2]) - 1e-12)))
+    assert root.x == pytest.approx(np.log([5.0, 0.2]), abs=1e-6)
+
+
+def test_rising_root_fails_without_a_sign_change():
+    with pytest.raises(model.ModelError, match="no sign change"):
+        model.rising_root(lambda x: np.exp(x) + 1.0, np.zeros(1), 1.0, evaluations=8)
+
+
+def test_detector_response_reads_the_depth_below_the_mean():
+    # a row per depth of current = 10 nA per volt of depth, plus 1 nA per volt of DET
+    depth = np.linspace(0, 0.5, 11)
+    det = np.array([0.0, 0.2, 0.4])
+    table = 1e-8 * depth[:, None] + 1e-9 * det[None, :]
+    response = model.DetectorResponse(depth, det, table)
+    phase = np.linspace(0, 2 * np.pi, 400, endpoint=False)
+    # a 0.2 V swing about 0.4 V and a 0.1 V one about 0.3 V, one a column
+    xp = np.stack([0.4 + 0.2 * np.cos(phase), 0.3 + 0.1 * np.sin(phase)], axis=1)
+    averaged = response.averaged(xp)
+    assert averaged[0] == pytest.approx(2e-9 + 1e-9 * det, rel=1e-3)
+    assert averaged[1] == pytest.approx(1e-9 + 1e-9 * det, rel=1e-3)
+    # deeper than the table reads its last row
+    assert response.averaged(5 * xp)[0] == pytest.approx(table[-1], rel=1e-9)
+
+
+def test_detector_response_adds_the_swing_to_the_static_rest():
+    # static table: current = -(DET / 0.1)^2 nA at any G, so the rest row carries DET's sharp sinks;
+    # the swept runs add 20 nA per volt of depth at DET 0.1 V and 40 nA per volt at 0.3 V
+    g = np.linspace(-0.3, 0.9, 61)
+    det = np.linspace(0.0, 0.4, 41)
+    static = model.Detector(g, det, np.tile(-1e-9 * (det / 0.1) ** 2, (len(g), 1)), rest=0.35, coupling=0.85)
+    depth = np.array([0.1, 0.2, 0.3])
+    levels = np.array([0.1, 0.3])
+    swept = -1e-9 * (levels[None, :] / 0.1) ** 2 + depth[:, None] * np.array([20e-9, 40e-9])[None, :]
+    response = model.detector_response(static, depth, levels, swept)
+    assert response.depth == pytest.approx([0.0, 0.1, 0.2, 0.3])
+    assert response.current[0] == pytest.approx(-1e-9 * (det / 0.1) ** 2, abs=1e-15)
+    at_02 = np.argmin(np.abs(det - 0.2))
+    # at DET 0.2 V, depth 0.2 V: -4 nA of sinks and 30 nA per volt of depth, 6 nA
+    assert response.current[2, at_02] == pytest.approx(-4e-9 + 6e-9, abs=1e-12)
+
+
+def test_detector_response_rejects_a_swept_row_at_zero_depth():
+    g = np.linspace(-0.3, 0.9, 61)
+    det = np.linspace(0.0, 0.4, 41)
+    static = model.Detector(g, det, np.zeros((61, 41)), rest=0.35, coupling=0.85)
+    with pytest.raises(model.ModelError):
+        model.detector_response(static, np.array([0.0, 0.1]), np.array([0.1, 0.3]), np.zeros((2, 2)))
+
+
+def test_large_signal_run_solves_the_mean_against_a_load_on_xi():
+    # 0.5 uA leaving XI must come back through RF, which takes XO 4 times as far the other way
+    # with 100 uS of pair gm and 20 uS of RF: XI's mean sits 0.5 uA / 100 uS = 5 mV low
+    nmos, pmos = linear_tables(60e-6, 40e-6, 10e-6, 0.45, 0.45, 0.85)
+    load = model.PinLoad(np.array([-5.0, 5.0]), np.array([0.5e-6, 0.5e-6]))
+    amplifier = model.Amplifier(nmos=nmos, pmos=pmos, xp_dc=0.45, xo_dc=0.45, rail_dc=0.85, rail_capacitance=1e-6,
+                                xi_load=load, feedback_conductance=20e-6)
+    run = model.large_signal_run(network(gm=100e-6), amplifier, 1.0, FREQ, [5e-6, 10e-6], settle_mean=True)
+    assert run.xi.mean(axis=0) == pytest.approx([0.445, 0.445], abs=3e-4)
+    assert run.xo.mean(axis=0) == pytest.approx([0.47, 0.47], abs=1.2e-3)
