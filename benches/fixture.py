@@ -411,16 +411,19 @@ def detector(name="alc_swept"):
     swept = np.empty((len(SWEPT_DEPTH), len(SWEPT_DET)))
     for index, (level, depth) in enumerate(plan):
         end = (index + 1) * dwell
-        keep = (time >= end - SWEPT_AVERAGED * period - 1e-13) & (time <= end + 1e-13)
-        span = time[keep][-1] - time[keep][0]
-        if span < 0.99 * SWEPT_AVERAGED * period:
-            raise SimulationError(f"{name}: the run has {span:.3g} s of DET {level} V, depth {depth} V")
-        xp = data["v(xdut.xp)"][keep]
-        seen = np.trapezoid(xp, time[keep]) / span - xp.min()
+        start = end - SWEPT_AVERAGED * period
+        inside = (time > start) & (time <= end + 1e-13)
+        if np.count_nonzero(inside) < SWEPT_AVERAGED * SWEPT_STEPS // 2 or time[inside][-1] < end - 1e-12:
+            raise SimulationError(f"{name}: the run stops short of DET {level} V, depth {depth} V")
+        window = np.concatenate([[start], time[inside]])
+        mean = lambda values: np.trapezoid(np.concatenate([[np.interp(start, time, values)], values[inside]]),
+                                           window) / (end - start)
+        xp = data["v(xdut.xp)"]
+        seen = mean(xp) - xp[inside].min()
         if abs(seen / depth - 1) > 0.02:
             raise SimulationError(f"{name}: XP's swing is {seen:.4g} V deep, not {depth} V")
         # the source's current flows into its + node, which is DET, so i(vdet) is what the circuit puts into DET
-        swept[SWEPT_DEPTH.index(depth), SWEPT_DET.index(level)] = np.trapezoid(data["i(vdet)"][keep], time[keep]) / span
+        swept[SWEPT_DEPTH.index(depth), SWEPT_DET.index(level)] = mean(data["i(vdet)"])
     return model.detector_response(static, SWEPT_DEPTH, SWEPT_DET, swept)
 
 

@@ -27,7 +27,7 @@ ENVELOPE_STEPS = 30000
 CODE_FIGURES = (("amplitude", "ua"), ("amplifier", "ua"), ("amplifier_full", "ua"), ("xi_low", "v"), ("xi_high", "v"),
                 ("xp_low", "v"), ("det", "v"), ("pamp", "v"), ("det_pole", "us"), ("pamp_pole", "us"),
                 ("phase_margin", "deg"), ("crossing", "rad_s"), ("overshoot", "pct"), ("settling", "ms"),
-                ("startup", "ms"), ("power_regulated", "uw"), ("jitter", "ps"), ("jitter_squarer", "ps"))
+                ("startup", "ms"), ("power_regulated", "uw"), ("xi_mean_offset", "mv"), ("jitter", "ps"), ("jitter_squarer", "ps"))
 
 # the nres bench's arrangement: crystal without its motional arm, 1 A from XO's pin into XI's
 STATIC_ARM = "Xcrystal PXI PXO crystal_static\nItest PXO PXI dc 0 ac 1"
@@ -133,7 +133,12 @@ def regulated(parameters, tables, loads, detector, held, filters):
                                         model.det_balance(curves, held, seed), ENVELOPE_SPAN * estimate,
                                         ENVELOPE_STEPS)
     startup, overshoot, settling = model.envelope_figures(envelope, state.motional_current)
+
+    # at the least swing the settled mean must be the held sweep's XP at that amplifier current
+    held_xp = np.array([held.at(held.det_for(current), "xp_dc") for current in curves.amplifier_currents])
+    offset = np.max(np.abs(curves.xi_mean[0] - held_xp))
     return curves, state, {
+        "xi_mean_offset_mv": offset * 1e3,
         "amplitude_ua": state.motional_current * 1e6,
         "amplifier_ua": state.amplifier_current * 1e6,
         "amplifier_full_ua": state.full_current * 1e6,

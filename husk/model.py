@@ -328,15 +328,16 @@ class RisingRoot:
 
     Each update takes the function's values at x and returns the next x. Until a column has
     values of both signs, it steps by -value / slope, doubling the step each time the sign
-    holds; slope is a lower bound of the function's slope, so a straight line is bracketed
-    at once. Once bracketed it narrows the bracket by false position with the Illinois
+    holds, and never by more than largest_step; slope is a lower bound of the function's
+    slope, so a straight line is bracketed at once. Once bracketed it narrows the bracket by false position with the Illinois
     halving, so the root always stays inside it.
     """
 
-    def __init__(self, start, inverse_slope, expansions=6):
+    def __init__(self, start, inverse_slope, expansions=6, largest_step=np.inf):
         self.x = np.array(start, dtype=float)
         self.inverse_slope = inverse_slope
         self.expansions = expansions
+        self.largest_step = largest_step
         shape = self.x.shape
         self.low, self.high = np.full(shape, np.nan), np.full(shape, np.nan)
         self.value_low, self.value_high = np.full(shape, np.nan), np.full(shape, np.nan)
@@ -368,6 +369,7 @@ class RisingRoot:
             share = self.value_low / (self.value_low - self.value_high)
             narrowed = self.low + np.nan_to_num(share, nan=0.5) * (self.high - self.low)
         step = -value * self.inverse_slope * 2.0 ** np.minimum(self.grown, self.expansions)
+        step = np.clip(step, -self.largest_step, self.largest_step)
         self.grown = np.where(self.bracketed, self.grown, self.grown + 1)
         self.x = np.where(value == 0, self.x, np.where(self.bracketed, narrowed, self.x + step))
         return self.x.copy()
@@ -443,7 +445,9 @@ def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, 
     energy = np.zeros_like(currents)
     power_before = np.zeros_like(currents)
     dc_flow = np.zeros_like(currents)
-    root = RisingRoot(np.zeros_like(currents), 1 / conductance) if settle_mean else None
+    # steps of at most 50 mV while bracketing, since the first one from a slope bound can
+    # overshoot by the pair's gain and take XI's tops past the pin loads' table
+    root = RisingRoot(np.zeros_like(currents), 1 / conductance, largest_step=0.05) if settle_mean else None
     applied = np.zeros_like(currents)
     last_cycle = []
     delta = 1e-6

@@ -457,3 +457,9 @@ def test_large_signal_run_solves_the_mean_against_a_load_on_xi():
     run = model.large_signal_run(network(gm=100e-6), amplifier, 1.0, FREQ, [5e-6, 10e-6], settle_mean=True)
     assert run.xi.mean(axis=0) == pytest.approx([0.445, 0.445], abs=3e-4)
     assert run.xo.mean(axis=0) == pytest.approx([0.47, 0.47], abs=1.2e-3)
+
+
+def test_rising_root_steps_no_further_than_asked():
+    root = model.RisingRoot(np.zeros(1), 1.0, largest_step=0.05)
+    assert root.update(np.array([-3.0])) == pytest.approx([0.05])
+    assert root.update(np.array([-2.0])) == pytest.approx([0.10])
