@@ -383,6 +383,7 @@ def detector(name="alc_swept"):
     through 1 F. The depth and DET step together as staircases, at the sine's zero crossings,
     and the current is averaged over the last cycles of each step, once G's coupling has settled.
     Depth runs up at one DET level and down at the next, so each step is one depth apart.
+    Gear's method, since trap stopped on XO's ESD diode in the first nanosecond at ss_cold.
     """
     static = detector_static()
     det_node, period = probe("alc", "det"), 1 / FREQ
@@ -404,7 +405,7 @@ def detector(name="alc_swept"):
            f"Vdet {det_node} 0 pwl({staircase([level for level, _ in plan])})")
     step = period / SWEPT_STEPS
     simulate(name, fixture(arm, board=False),
-             f"option method=trap\ntran {step:.4g} {len(plan) * dwell:.6g} 0 {step:.4g}\n"
+             f"option method=gear reltol=1e-4\ntran {step:.4g} {len(plan) * dwell:.6g} 0 {step:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt i(vdet) v(xdut.xp)")
     data = read_columns(RUN_DIR / f"{name}.txt")
     time = data["time"]

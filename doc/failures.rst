@@ -395,3 +395,31 @@ balance runs had not shown it, since the mean had barely moved by then. The dete
 XP's swing, AC-coupled through 0.3 pF onto REP, the level of a replica of the gain NMOS at a
 fixed current, and compares it with 7/12 of REP. A change of the DAC's current no longer
 reaches the detector's input, and REP still follows the trip point's spread over the corners.
+
+Regulated amplitude from a static detector table
+------------------------------------------------
+
+The model first read husk_alc's detector from a DC sweep with G and DET held, applied along
+the cycle as G = REP + coupling x XP's swing. The pair's common node VCS sits on a tail of
+about 60 nA and the pair's own well, so at 4 MHz it follows G's valley only in part. The G
+side of the pair therefore conducts more in the valley than the DC table says, and the model
+needed a deeper swing to charge DET: at tt, code 4 it gave 204.8 uA against 167.4 uA from the
+osc bench's balance (model and osc benches, extracted). The detector is now read from a
+transient of the core with XP driven by a 4 MHz sine and DET held, averaged over whole cycles
+(its describing function), which gives 148.0 uA at the same point. In a scratch run of that
+deck with DET at 0.2 V (tt, extracted) G's mean also fell from 0.360 to 0.306 V as XP's swing
+rose to 0.5 V, which the static reading cannot show.
+
+Large-signal runs that stop undecided
+-------------------------------------
+
+The large-signal runs moved XI's mean after every six cycles by a secant on the cycle's mean
+current through RF, with the slope frozen after the first two rounds. At ss_cold the slope
+was off by enough that the move was still 5.55 mV after six rounds, and the model bench gave
+no figure there (model bench, extracted). XI's mean is now a bracketed root: the first move
+from a lower bound of the slope (RF's conductance) brackets a straight line at once, steps
+are doubled until the sign changes and capped at 50 mV, and false position with the Illinois
+rule narrows the bracket for a fixed count of rounds. The run always ends inside its bracket,
+and fails only if no sign change is found at all. The first cut of it moved by -value / G_RF
+without a cap, and at tt the first move took XI's tops past the pin loads' table, so the cap
+came in.

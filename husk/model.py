@@ -329,12 +329,14 @@ class RisingRoot:
     Each update takes the function's values at x and returns the next x. Until a column has
     values of both signs, it steps by -value / slope, doubling the step each time the sign
     holds, and never by more than largest_step; slope is a lower bound of the function's
-    slope, so a straight line is bracketed at once. Once bracketed it narrows the bracket by false position with the Illinois
-    halving, so the root always stays inside it.
+    slope, so a straight line is bracketed at once. A value within tolerance counts as a
+    root. Once bracketed it narrows the bracket by false position with the Illinois halving,
+    so the root always stays inside it.
     """
 
-    def __init__(self, start, inverse_slope, expansions=6, largest_step=np.inf):
+    def __init__(self, start, inverse_slope, expansions=6, largest_step=np.inf, tolerance=0.0):
         self.x = np.array(start, dtype=float)
+        self.tolerance = tolerance
         self.inverse_slope = inverse_slope
         self.expansions = expansions
         self.largest_step = largest_step
@@ -351,6 +353,11 @@ class RisingRoot:
     def update(self, value):
         value = np.asarray(value, dtype=float)
         _finite("root's function", value)
+        # a value within the tolerance closes the bracket on x itself
+        close = np.abs(value) <= self.tolerance
+        self.low = np.where(close, self.x, self.low)
+        self.value_low = np.where(close, 0.0, self.value_low)
+        value = np.where(close, 0.0, value)
         high_side = value >= 0
         was = self.bracketed
 
@@ -397,7 +404,7 @@ class LargeSignal:
 
 
 def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, measured=4, steps=128, newton=30,
-                     settle_mean=False, rounds=9, round_cycles=3):
+                     settle_mean=False, rounds=8, round_cycles=6):
     """Large-signal negative resistance at each motional current amplitude, in one vector run.
 
     Trapezoidal steps over the charge balance of XI, XO and the rail, each step solved by
@@ -445,9 +452,11 @@ def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, 
     energy = np.zeros_like(currents)
     power_before = np.zeros_like(currents)
     dc_flow = np.zeros_like(currents)
-    # steps of at most 50 mV while bracketing, since the first one from a slope bound can
-    # overshoot by the pair's gain and take XI's tops past the pin loads' table
-    root = RisingRoot(np.zeros_like(currents), 1 / conductance, largest_step=0.05) if settle_mean else None
+    # steps of at most 100 mV while bracketing, since the first one from a slope bound can
+    # overshoot by the pair's gain and take XI's tops past the pin loads' table; a mean current
+    # that RF would carry with 0.2 mV across it counts as settled
+    root = (RisingRoot(np.zeros_like(currents), 1 / conductance, largest_step=0.1, tolerance=conductance * 2e-4)
+            if settle_mean else None)
     applied = np.zeros_like(currents)
     last_cycle = []
     delta = 1e-6
