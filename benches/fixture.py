@@ -380,10 +380,12 @@ def detector(name="alc_swept"):
     XP is driven itself, through 1 F, so the coupling onto G, G's load and the pair's well are
     the core's own, and the table's input is XP's swing, which the large-signal runs give; driven
     at XI's pad, MN1's pass ratio would be counted again. XO is held at its operating point
-    through 1 F. The depth and DET step together as staircases, at the sine's zero crossings,
-    and the current is averaged over the last cycles of each step, once G's coupling has settled.
-    Depth runs up at one DET level and down at the next, so each step is one depth apart.
-    Gear's method, since trap stopped on XO's ESD diode in the first nanosecond at ss_cold.
+    by 1 nF, fifty times its board load. The depth and DET step together as staircases, at
+    the sine's zero crossings, and the current is averaged over the last cycles of each step,
+    once G's coupling has settled. Depth runs up at one DET level and down at the next, so each
+    step is one depth apart.
+    At ss_cold a 1 F hold on XO and the trapezoidal method both stopped the run on XO's ESD
+    diode in its first nanosecond, hence the smaller hold, Gear's method and the node shunt.
     """
     static = detector_static()
     det_node, period = probe("alc", "det"), 1 / FREQ
@@ -401,11 +403,11 @@ def detector(name="alc_swept"):
 
     arm = (f"Vdepth depth 0 pwl({staircase([depth for _, depth in plan])})\n"
            f"Bdrive drive 0 V = v(depth) * sin({2 * math.pi * FREQ:.10g} * time)\n"
-           f"Cdrive xdut.xp drive 1\nCxo PXO 0 1\n"
+           f"Cdrive xdut.xp drive 1\nCxo PXO 0 1n\n"
            f"Vdet {det_node} 0 pwl({staircase([level for level, _ in plan])})")
     step = period / SWEPT_STEPS
     simulate(name, fixture(arm, board=False),
-             f"option method=gear reltol=1e-4\ntran {step:.4g} {len(plan) * dwell:.6g} 0 {step:.4g}\n"
+             f"option method=gear reltol=1e-4 rshunt=1e15\ntran {step:.4g} {len(plan) * dwell:.6g} 0 {step:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt i(vdet) v(xdut.xp)")
     data = read_columns(RUN_DIR / f"{name}.txt")
     time = data["time"]

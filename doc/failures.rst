@@ -416,10 +416,18 @@ Large-signal runs that stop undecided
 The large-signal runs moved XI's mean after every six cycles by a secant on the cycle's mean
 current through RF, with the slope frozen after the first two rounds. At ss_cold the slope
 was off by enough that the move was still 5.55 mV after six rounds, and the model bench gave
-no figure there (model bench, extracted). XI's mean is now a bracketed root: the first move
-from a lower bound of the slope (RF's conductance) brackets a straight line at once, steps
-are doubled until the sign changes and capped at 50 mV, and false position with the Illinois
-rule narrows the bracket for a fixed count of rounds. The run always ends inside its bracket,
-and fails only if no sign change is found at all. The first cut of it moved by -value / G_RF
-without a cap, and at tt the first move took XI's tops past the pin loads' table, so the cap
-came in.
+no figure there (model bench, extracted). XI's mean is now a bracketed root: each round of
+six cycles reads the last cycle's mean current through RF and XI's loads, the first move from
+a lower bound of the slope (RF's conductance) brackets a straight line at once, steps are
+doubled until the sign changes and capped at 100 mV, and false position with the Illinois
+rule narrows the bracket for a fixed count of rounds. A mean current that RF would carry with
+0.2 mV across it counts as a root. The run ends inside its bracket, and fails only if no sign
+change is found at all.
+
+Two first cuts failed on the way (model bench, extracted). Moves of -value / G_RF without a
+cap took XI's tops past the pin loads' table at tt. Rounds of three cycles with a 50 mV cap
+left columns without a bracket at ff_hot (no sign change within 157 mV): at small swings XO's
+mean settles with C2 over the pair's output conductance, several cycles, so a round's value
+still carried the last move, and the mean current of the smallest swings crept towards zero
+from one side without crossing it. Six-cycle rounds, the 100 mV cap and the tolerance found
+every column at ff_hot, code 0 in a scratch run of the model on that bench's files.

@@ -37,3 +37,14 @@ Attempt 7, from the sign-off run of signoff/husk.toml (osc bench, extracted):
 The eight mismatch samples at tt, code 0 give residuals from -5.0 to 15.1 Ohm, since the
 model's tables stay nominal while the core's pair draws its mismatch. ss_cold, code 7 and
 ff_hot, code 7 stay above 5 Ohm. doc/failures.rst gives what was found about the cause.
+
+## The regulated core
+
+With husk_alc in the core, the model's regulated amplitude is compared with the osc bench's
+energy balance at tt, ss_cold and ff_hot and codes 0, 4 and 7, and the project's row
+model_amplitude wants it within 5%. Every run below is on the extracted core.
+
+| Attempt | What changed | Figure |
+|---|---|---|
+| 8 | the detector read from its DC table with G and DET held, applied along the cycle as G = REP + coupling x XP's swing (the model as it landed with husk_alc) | tt, code 4: 204.8 against 167.4 uA, +22%; ss_cold, code 7: 284.2 against 196.7 uA, +44%; ss_cold gave no model figure, since XI's mean was still moving by 5.55 mV after six rounds (model and osc benches) |
+| 9 | the detector's describing function: one transient of the core with XP driven through 1 F by a 4 MHz sine of 0.05 to 0.5 V depth and DET held at 0.1, 0.2 and 0.3 V, averaged over whole cycles once G's coupling has settled, with the DC table's row at G's rest for zero depth and for DET's sinks between the held levels; XI's mean as a bracketed root | model bench, tt: 139.4, 147.7 and 150.1 uA at codes 0, 4 and 7 (185.9, 204.8 and 210.6 uA from the DC table on the same runs); osc bench, tt, code 4, with the balance as it stood: 147.7 against 150.1 uA, -1.6%, residual +3.2 Ohm, DET's drift 0.004 mV over the seeded run |
