@@ -213,14 +213,19 @@ the regulated point where R falls to Rm at:
 
 On the extracted core of that version, at tt, code 4, the osc bench gives 5.42 uW and 53.1% duty, its energy
 balance settles at 161 uA, and the stress extractor leaves 74.7 mV of margin in the seeded run
-(osc_stress). The model (husk/model.py, from the core's own runs: DC sweeps with DET held,
-the pair's current with G and DET held, and .ac runs for DET's capacitance and PAMP's time
-constant) finds the regulated state with a phase margin of 95 to 108 degrees at tt and ff_hot
-(schematic) and settles within 1.1 to 2.4 ms, but its amplitude is above the transistors'
-(202 uA against 161 uA at tt, code 4, extracted), since its detector is a DC table and the
-pair's common node follows G's valley only in part. The osc bench seeds at the model's
-amplitude and presets DET, PAMP and the pins' means, so stress is judged at a larger swing
-than the core settles at. runs/alc_balance_preset.md records the balance runs.
+(osc_stress). The model (husk/model.py) takes every parameter from the core's own runs: DC
+sweeps with DET held, .ac runs for DET's capacitance and PAMP's time constant, and one
+transient of the core with XP driven by a 4 MHz sine and DET held, which gives the detector's
+mean current over whole cycles against the depth of XP's swing (its describing function). A
+DC table of the detector read along the cycle put the amplitude 6 to 44% high, since the
+pair's common node follows G's valley only in part at 4 MHz. With the describing function the
+model gives 139.4, 147.7 and 150.1 uA at tt and codes 0, 4 and 7 (model bench, extracted),
+with a phase margin of 88.9 degrees at code 7. At tt, code 4 the osc bench's balance (a
+run of 7.5 us from the model's presets, which does not yet settle XI's mean)
+settles at 150.1 uA against the model's 147.7 uA, with a residual of +3.2 Ohm over the seeded
+run. XI's mean in the model's large-signal runs is a bracketed root of its mean current, so
+the model always ends with a figure. runs/model_amplitude.md records the attempts, and
+runs/alc_balance_preset.md records the balance runs.
 
 ## Receive robustness
 

@@ -48,3 +48,25 @@ model_amplitude wants it within 5%. Every run below is on the extracted core.
 |---|---|---|
 | 8 | the detector read from its DC table with G and DET held, applied along the cycle as G = REP + coupling x XP's swing (the model as it landed with husk_alc) | tt, code 4: 204.8 against 167.4 uA, +22%; ss_cold, code 7: 284.2 against 196.7 uA, +44%; ss_cold gave no model figure, since XI's mean was still moving by 5.55 mV after six rounds (model and osc benches) |
 | 9 | the detector's describing function: one transient of the core with XP driven through 1 F by a 4 MHz sine of 0.05 to 0.5 V depth and DET held at 0.1, 0.2 and 0.3 V, averaged over whole cycles once G's coupling has settled, with the DC table's row at G's rest for zero depth and for DET's sinks between the held levels; XI's mean as a bracketed root | model bench, tt: 139.4, 147.7 and 150.1 uA at codes 0, 4 and 7 (185.9, 204.8 and 210.6 uA from the DC table on the same runs); osc bench, tt, code 4, with the balance as it stood: 147.7 against 150.1 uA, -1.6%, residual +3.2 Ohm, DET's drift 0.004 mV over the seeded run |
+| 10 | as 9, with XI's mean found in rounds of six cycles, a tolerance that closes the bracket and 100 mV bracketing steps, after rounds of three cycles left columns without a bracket at ff_hot; the swept run by Gear's method with XO held by 1 nF, after the trapezoidal run with a 1 F hold stopped in its first nanosecond at ss_cold | model bench, every figure at every corner, see the table below |
+
+Attempt 10, model bench (extracted). The ff_hot run still held XO by 1 F in the swept run;
+XO's hold does not reach DET, since XP is driven.
+
+| Corner | Code 0 (uA) | Code 4 (uA) | Code 7 (uA) | DET at code 4 (V) | Phase margin, codes 0 and 7 (deg) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 139.4 | 147.7 | 150.1 | 0.177 | 95.2, 88.9 | 626 |
+| ss_cold | 162.5 | 173.4 | 175.8 | 0.229 | 100.0, 91.2 | 812 |
+| ff_hot | 114.8 | 129.8 | 140.3 | 0.135 | 103.9, no crossing | 727 |
+
+The tt figures are of attempt 9's settling (rounds of three cycles); a scratch run of attempt
+10's model on the same bench files gave 139.5, 147.8 and 150.2 uA. In the large-signal runs
+at the least swing, XI's settled mean is within 2.7 mV (tt), 1.9 mV (ss_cold) and 0.2 mV
+(ff_hot) of XP in the held-DET sweep at the same amplifier current, so the model follows the
+operating point as husk_alc cuts the DAC.
+
+Against the osc bench's balance as it stood (a 7.5 us run from the model's presets):
+
+| Corner, code | Model (uA) | Balance (uA) | Model against balance | Residual (Ohm) |
+|---|---|---|---|---|
+| tt, code 4 | 147.7 | 150.1 | -1.6% | +3.2 |
