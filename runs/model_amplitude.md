@@ -70,3 +70,4 @@ Against the osc bench's balance as it stood (a 7.5 us run from the model's prese
 | Corner, code | Model (uA) | Balance (uA) | Model against balance | Residual (Ohm) |
 |---|---|---|---|---|
 | tt, code 4 | 147.7 | 150.1 | -1.6% | +3.2 |
+| ff_hot, code 4 | 129.8 | 128.9 | +0.8% | -1.7 |
