@@ -71,3 +71,10 @@ Against the osc bench's balance as it stood (a 7.5 us run from the model's prese
 |---|---|---|---|---|
 | tt, code 4 | 147.7 | 150.1 | -1.6% | +3.2 |
 | ff_hot, code 4 | 129.8 | 128.9 | +0.8% | -1.7 |
+| ss_cold, code 7 | 176.9 | 188.2 | -6.0% | +15.1 |
+
+At ss_cold, code 7 the row misses by 1%, and the seeded run still grows at +15.1 Ohm, so at
+that bench's state the core holds more than the model's amplitude. That balance's points moved
+DET by -3.1 to 42.4 mV over their runs, so it too reads a state on its way; the balance that
+settles XI's mean has not been run against this model. The seeded runs leave osc_stress 86.2
+mV (tt, code 4), 86.7 mV (ff_hot, code 4) and 63.9 mV (ss_cold, code 7).
