@@ -453,3 +453,39 @@ the end of a 20-cycle balance run. At tt, code 4 (extracted) it accepted such a 
 it returns to itself at the end. The crystal seeded from it for 240 us decayed at 26 Ohm and
 XI's mean fell by 21 mV (runs/osc_settled_240us.md). The residual must take the state at
 several cycle boundaries of the run, not its end alone.
+
+Regulated amplitude from a static detector table
+------------------------------------------------
+
+The model first read husk_alc's detector from a DC sweep with G and DET held, applied along
+the cycle as G = REP + coupling x XP's swing. The pair's common node VCS sits on a tail of
+about 60 nA and the pair's own well, so at 4 MHz it follows G's valley only in part. The G
+side of the pair therefore conducts more in the valley than the DC table says, and the model
+needed a deeper swing to charge DET: at tt, code 4 it gave 204.8 uA against 167.4 uA from the
+osc bench's balance (model and osc benches, extracted). The detector is now read from a
+transient of the core with XP driven by a 4 MHz sine and DET held, averaged over whole cycles
+(its describing function), which gives 148.0 uA at the same point. In a scratch run of that
+deck with DET at 0.2 V (tt, extracted) G's mean also fell from 0.360 to 0.306 V as XP's swing
+rose to 0.5 V, which the static reading cannot show.
+
+Large-signal runs that stop undecided
+-------------------------------------
+
+The large-signal runs moved XI's mean after every six cycles by a secant on the cycle's mean
+current through RF, with the slope frozen after the first two rounds. At ss_cold the slope
+was off by enough that the move was still 5.55 mV after six rounds, and the model bench gave
+no figure there (model bench, extracted). XI's mean is now a bracketed root: each round of
+six cycles reads the last cycle's mean current through RF and XI's loads, the first move from
+a lower bound of the slope (RF's conductance) brackets a straight line at once, steps are
+doubled until the sign changes and capped at 100 mV, and false position with the Illinois
+rule narrows the bracket for a fixed count of rounds. A mean current that RF would carry with
+0.2 mV across it counts as a root. The run ends inside its bracket, and fails only if no sign
+change is found at all.
+
+Two first cuts failed on the way (model bench, extracted). Moves of -value / G_RF without a
+cap took XI's tops past the pin loads' table at tt. Rounds of three cycles with a 50 mV cap
+left columns without a bracket at ff_hot (no sign change within 157 mV): at small swings XO's
+mean settles with C2 over the pair's output conductance, several cycles, so a round's value
+still carried the last move, and the mean current of the smallest swings crept towards zero
+from one side without crossing it. Six-cycle rounds, the 100 mV cap and the tolerance found
+every column at ff_hot, code 0 in a scratch run of the model on that bench's files.
