@@ -53,8 +53,11 @@ MAX_BALANCE_POINTS = 8
 # regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero
 STATE_NAMES = ("xi", "xo", "det", "pamp")
 SETTLED = 0.002
-MAX_SETTLE_RUNS = 8
+MAX_SETTLE_RUNS = 12
 MAX_STATE_STEP = 0.15
+# A balance run whose XI mean moves this far has left the oscillator's range: XI's tops passed
+# VDD and the tolerant input's keeper pumped XI up (ff_hot, code 4, extracted: +0.81 V in one run).
+OUT_OF_RANGE = 0.3
 # share of each state's error left after one balance run, before any run has shown it:
 # XI's mean through RF C1, XO's mean tied to it, DET in a few microseconds, PAMP slower
 PRIOR_REMAINING = (0.85, 0.3, 0.1, 0.6)
@@ -171,6 +174,19 @@ class StateSolver:
             resistance, end = arm_resistance(im, preset, f"balance_{im * 1e6:.1f}u_{count}")
             tried.append(resistance)
             change = end - preset
+
+            # Such a run says nothing of the map near the regulated state, so it updates no
+            # Jacobian. The next preset goes halfway back to the last run that stayed in range,
+            # or, before any did, one bounded step the way XI moved.
+            if abs(change[0]) > OUT_OF_RANGE:
+                print(f"balance: im {im * 1e6:.1f} uA, run {count}: from {show(preset)}; XI's mean moved "
+                      f"{change[0] * 1e3:+.1f} mV, out of the oscillator's range; run not used")
+                if last is None:
+                    preset = preset.copy()
+                    preset[0] = min(max(preset[0] + math.copysign(MAX_STATE_STEP, change[0]), 0.0), VDD)
+                else:
+                    preset = (last[0] + preset) / 2
+                continue
             pinned = self.pinned(preset, change)
             if self.regime is not pinned:
                 self.measure(im, preset, change, pinned, count)

@@ -259,7 +259,7 @@ bench, corner and netlist are named.
        of a filter of a few microseconds, and reads the amplitude high.
      - Every balance run and the seeded run preset DET, PAMP and the pins' means to the
        model's steady state, and the bench prints the drift of DET and PAMP.
-     - osc bench figures det_drift_mv, pamp_drift_mv and balance_det_drift_mv; the preset
+     - osc bench figures det_drift_mv, pamp_drift_mv, xi_drift_mv and xo_drift_mv; the preset
        balance against a 25 us balance with no preset at tt, code 7 (runs/alc_balance_preset.md)
    * - R9
      - high
@@ -273,3 +273,55 @@ bench, corner and netlist are named.
      - model bench (alc_phase_margin at every corner, the regulated steady state at codes 0,
        4 and 7); 60 us balance runs at fixed motional currents at tt, ss_cold and ff_hot,
        codes 0 and 7 (runs/alc_balance_preset.md)
+   * - DR21
+     - high
+     - The osc bench's balance iterated from its own end state. RF x C1 is 48, 67 and 31 us
+       at tt, ss_cold and ff_hot, so a 7.5 us run removes only 11 to 21% of XI's mean error,
+       and the balance reads a state on its way. A 240 us run seeded at the old balance's
+       167 uA (tt, code 4, extracted) still decayed at -44 Ohm.
+     - Each balance point solves for the regulated state (XI's and XO's means, DET, PAMP) by
+       Newton steps on the map from a run's preset to its end state, with a measured Jacobian,
+       and counts it settled when the extrapolated error is under 2 mV; a point that does not
+       settle in eight runs fails the bench. Open: the regulation loop rings with a period near
+       the run's length, so a state on that ringing passes the end-state test. The 240 us run
+       from the new balance's 152.4 uA, on the core with the 0.3 pF coupling, still decays at
+       -26 Ohm (runs/osc_settled_240us.md).
+       The residual must take the state at several cycle boundaries of the run.
+     - osc bench at every corner and code; the 240 us run at tt, code 4
+       (runs/osc_settled_240us.md); tests/test_osc_balance.py
+   * - DR22
+     - high
+     - A 2xVDD host's first edge with EN high. The 0.3 pF coupling put 10/11 of XP's step onto
+       G while DET sat at VSS, so husk_alc's pair saw 1.971 V gate-drain at tt (recv_host
+       bench, extracted).
+     - The coupling is 80 fF onto a 1/0.5 um pair, about 4/5 of XP's swing, and each branch
+       of the pair has a PMOS cascode with its gate at VSS. For XP from VSS to VDD + 0.1 V with
+       EN high, husk_alc keeps 98.7 to 99.1 mV of margin at every corner (runs/alc_coupling.md,
+       schematic). XP itself still rises to about 2 V in the recv_host runs, since MP1's gate
+       sits at VSS with EN high, which the tolerant input's control must remove.
+     - the project's row alc_host_stress (recv_host bench, every corner); runs/alc_xp_step.sp
+   * - DR23
+     - high
+     - EN low for 3 us while oscillating. XC edges after EN's rise are the squarer slicing
+       the crystal's free ring; the envelope decays at -159 to -760 Ohm and XI's mean is still
+       0.67 to 1.26 V 36 us later.
+     - Not built yet. Keeper arming that the ring on a raised mean cannot reach, and a restore
+       path for XP's and XI's mean after EN's rise, belong to the tolerant input's control.
+     - none yet; the EN-pulse bench comes with the control
+   * - DR24
+     - medium
+     - A host's first edge with EN high and XCEN low. HOLD ties the squarer's input to VSS, so
+       its 0.49 pF coupling capacitor loads XP and halves the bootstrap's share of the edge.
+     - Not built yet. The squarer's input stays self-biased while XCEN is low, with the
+       tolerant input's control.
+     - none yet; recv_host with XCEN low comes with the control
+   * - DR25
+     - medium
+     - CI time. The last run took 1323 s, and the settled balance, the EN-pulse bench, recv_host
+       with XCEN low and the ratings runs add about 2200 s on 8 cores.
+     - Each deck bench has a CPU budget at its slowest corner beside it in signoff/husk.toml.
+       A mismatch sample of the osc bench skips the amplitude search: it solves only the state
+       at the model's amplitude and runs the seeded transient. .ci/run prints each stage's time.
+       Open: CI took about 38 minutes, since each osc run repeats the model step (about 320 s
+       of its 490 to 710 s) and the model bench takes about 790 s a corner.
+     - .ci/run's stage times

@@ -489,3 +489,18 @@ mean settles with C2 over the pair's output conductance, several cycles, so a ro
 still carried the last move, and the mean current of the smallest swings crept towards zero
 from one side without crossing it. Six-cycle rounds, the 100 mV cap and the tolerance found
 every column at ff_hot, code 0 in a scratch run of the model on that bench's files.
+
+Balance run that pumps XI out of range
+--------------------------------------
+
+In the first sign-off run with the settled balance, the osc bench stopped at ff_hot, code 4
+(extracted). Its first balance run started from the model's state, XI's mean at 0.326 V with
+PAMP past the DAC's cut-off, and within 0.1 us XI's mean rose to about 1.2 V, its tops passed
+VDD and it ended 0.81 V higher, with R at -933 Ohm. Runs started within a few millivolts of
+that state either stayed in range or did the same. The solver measured its Jacobian on that
+run, and its later Newton steps took it back into the same region twice, so the point did not
+settle in eight runs. A run whose XI mean moves by more than 0.3 V is now reported and not
+used: the next preset goes halfway back to the last run that stayed in range, or one bounded
+step the way XI moved before any did, and a point may take twelve runs. The cause of the jump
+itself, a host detection of the tolerant input woken by the forced current, or the balance's
+forced current rectified by XO's diode with the DAC cut off, has not been found.

@@ -56,3 +56,20 @@ def test_balance_amplitude_brackets_rm(monkeypatch):
     found, state, resistance = osc.balance_amplitude(205e-6, SETTLED, cutoff=0.95)
     assert found == pytest.approx(155e-6, rel=0.002)
     assert resistance == pytest.approx(35 - 600 * np.log(205 / 155), rel=1e-6)
+
+
+def test_run_out_of_range_is_not_used(monkeypatch):
+    # below 0.2 V of XI's preset a run latches and its XI mean jumps by 0.8 V, as the keeper
+    # pumped XI at ff_hot; the solver must step out of it and still find the fixed point
+    run, calls = linear_run()
+
+    def latching(im, preset, name):
+        resistance, end = run(im, preset, name)
+        if preset[0] < 0.2:
+            return -900.0, end + np.array([0.8, -0.2, -0.06, -0.08])
+        return resistance, end
+    monkeypatch.setattr(osc, "arm_resistance", latching)
+    state, resistance = osc.StateSolver(cutoff=0.95).settle(150e-6, np.array([0.15, 0.285, 0.17, 0.846]))
+    assert np.max(np.abs(state - SETTLED)) < osc.SETTLED
+    assert resistance == 50.0
+    assert not any(name.endswith("_0_xi") for name in calls)

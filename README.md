@@ -4,7 +4,7 @@ HUSK is a 4 MHz Pierce crystal oscillator macro for IHP SG13G2, built only from 
 sg13_lv devices. In oscillation mode (EN high) a current-starved CMOS inverter drives the
 crystal between the XI and XO pads, and a squaring buffer turns the sine into the clock XC.
 An amplitude regulator (husk_alc) takes current from the amplifier as the swing grows, so the
-core runs at 5.4 uW at typical (osc bench, tt, code 4, extracted). In receive mode (EN low) the amplifier is off, XO is held at VSS, and XI
+core runs at 7.5 uW at typical (osc bench, tt, code 4, extracted). In receive mode (EN low) the amplifier is off, XO is held at VSS, and XI
 takes a host clock of 0 to VDD or 0 to 2xVDD. A single-path tolerant input keeps every
 thin-oxide device within VDD + 100 mV in both modes. The kit's DRC and LVS never check that,
 so the project carries its own per-device terminal-stress extractor. The core is drawn by a
@@ -58,55 +58,60 @@ All pins are on Metal4 at the top edge of the core.
 
 ## Results
 
-The table below is from the last complete `signoff run signoff/husk.toml` of the core before
-amplitude regulation, on the extracted netlist of the drawn core (Magic's, with the floating
-well's capacitance added, see Layout), so its oscillation figures are of the unregulated
-amplifier. The regulated core's full table, from the `signoff run` of `.ci/run` on a clean
-clone of the regulated core, is the characteristics block of doc/datasheet.md (SIGNOFF OPEN,
-everything that failed on signoff/pending; signoff/husk_core.toml SIGNOFF PASS). The section
-Amplitude regulation below gives the regulator's own figures. Where a row runs at codes 0
-and 7, the cell gives the one further from the limit's middle. The corners are tt (1.2 V,
-27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives).
+The tables below are from the `signoff run signoff/husk.toml` of `.ci/run` on a clean clone at
+commit 7775ed4, on the extracted netlist of the drawn core (Magic's, with the floating well's
+capacitance added, see Layout). The osc bench gave no figure at ff_hot, code 4 in that run, and
+that cell comes from `signoff sim signoff/husk.toml osc --corner ff_hot --at trim=4` after the
+balance's state solver learnt to leave a run that pumps XI out of range (doc/failures.rst).
+doc/datasheet.md's characteristics block is written by `make datasheet` from a sign-off run.
+Where a row runs at several codes, the cell gives the one nearest its limit. The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| neg_res, code 0 | nres | at least 175 Ohm | 361.7 | 262.2 | 522.1 |
-| core_neg_res, code 0 (core configuration) | nres | at least 175 Ohm | 361.7 | 262.2 | 522.1 |
-| osc_power, code 4 | osc | at most 25 uW | 16.05 | | |
-| osc_duty, codes 0 and 7 | osc | 40 to 60% | 52.88 | 53.99 | 53.97 |
-| osc_duty_mismatch, code 0, 8 samples | osc | 40 to 60% | 51.93 to 55.64 | | |
-| osc_frequency_typ, code 4 | osc | 3.998 to 4.002 MHz | 4.00060 | | |
-| osc_frequency, codes 0 and 7 | osc | 3.998 to 4.002 MHz | 4.00067 | 4.00095 | 4.00151 |
-| recv_duty_2x | recv | 45 to 55% | 50.92 | 50.84 | 51.06 |
-| recv_duty_1x | recv | 45 to 55% | 50.37 | 50.15 | 50.49 |
-| recv_stress, margin to VDD + 100 mV | recv | at least 0 mV | 22.4 | 20.4 | 30.7 |
+| neg_res, code 0 | nres | at least 175 Ohm | 362.2 | 261.6 | 507.5 |
+| osc_power, code 4 | osc | at most 25 uW | 7.51 | | |
+| osc_duty, codes 0 and 7 | osc | 40 to 60% | 53.33 | 54.24 | 53.72 |
+| osc_duty_mismatch, code 0, 8 samples | osc | 40 to 60% | 50.55 to 55.21 | | |
+| osc_frequency_typ, code 4 | osc | 3.998 to 4.002 MHz | 4.00059 | | |
+| osc_frequency, codes 0 and 7 | osc | 3.998 to 4.002 MHz | 4.00061 | 4.00071 | 4.00057 |
+| recv_duty_2x | recv | 45 to 55% | 50.91 | 50.82 | 51.06 |
+| recv_duty_1x | recv | 45 to 55% | 50.37 | 50.14 | 50.51 |
+| recv_stress, margin to VDD + 100 mV | recv | at least 0 mV | 21.9 | 22.8 | 31.2 |
 | pad_leakage | padleak | at most 1000 nA | | | 66.6 |
-| bias_startup | startup | at most 20 us | 0.62 | 0.55 | 0.87 |
-| model_agreement, code 0 | model | at most 15% | 1.15 | 1.28 | 1.26 |
-| jitter_estimate (stretch, an estimate), worst of codes 0, 4 and 7 | model | at most 50 ps | 16.5 | 19.4 | 16.7 |
+| bias_startup | startup | at most 20 us | 0.28 | 0.16 | 0.65 |
+| model_agreement, code 0 | model | at most 15% | 1.38 | 1.53 | 1.51 |
+| jitter_estimate (stretch, an estimate) | model | at most 50 ps | 20.7 | 20.0 | 24.1 |
+| alc_phase_margin, codes 0 and 7 | model | at least 60 deg | 99.6 | 94.4 | 121.1 |
 
 The project adds rows of its own, from the design review:
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| neg_res_mismatch, code 0, 8 samples | nres | at least 175 Ohm | 343.8 to 370.0 | | |
-| recv_edge_stress, 0.3 ns and 5 ns host edges | recv_edge | at least 0 mV | 20.0 | 28.3 | 18.1 |
-| recv_modechange_stress, EN raised for 1 us during a 2xVDD clock | recv | at least 0 mV | 22.0 | 20.4 | 30.6 |
-| recv_enphase_stress, EN raised and lowered at eleven phases of a 2xVDD clock | recv_enphase | at least 0 mV | 22.4 | 20.5 | 30.3 |
-| xcenlow_stress, EN high, XCEN low, 530 uA motional current | xcenlow | at least 0 mV | -215.5 | -242.0 | -254.2 |
-| host_start_stress, 2xVDD host starting with EN high | recv_host | at least 0 mV | -794.0 | -842.8 | -745.2 |
-| host_burst_stress, 2xVDD bursts 6 us apart with EN high | recv_host | at least 0 mV | -780.9 | -843.4 | -697.9 |
-| host_memory_release, XC back after a 2 ns kick of XI | hostrelease | at most 5 us | 0.02 | 0.28 | no restart |
+| neg_res_mismatch, code 0, 8 samples | nres | at least 175 Ohm | 349.3 to 379.1 | | |
+| osc_stress, codes 0, 4 and 7 | osc | at least 0 mV | 73.8 | 51.5 | 56.7 |
+| osc_power_corners, code 4 | osc | at most 25 uW | 7.51 | 3.51 | 20.82 |
+| model_amplitude, codes 0, 4 and 7 | osc | -5 to +5% | -1.34 | -3.41 | +0.81 |
+| alc_rest, code 7 | alc | -10 to +10 mV | -0.43 | -0.10 | 3.10 |
+| alc_cut, code 7 | alc | at least 50 mV | 167.0 | 124.2 | 171.1 |
+| recv_edge_stress, 0.3 ns and 5 ns host edges | recv_edge | at least 0 mV | 20.4 | 28.5 | 18.5 |
+| recv_modechange_stress, EN raised for 1 us during a 2xVDD clock | recv | at least 0 mV | 21.4 | 22.8 | 31.1 |
+| recv_enphase_stress, EN raised and lowered at eleven phases of a 2xVDD clock | recv_enphase | at least 0 mV | 21.9 | 22.6 | 30.9 |
+| xcenlow_stress, EN high, XCEN low, 275 uA motional current | xcenlow | at least 0 mV | 54.5 | 58.2 | 50.9 |
+| host_start_stress, 2xVDD host starting with EN high | recv_host | at least 0 mV | -783.0 | -842.6 | -743.9 |
+| host_burst_stress, 2xVDD bursts 6 us apart with EN high | recv_host | at least 0 mV | -779.1 | -841.0 | -697.5 |
+| alc_host_stress, husk_alc alone in the recv_host runs | recv_host | at least 0 mV | -227.3 | -297.6 | -120.3 |
+| host_memory_release, XC back after a 2 ns kick of XI | hostrelease | at most 5 us | 4.02 | 0.26 | no edge found |
 
-Other figures from the same run, printed by the benches but not judged: at tt, code 4 the
-model's steady motional current is 360 uA against 361 uA from the energy balance, and
-the run seeded at the model's amplitude grows at 0.8 Ohm; the crystal alone shows 0.17 Ohm
-of numerical loss under the same integration. The seeded runs at the other corners and codes
-are in the Model section below. In receive mode the core draws 18.7 uA at tt with XO held at
-3.6 mV. The pad current at ff_hot splits into MN1 4.4 nA, MP1 40.0 nA, the well and gate
-switches 22.5 nA and the ESD diode 0.003 nA (runs/padleak_devices.md, schematic, since device
-currents do not survive extraction). FNW's junction leakage is not included, because the kit
-has no N-well to substrate diode model.
+The last four rows are missed and listed in signoff/pending. In the same run the seeded
+oscillation drew 5.9 to 6.3 uA at tt (7.1 to 7.5 uW over codes 0, 4 and 7), 3.1 to 3.2 uA at
+ss_cold and 15.3 to 16.3 uA at ff_hot, and XI stayed between -0.012 and 0.664 V at every corner
+and code. The crystal alone shows 0.17 Ohm of numerical loss under the seeded run's
+integration. In receive mode the core draws 18.7 uA at tt with XO held at 3.6 mV (last measured
+on the core before regulation). The pad current at ff_hot splits into MN1 4.4 nA, MP1 40.0 nA,
+the well and gate switches 22.5 nA and the ESD diode 0.003 nA (runs/padleak_devices.md,
+schematic, since device currents do not survive extraction). FNW's junction leakage is not
+included, because the kit has no N-well to substrate diode model.
 
 signoff's table for this configuration (spec/table.md) calls these rows "on the schematic".
 Each run's cells.spice begins "husk_core, extracted by the project", and `make netlists`,
@@ -199,57 +204,45 @@ near 0.1 V, and a change of the DAC's current does not reach G. The first versio
 itself with a fixed VREF and latched, because cutting the DAC lowers XP's mean through RF
 (doc/failures.rst, design review R9).
 
-Balance runs at fixed motional currents, 60 us from the operating point with C0 in place (osc
-balance arrangement, schematic, with VREF at 7/12 of REP but the coupling capacitor still
-behind a transmission gate and the pair's bulk on VDD, the version before the last one) put
-the regulated point where R falls to Rm at:
-
-| Corner, code | Motional current (uA) | XI lowest (V) |
-|---|---|---|
-| tt, code 0 | about 129 | about 0.09 |
-| tt, code 7 | about 139 | about 0.095 |
-| ss_cold, code 0 | about 145 | about 0.13 |
-| ss_cold, code 7 | about 162 | about 0.12 |
-| ff_hot, code 0 | about 112 | about 0.085 |
-| ff_hot, code 7 | about 128 | about 0.085 |
-
 XI's mean settles through RF with RF x C1 of 30 to 70 us, far longer than a balance run, so
 the osc bench solves for the regulated state at each motional current instead of waiting for
 it. Newton steps on the map from a 20-cycle balance run's preset (XI's and XO's means, DET and
 PAMP) to its end state, with a Jacobian measured by runs with one state moved, bring the
-extrapolated error under 2 mV in two to five runs. The seeded run starts from the state
-settled at the model's amplitude, so its residual repeats that balance point's R - Rm
-(ff_hot, code 4, extracted: -31.9 Ohm seeded, -32.4 Ohm balance) and no preset drifts by more
-than 3 mV over it unless PAMP sits past the DAC's cut-off. runs/osc_balance_state.md records
-the solver and the bench runs. A 240 us run seeded at the balance's 152.4 uA from its state
-(tt, code 4) still decays at 26 Ohm over its last 100 us while XI's mean falls by 21 mV, because
-the regulation loop rings with a period near the balance run's 5 us and a state on that
-ringing returns to itself at the run's end (runs/osc_settled_240us.md). Until the solver asks
-for the state at several cycles within the run, the balance reads the amplitude high.
+extrapolated error under 2 mV. A run whose XI mean moves by more than 0.3 V has left the
+oscillator's range and is not used. The amplitude where the settled R equals Rm is bracketed by
+false position. The seeded run starts from the state settled at the model's amplitude, and no
+preset drifts by more than 10 mV over it. runs/osc_balance_state.md records the solver.
 
-| osc run (extracted) | model (uA) | settled balance (uA) | model against balance | residual (Ohm) | power (uW) | duty (%) | osc_stress (mV) |
-|---|---|---|---|---|---|---|---|
-| tt, code 0 | 185.9 | 144.4 | +28.7% | -49.4 | 5.00 | 53.3 | 72.2 |
-| tt, code 4 | 204.8 | 152.4 | +34.3% | -51.8 | 4.97 | 53.1 | 69.5 |
-| tt, code 7 | 210.5 | 155.2 | +35.6% | -53.1 | 5.01 | 53.1 | 69.8 |
-| ff_hot, code 0 | 133.5 | 116.3 | +14.8% | -38.6 | 17.98 | 55.0 | 79.2 |
-| ff_hot, code 4 | 148.8 | 131.6 | +13.1% | -31.9 | 17.95 | 54.5 | 75.6 |
+The model (husk/model.py) takes every parameter from the core's own runs: DC sweeps with DET
+held, .ac runs for DET's capacitance and PAMP's time constant, and one transient of the core
+with XP driven by a 4 MHz sine and DET held, which gives the detector's mean current over
+whole cycles against the depth of XP's swing (its describing function). A DC table of the
+detector read along the cycle put the amplitude 6 to 44% high, since the pair's common node
+follows G's valley only in part at 4 MHz. XI's mean in the model's large-signal runs is a
+bracketed root of its mean current, so the model always ends with a figure.
+runs/model_amplitude.md records the attempts.
 
-On the extracted core of the version before, at tt, code 4, the osc bench gives 5.42 uW and 53.1% duty, its energy
-balance settles at 161 uA, and the stress extractor leaves 74.7 mV of margin in the seeded run
-(osc_stress). The model (husk/model.py) takes every parameter from the core's own runs: DC
-sweeps with DET held, .ac runs for DET's capacitance and PAMP's time constant, and one
-transient of the core with XP driven by a 4 MHz sine and DET held, which gives the detector's
-mean current over whole cycles against the depth of XP's swing (its describing function). A
-DC table of the detector read along the cycle put the amplitude 6 to 44% high, since the
-pair's common node follows G's valley only in part at 4 MHz. With the describing function the
-model gives 139.4, 147.7 and 150.1 uA at tt and codes 0, 4 and 7 (model bench, extracted),
-with a phase margin of 88.9 degrees at code 7. At tt, code 4 the osc bench's balance (a
-run of 7.5 us from the model's presets, which does not yet settle XI's mean)
-settles at 150.1 uA against the model's 147.7 uA, with a residual of +3.2 Ohm over the seeded
-run. XI's mean in the model's large-signal runs is a bracketed root of its mean current, so
-the model always ends with a figure. runs/model_amplitude.md records the attempts, and
-runs/alc_balance_preset.md records the balance runs.
+| osc run (extracted) | model (uA) | settled balance (uA) | model against balance | residual (Ohm) | power (uW) | duty (%) | XI lowest (V) | osc_stress (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt, code 0 | 182.9 | 184.4 | -0.81% | +0.1 | 7.08 | 53.3 | +0.005 | 78.0 |
+| tt, code 4 | 202.4 | 205.2 | -1.34% | +0.8 | 7.51 | 53.1 | -0.012 | 74.0 |
+| tt, code 7 | 209.0 | 211.2 | -1.01% | -0.6 | 7.49 | 53.0 | -0.012 | 73.8 |
+| ss_cold, code 0 | 184.1 | 190.6 | -3.41% | +5.7 | 3.34 | 54.2 | +0.036 | 59.9 |
+| ss_cold, code 4 | 203.8 | 207.9 | -1.94% | +3.9 | 3.51 | 54.0 | +0.006 | 53.3 |
+| ss_cold, code 7 | 210.1 | 213.2 | -1.47% | +1.9 | 3.45 | 54.0 | -0.002 | 51.5 |
+| ff_hot, code 0 | 181.0 | 179.5 | +0.81% | -5.5 | 20.24 | 53.7 | +0.038 | 67.3 |
+| ff_hot, code 4 | 209.8 | 209.2 | +0.30% | -6.7 | 20.82 | 53.2 | +0.020 | 60.6 |
+| ff_hot, code 7 | 221.5 | 221.8 | -0.16% | -4.9 | 21.52 | 53.0 | +0.015 | 56.7 |
+
+The rows are from the sign-off run named under Results, and ff_hot, code 4 from the separate
+run named there. Note that the balance still reads a state on its way in one respect. The
+regulation loop rings with a period near the balance run's 5 us, so a state on that ringing
+returns to itself at the run's end and passes the solver's test. A 240 us run seeded at the
+balance's 152.4 uA (tt, code 4, extracted, on the core with the earlier 0.3 pF coupling)
+still decayed at 26 Ohm over its last 100 us while XI's mean fell by 21 mV
+(runs/osc_settled_240us.md). The residual must take the state at several cycle boundaries of
+the run, and until it does the model's agreement with the balance says little about the
+crystal's true amplitude. The 240 us run has not been repeated on the 80 fF coupling.
 
 ## Receive robustness
 
@@ -422,14 +415,17 @@ from 34.7 to 623.7 ms and the steady amplitude at code 0 from 233 to 117 uA.
 
 signoff/pending is the one list of what is open, and CI prints it. In short:
 
-- A host's first edge with EN high takes XP to about 2 V, and husk_alc's pair then misses
-  alc_host_stress (-227.3 mV at tt). With XP held within VDD + 0.1 V husk_alc keeps about
-  99 mV at every corner (runs/alc_coupling.md).
-- The model's regulated amplitude is 25% above the transistors' energy balance at tt, code 4,
-  so the osc bench judges stress at a larger swing than the core settles at.
 - A host that starts or resumes while EN is high overstresses the first edge
-  (host_start_stress, host_burst_stress), and at ff_hot the oscillator does not restart after
-  a kick of XI within the bench's run (host_memory_release).
+  (host_start_stress, host_burst_stress), since MP1's gate sits at VSS with EN high, and XP
+  then rises to about 2 V, which also overstresses husk_alc's pair (alc_host_stress, -227.3 mV
+  at tt). With XP held within VDD + 0.1 V husk_alc keeps about 99 mV at every corner
+  (runs/alc_coupling.md). At ff_hot the oscillator does not restart after a kick of XI within
+  the bench's run (host_memory_release). An EN pulse while oscillating and a host with XCEN low
+  have no bench yet. The tolerant input's control, which is the next piece of work, covers all
+  of these.
+- The osc bench's balance accepts a state on the regulation loop's ringing, so the settled
+  amplitude, and the model's agreement with it, are not yet shown to be the crystal's own.
+- CI takes about 38 minutes, over its 30-minute aim, most of it in the osc and model benches.
 - The final regulator has not been run at the crossings, and the 3xVDD variant is not built.
 - The receive stress margin is short of the plan's 50 mV design target, and the bias start-up
   branch draws 16 nA at ff_hot against a 10 nA target. Neither is a limit.

@@ -85,3 +85,21 @@ means inside accepted runs move as well at ff_hot, code 4: at 132.1 uA DET's cyc
 0.1271, 0.1298, 0.1317, 0.1326, 0.1351 V at cycles 1, 5, 10, 15 and 19, and at 148.8 uA
 PAMP's between 1.0635 and 1.0799 V. The balance figures above are therefore those of the
 bench as it stands, not yet the transistors' steady amplitude.
+
+## A balance run out of range, ff_hot, code 4
+
+In the sign-off run of `.ci/run` at 7775ed4 the bench stopped at ff_hot, code 4 (extracted): the
+first run from the model's state (XI 0.3256, XO 0.2559, DET 0.1517, PAMP 1.0198 V, 209.8 uA)
+moved XI's mean by +810 mV, and the Jacobian measured on it sent the solver back twice, so the
+point did not settle in eight runs. With runs that move XI's mean by more than 0.3 V left out
+(`signoff sim signoff/husk.toml osc --corner ff_hot --at trim=4`, extracted, 80 fF coupling):
+
+| Point (uA) | Runs | Settled state XI / XO / DET / PAMP (V) | R (Ohm) |
+|---|---|---|---|
+| 209.8 | 6, of which 2 out of range | 0.3220 / 0.2310 / 0.1413 / 1.0213 | 32.9 |
+| 190.8 | 3 | 0.3132 / 0.2204 / 0.1310 / 0.9968 | 100.3 |
+| 209.2 | 1 | 0.3217 / 0.2307 / 0.1410 / 1.0206 | 34.3 |
+
+The seeded run at the model's 209.8 uA from the first state: residual -6.7 Ohm, power 20.82 uW,
+duty 53.2%, XI from 0.020 to 0.632 V, osc_stress 60.6 mV (worst pair: RF's NMOS switch,
+gate-source 1.359 V), model against balance +0.30%.
