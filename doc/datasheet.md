@@ -38,11 +38,16 @@ are on Metal4 at the top edge of the macro.
           |   well and gate switches+--[ husk_squarer ]-+--> XC
           |          |                  AC-coupled NAND, inverter
       crystal        +----- RECV ---------->  (mode)
-      (board)                   [ husk_bias ] --> PBIAS to amplifier DAC and squarer
+      (board)                   [ husk_bias ] --> PBIAS to husk_alc and squarer
  XO pad --+                      beta multiplier with start-up
+                                [ husk_alc ] XP's swing --> PAMP to the amplifier's DAC
 ```
 
-XP is the protected node, and everything to its right sees at most VDD. The squarer is
+XP is the protected node, and everything to its right sees at most VDD. husk_alc regulates
+the oscillation's amplitude. XP's swing is coupled through about 80 fF onto a node that rests
+at the level of a replica of the gain NMOS, and once that swing passes a share of the
+replica's level, husk_alc takes current from the amplifier's DAC. At rest the DAC carries the
+trim code's full current, so the code sets the start-up margin. The squarer is
 AC-coupled to XP while oscillating, so XC's duty does not depend on XP's DC level, and DC-coupled
 in receive mode. RECV selects the squarer's mode. It is high with EN low, and also for a few
 microseconds after the tolerant input has seen XI above VDD.
@@ -227,11 +232,13 @@ missed:
 
 - A 2xVDD host that starts, or resumes after a pause, while EN is high (host_start_stress,
   host_burst_stress).
+- The same first edge also overstresses husk_alc's detector pair, since XP rises to about
+  2 V (alc_host_stress). With XP within VDD + 0.1 V husk_alc keeps about 99 mV of margin.
 - A kick of XI above VDD while oscillating, after which XC does not restart at ff_hot
   (host_memory_release).
 
-In oscillation at a large motional current (XCEN low, 470 uA) XI swings below VSS, and devices
-on XI and XP pass VDD + 100 mV (xcenlow_stress). Each case is described under the table above.
+Until these rows are met, a host clock above VDD must be applied only with EN low. Each case
+is described under the table above.
 
 ## Start-up and the model
 
@@ -291,7 +298,9 @@ At ss_cold the model bench stopped (model: XI's mean is still moving by 5.55 mV 
 <!-- end of block model -->
 
 The oscillation testbench seeds the crystal at the model's steady amplitude and runs it for
-40 cycles. Beside it, an energy balance finds the transistors' own steady amplitude, and the
+40 cycles, from the regulated state (XI's and XO's means, DET and PAMP) that the bench's
+energy balance settles at that amplitude. Beside it, the balance finds the transistors' own
+steady amplitude, and the
 seeded run's envelope gives the negative resistance left over at the seed (positive means it
 still grows). The numerical loss of the crystal alone under the same integration is printed
 for comparison.
@@ -312,9 +321,8 @@ Osc bench, extracted netlist, from build/signoff/husk.
 
 ## Area
 
-The core's bounding box is 245.1 x 313.2 um, or 76 757 um2. We read it from the GDS written by
-`make gds` (build/gds/husk_core.gds), with KLayout's Python module, after the tolerant input
-gained its gate_down pre-charge device.
+The core's bounding box is 245.1 x 415.7 um, or 101 889 um2. We read it from the GDS written by
+`make gds` (build/gds/husk_core.gds) at commit 9b831d0, with KLayout's Python module.
 
 ## Layout
 
