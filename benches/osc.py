@@ -115,6 +115,15 @@ def arm_resistance(im, state, name):
     return 2 * whole_cycles(time, power, BALANCE_MEASURE_CYCLES, 1 / F_PULLED) / im ** 2, end
 
 
+class AboveSteadyAmplitude(SimulationError):
+    """A balance point that did not settle because its runs pump XI out of range, while every
+    run that stayed in range read R below Rm: the motional current is above the steady one."""
+
+    def __init__(self, message, resistance):
+        super().__init__(message)
+        self.resistance = resistance
+
+
 class StateSolver:
     """Newton steps on the map from a balance run's preset to its end state.
 
@@ -169,7 +178,7 @@ class StateSolver:
         The state counts as settled when the extrapolated error is under SETTLED in every
         state that is judged; the resistance is that run's.
         """
-        last, tried = None, []
+        last, tried, accepted, out_of_range = None, [], [], 0
         for count in range(MAX_SETTLE_RUNS):
             resistance, end = arm_resistance(im, preset, f"balance_{im * 1e6:.1f}u_{count}")
             tried.append(resistance)
@@ -179,6 +188,7 @@ class StateSolver:
             # Jacobian. The next preset goes halfway back to the last run that stayed in range,
             # or, before any did, one bounded step the way XI moved.
             if abs(change[0]) > OUT_OF_RANGE:
+                out_of_range += 1
                 print(f"balance: im {im * 1e6:.1f} uA, run {count}: from {show(preset)}; XI's mean moved "
                       f"{change[0] * 1e3:+.1f} mV, out of the oscillator's range; run not used")
                 if last is None:
@@ -187,6 +197,7 @@ class StateSolver:
                 else:
                     preset = (last[0] + preset) / 2
                 continue
+            accepted.append(resistance)
             pinned = self.pinned(preset, change)
             if self.regime is not pinned:
                 self.measure(im, preset, change, pinned, count)
@@ -211,8 +222,11 @@ class StateSolver:
             preset = np.clip(preset + error * min(1.0, MAX_STATE_STEP / np.max(np.abs(error))), 0.0, VDD)
             if not pinned:
                 preset[3] = min(preset[3], self.cutoff + PAST_CUTOFF)
-        raise SimulationError(f"the regulated state at {im * 1e6:.1f} uA did not settle in {MAX_SETTLE_RUNS} balance runs "
-                              f"(negative resistance {', '.join(f'{value:.1f}' for value in tried)} ohm)")
+        message = (f"the regulated state at {im * 1e6:.1f} uA did not settle in {MAX_SETTLE_RUNS} balance runs "
+                   f"(negative resistance {', '.join(f'{value:.1f}' for value in tried)} ohm)")
+        if out_of_range and accepted and max(accepted) < RM - R_CLOSE:
+            raise AboveSteadyAmplitude(message, accepted[-1])
+        raise SimulationError(message)
 
 
 def balance_amplitude(model_im, start, cutoff):
@@ -227,10 +241,19 @@ def balance_amplitude(model_im, start, cutoff):
     settled, points, weight, last_kept = {}, [], {}, None
     im, preset = model_im, start
     for _ in range(MAX_BALANCE_POINTS):
-        state, resistance = solver.settle(im, preset)
+        # The model's own point must settle, since the seeded run starts from its state. Past it,
+        # a point whose runs leave the range only bounds the search from above.
+        try:
+            state, resistance = solver.settle(im, preset)
+            print(f"balance: im {im * 1e6:.1f} uA settled, negative resistance {resistance:.1f} ohm")
+        except AboveSteadyAmplitude as above_steady:
+            if im == model_im:
+                raise
+            state, resistance = preset, above_steady.resistance
+            print(f"balance: im {im * 1e6:.1f} uA not settled, its runs leave the oscillator's range; "
+                  f"taken as above the steady amplitude at {resistance:.1f} ohm")
         settled[im] = state
         points.append((im, resistance))
-        print(f"balance: im {im * 1e6:.1f} uA settled, negative resistance {resistance:.1f} ohm")
         if abs(resistance - RM) < R_CLOSE:
             return im, settled[model_im], points[0][1]
 

@@ -504,3 +504,10 @@ used: the next preset goes halfway back to the last run that stayed in range, or
 step the way XI moved before any did, and a point may take twelve runs. The cause of the jump
 itself, a host detection of the tolerant input woken by the forced current, or the balance's
 forced current rectified by XO's diode with the DAC cut off, has not been found.
+
+The next sign-off run then stopped at ff_hot, code 7 instead. The search stepped from the
+model's 221.5 uA, which settled at 37.2 Ohm, to 243.6 uA, and there nine of twelve runs pumped
+XI out of range while the three in range read 3.6, 2.3 and -18.9 Ohm, so the point never
+settled. Such a point now bounds the search from above with its last in-range resistance,
+since the motional current is plainly above the steady one. The model's own point must still
+settle, because the seeded run starts from its state.

@@ -73,3 +73,25 @@ def test_run_out_of_range_is_not_used(monkeypatch):
     assert np.max(np.abs(state - SETTLED)) < osc.SETTLED
     assert resistance == 50.0
     assert not any(name.endswith("_0_xi") for name in calls)
+
+
+
+def test_point_out_of_range_is_above_the_steady_amplitude(monkeypatch):
+    # runs from XI below 0.2 V pump XI out of range, and those in range read 10 Ohm and drift,
+    # so the point cannot settle; it is reported as above the steady amplitude, not as a crash
+    def pumping(im, preset, name):
+        if preset[0] < 0.2:
+            return -600.0, preset + np.array([0.75, -0.2, -0.09, -0.12])
+        return 10.0, preset + np.array([-0.06, 0.0, 0.0, 0.0])
+    monkeypatch.setattr(osc, "arm_resistance", pumping)
+    with pytest.raises(osc.AboveSteadyAmplitude) as raised:
+        osc.StateSolver(cutoff=0.95).settle(243.6e-6, np.array([0.15, 0.25, 0.17, 0.85]))
+    assert raised.value.resistance == 10.0
+
+
+def test_point_in_range_that_drifts_still_fails(monkeypatch):
+    # no run left the range, so a point that does not settle is a plain failure
+    monkeypatch.setattr(osc, "arm_resistance", lambda im, preset, name: (10.0, preset + np.array([-0.06, 0.0, 0.0, 0.0])))
+    with pytest.raises(osc.SimulationError) as raised:
+        osc.StateSolver(cutoff=0.95).settle(243.6e-6, np.array([0.3, 0.25, 0.17, 0.85]))
+    assert not isinstance(raised.value, osc.AboveSteadyAmplitude)

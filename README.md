@@ -62,7 +62,10 @@ The tables below are from the `signoff run signoff/husk.toml` of `.ci/run` on a 
 commit 7775ed4, on the extracted netlist of the drawn core (Magic's, with the floating well's
 capacitance added, see Layout). The osc bench gave no figure at ff_hot, code 4 in that run, and
 that cell comes from `signoff sim signoff/husk.toml osc --corner ff_hot --at trim=4` after the
-balance's state solver learnt to leave a run that pumps XI out of range (doc/failures.rst).
+balance's state solver learnt to leave a run that pumps XI out of range (doc/failures.rst). The
+next sign-off run, at 9b831d0, gave the same figures everywhere but at ff_hot, code 7, where the
+search then stopped, and that point comes from the same command with `--at trim=7` at the
+final bench (same seeded run, balance at 222.3 against 221.8 uA).
 doc/datasheet.md's characteristics block is written by `make datasheet` from a sign-off run.
 Where a row runs at several codes, the cell gives the one nearest its limit. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives).
@@ -209,7 +212,8 @@ the osc bench solves for the regulated state at each motional current instead of
 it. Newton steps on the map from a 20-cycle balance run's preset (XI's and XO's means, DET and
 PAMP) to its end state, with a Jacobian measured by runs with one state moved, bring the
 extrapolated error under 2 mV. A run whose XI mean moves by more than 0.3 V has left the
-oscillator's range and is not used. The amplitude where the settled R equals Rm is bracketed by
+oscillator's range and is not used, and a point above the model's amplitude whose runs keep
+leaving it, while those in range read R below Rm, bounds the search from above. The amplitude where the settled R equals Rm is bracketed by
 false position. The seeded run starts from the state settled at the model's amplitude, and no
 preset drifts by more than 10 mV over it. runs/osc_balance_state.md records the solver.
 
@@ -232,7 +236,7 @@ runs/model_amplitude.md records the attempts.
 | ss_cold, code 7 | 210.1 | 213.2 | -1.47% | +1.9 | 3.45 | 54.0 | -0.002 | 51.5 |
 | ff_hot, code 0 | 181.0 | 179.5 | +0.81% | -5.5 | 20.24 | 53.7 | +0.038 | 67.3 |
 | ff_hot, code 4 | 209.8 | 209.2 | +0.30% | -6.7 | 20.82 | 53.2 | +0.020 | 60.6 |
-| ff_hot, code 7 | 221.5 | 221.8 | -0.16% | -4.9 | 21.52 | 53.0 | +0.015 | 56.7 |
+| ff_hot, code 7 | 221.5 | 222.3 | -0.37% | -4.9 | 21.52 | 53.0 | +0.015 | 56.7 |
 
 The rows are from the sign-off run named under Results, and ff_hot, code 4 from the separate
 run named there. Note that the balance still reads a state on its way in one respect. The

@@ -103,3 +103,14 @@ point did not settle in eight runs. With runs that move XI's mean by more than 0
 The seeded run at the model's 209.8 uA from the first state: residual -6.7 Ohm, power 20.82 uW,
 duty 53.2%, XI from 0.020 to 0.632 V, osc_stress 60.6 mV (worst pair: RF's NMOS switch,
 gate-source 1.359 V), model against balance +0.30%.
+
+## A balance point above the steady amplitude, ff_hot, code 7
+
+In the sign-off run of `.ci/run` at 9b831d0 (extracted) the search at ff_hot, code 7 stepped from
+the model's 221.5 uA (settled, 37.2 Ohm) to 243.6 uA, where nine of twelve runs pumped XI out of
+range and the three in range read 3.6, 2.3 and -18.9 Ohm, so the bench stopped. Such a point
+now bounds the search from above with its last in-range resistance. With that change
+(`signoff sim signoff/husk.toml osc --corner ff_hot --at trim=7`, extracted) the search found
+222.3 uA (35.3 Ohm), the model's 221.5 uA is -0.37% from it, and the seeded run is the same as
+before: osc_stress 56.7 mV, 21.52 uW, 53.05% duty. ff_hot, code 4 gave the same figures as in the
+record above.
