@@ -35,7 +35,6 @@ BALANCE_MEASURE_CYCLES = 12
 SEEDED_CYCLES = 40
 MEASURE_CYCLES = 20
 SETTLE_CYCLES = 5
-DRIFT_CYCLES = 5
 
 # the seeded run's raw file for the stress extractor, every node at a 50th of a period
 RAW_STEP = PERIOD / 50
