@@ -10,8 +10,13 @@ which equals Rm at the steady amplitude. XI's mean takes RF C1 (30 to 70 us) to 
 each balance point solves for the regulated state instead of waiting for it.
 """
 
+import fcntl
+import hashlib
+import json
 import math
 import os
+import time
+from pathlib import Path
 
 import numpy as np
 
@@ -62,6 +67,12 @@ OUT_OF_RANGE = 0.3
 PRIOR_REMAINING = (0.85, 0.3, 0.1, 0.6)
 PERTURBATION = (0.01, 0.01, 0.01, 0.02)
 PAST_CUTOFF = 0.03
+
+# A mismatch sample takes the nominal run's state at the model's amplitude from the bench's
+# folder, where the nominal run publishes it under a lock. A sample that finds neither the
+# state nor the lock taken yet tries again, a bounded number of times.
+NOMINAL_TRIES = 90
+NOMINAL_POLL = 10
 
 
 def whole_cycles(time, value, cycles, period):
@@ -228,7 +239,7 @@ class StateSolver:
         raise SimulationError(message)
 
 
-def balance_amplitude(model_im, start, cutoff):
+def balance_amplitude(model_im, start, cutoff, publish=None):
     """Motional current amplitude where the transistors' settled negative resistance equals Rm,
     and the settled state and resistance at the model's amplitude, where the search starts.
 
@@ -253,6 +264,8 @@ def balance_amplitude(model_im, start, cutoff):
                   f"taken as above the steady amplitude at {resistance:.1f} ohm")
         settled[im] = state
         points.append((im, resistance))
+        if im == model_im and publish:
+            publish(state, resistance)
         if abs(resistance - RM) < R_CLOSE:
             return im, settled[model_im], points[0][1]
 
@@ -435,25 +448,76 @@ def stress_margin():
     return (VDD + STRESS_LIMIT_ABOVE_VDD - worst.worst_v) * 1e3
 
 
+class NominalState:
+    """The nominal run's settled state at the model's amplitude, shared with the mismatch samples
+    of the same corner and code through a file in the bench's folder."""
+
+    def __init__(self):
+        corner = os.environ.get("SIGNOFF_CORNER", "nominal")
+        self.record = RUN_DIR.resolve().parent / f"nominal_state_{corner}_trim_{TRIM}.json"
+        self.lock = open(self.record.with_suffix(".lock"), "a")
+        self.netlist = hashlib.sha256(Path(fixture.NETLIST).read_bytes()).hexdigest()
+
+    def hold(self):
+        fcntl.flock(self.lock, fcntl.LOCK_EX)
+
+    def publish(self, **entries):
+        written = self.record.with_suffix(".part")
+        written.write_text(json.dumps({"netlist": self.netlist, **entries}))
+        written.replace(self.record)
+        fcntl.flock(self.lock, fcntl.LOCK_UN)
+
+    def take(self):
+        for _ in range(NOMINAL_TRIES):
+            fcntl.flock(self.lock, fcntl.LOCK_SH)
+            found = json.loads(self.record.read_text()) if self.record.exists() else None
+            fcntl.flock(self.lock, fcntl.LOCK_UN)
+            if found:
+                break
+            time.sleep(NOMINAL_POLL)
+        else:
+            raise SimulationError(f"no nominal run published its state in {self.record.parent}")
+        if "failed" in found:
+            raise SimulationError(f"the nominal run failed: {found['failed']}")
+        if found["netlist"] != self.netlist:
+            raise SimulationError("the nominal run's state is of another netlist")
+        return found["im_model"], np.array(found["state"])
+
+
+def nominal_run(shared):
+    """The model's state, the balance's amplitude and the state settled at the model's amplitude."""
+    shared.hold()
+    try:
+        state, cutoff = model_state()
+        im_model = state.motional_current
+        start = model_preset(state)
+        print(f"model: steady amplitude {im_model * 1e6:.1f} uA, {show(start)}")
+        publish = lambda settled, _: shared.publish(im_model=im_model, state=settled.tolist())
+        im_balance, settled, resistance = balance_amplitude(im_model, start, cutoff, publish)
+    except (SimulationError, model.ModelError) as error:
+        if not shared.record.exists():
+            shared.publish(failed=str(error))
+        raise
+    figures = {
+        "balance_model_im_ohm": resistance,
+        "model_im_ua": im_model * 1e6,
+        "balance_im_ua": im_balance * 1e6,
+        "model_im_error_pct": 100 * (im_model / im_balance - 1),
+    }
+    return im_model, settled, figures
+
+
 def main():
     fixture.check_environment("osc")
-    state, cutoff = model_state()
-    im_model = state.motional_current
-    start = model_preset(state)
-    print(f"model: steady amplitude {im_model * 1e6:.1f} uA, {show(start)}")
+    shared = NominalState()
 
-    # A mismatch sample solves only the state at the model's amplitude, from its own devices,
-    # and runs no amplitude search; the nominal run's search is the one that the rows judge.
-    figures = {}
+    # A mismatch sample runs only the seeded transient, from the nominal run's state at the model's
+    # amplitude; the nominal run's search is the one that the rows judge.
     if SAMPLE:
-        settled, resistance = StateSolver(cutoff).settle(im_model, start)
-        figures["balance_model_im_ohm"] = resistance
+        im_model, settled = shared.take()
+        figures = {}
     else:
-        im_balance, settled, resistance = balance_amplitude(im_model, start, cutoff)
-        figures["balance_model_im_ohm"] = resistance
-        figures["model_im_ua"] = im_model * 1e6
-        figures["balance_im_ua"] = im_balance * 1e6
-        figures["model_im_error_pct"] = 100 * (im_model / im_balance - 1)
+        im_model, settled, figures = nominal_run(shared)
     print(f"seeded run from the state settled at {im_model * 1e6:.1f} uA: {show(settled)}")
 
     figures |= seeded_run(im_model, settled)
