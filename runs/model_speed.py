@@ -33,6 +33,10 @@ folder.mkdir(parents=True, exist_ok=True)
     f".include {models}/sg13g2_bondpad.lib\n.option seed=1\n.temp {temp}\n"
     f".param vdd={vdd}\n.param vhost={2 * vdd}\n.param trim={code}\n")
 shutil.copy(cells, folder / "cells.spice")
+osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
+(folder / ".spiceinit").write_text(
+    "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+    + "".join(f"osdi {osdi}/{name}.osdi\n" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")))
 os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                   SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
                   SIGNOFF_TRIM=str(code))
