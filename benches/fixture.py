@@ -336,7 +336,12 @@ class Filter:
 
 def detector_static(name="alc_detector"):
     """Net current into DET with G and DET held, from a DC sweep of both; G's resting level and
-    its coupling to XP at FREQ, from an operating point and an .ac run with XI driven."""
+    its coupling to XP at FREQ, from an operating point and an .ac run with XI driven.
+
+    The describing function reads this table only at G's resting level, so G is swept over
+    the grid's one cell that holds it, which keeps the reading of the whole grid's sweep
+    and saves most of its points.
+    """
     det, g, rep = probe("alc", "det"), probe("alc", "g"), probe("alc", "rep")
     ports = "Cport_xi PXI port_xi 1\nVport_xi port_xi 0 dc 0 ac 1\nVhold PXO 0 0\n"
     simulate(f"{name}_coupling", fixture(ports, board=False),
@@ -347,12 +352,17 @@ def detector_static(name="alc_detector"):
     ac = read_plot(f"{name}_ac.raw", "frequency")
     coupling = abs(complex(ac.voltage(g)[0]) / complex(ac.voltage("xdut.xp")[0]))
 
-    body = fixture(f"Vdet {det} 0 0\nVg {g} 0 0.3", board=False)
     (g_start, g_stop, g_step), (det_start, det_stop, det_step) = DETECTOR_G, DETECTOR_DET
+    cells = round((g_stop - g_start) / g_step)
+    if not g_start <= rest <= g_stop:
+        raise SimulationError(f"{name}: G rests at {rest:.4g} V, outside {g_start} to {g_stop} V")
+    cell = min(int((rest - g_start) / g_step), cells - 1)
+    g_low, g_high = g_start + cell * g_step, g_start + (cell + 1) * g_step
+    body = fixture(f"Vdet {det} 0 0\nVg {g} 0 {g_low:.6g}", board=False)
     # the node shunt lets the sweep's first point converge at ss_cold on the extracted core
-    simulate(name, body, f"option sparse rshunt=1e15\ndc Vg {g_start} {g_stop} {g_step} Vdet {det_start} {det_stop} {det_step}\n"
+    simulate(name, body, f"option sparse rshunt=1e15\ndc Vg {g_low:.6g} {g_high:.6g} {g_step} Vdet {det_start} {det_stop} {det_step}\n"
                          f"write {name}.raw v({g}) v({det}) i(vdet)")
-    g_grid = np.linspace(g_start, g_stop, round((g_stop - g_start) / g_step) + 1)
+    g_grid = np.array([g_low, g_high])
     det_grid = np.linspace(det_start, det_stop, round((det_stop - det_start) / det_step) + 1)
     plot = read_plot(f"{name}.raw", "sweep")
     if plot.points != len(g_grid) * len(det_grid):
@@ -367,8 +377,9 @@ def detector_static(name="alc_detector"):
 
 SWEPT_DEPTH = tuple(round(0.05 * step, 2) for step in range(1, 11))
 SWEPT_DET = (0.1, 0.2, 0.3)
-SWEPT_DWELL = 5
-SWEPT_AVERAGED = 2
+SWEPT_DWELL = 2
+SWEPT_LEVEL_DWELL = 3
+SWEPT_AVERAGED = 1
 SWEPT_STEPS = 40
 SWEPT_EDGE = 1e-9
 
@@ -381,39 +392,45 @@ def detector(name="alc_swept"):
     the core's own, and the table's input is XP's swing, which the large-signal runs give; driven
     at XI's pad, MN1's pass ratio would be counted again. XO is held at its operating point
     by 1 nF, fifty times its board load. The depth and DET step together as staircases, at
-    the sine's zero crossings, and the current is averaged over the last cycles of each step,
+    the sine's zero crossings, and the current is averaged over the last cycle of each step,
     once G's coupling has settled. Depth runs up at one DET level and down at the next, so each
     step is one depth apart.
+    The current settles within a cycle of a depth step, and within two of a DET step, which
+    charges DET's capacitance from the source. A cycle's mean then sits within 0.6% of the
+    table's span of the mean over a step's fourth and fifth cycles (tt, code 0, extracted), no
+    further than two cycles differ by Gear's own noise, so each step dwells two cycles and
+    the first at each DET level three.
     At ss_cold a 1 F hold on XO and the trapezoidal method both stopped the run on XO's ESD
     diode in its first nanosecond, hence the smaller hold, Gear's method and the node shunt.
     """
     static = detector_static()
     det_node, period = probe("alc", "det"), 1 / FREQ
-    dwell = SWEPT_DWELL * period
     plan = []
     for index, level in enumerate(SWEPT_DET):
         depths = SWEPT_DEPTH if index % 2 == 0 else SWEPT_DEPTH[::-1]
-        plan += [(level, depth) for depth in depths]
+        plan += [(level, depth, SWEPT_LEVEL_DWELL if step == 0 else SWEPT_DWELL) for step, depth in enumerate(depths)]
+    ends = period * np.cumsum([cycles for _, _, cycles in plan])
 
     def staircase(values):
         points = []
         for index, value in enumerate(values):
-            points += [(index * dwell + (SWEPT_EDGE if index else 0), value), ((index + 1) * dwell, value)]
+            start = ends[index - 1] + SWEPT_EDGE if index else 0
+            points += [(start, value), (ends[index], value)]
         return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
 
-    arm = (f"Vdepth depth 0 pwl({staircase([depth for _, depth in plan])})\n"
+    arm = (f"Vdepth depth 0 pwl({staircase([depth for _, depth, _ in plan])})\n"
            f"Bdrive drive 0 V = v(depth) * sin({2 * math.pi * FREQ:.10g} * time)\n"
            f"Cdrive xdut.xp drive 1\nCxo PXO 0 1n\n"
-           f"Vdet {det_node} 0 pwl({staircase([level for level, _ in plan])})")
+           f"Vdet {det_node} 0 pwl({staircase([level for level, _, _ in plan])})")
     step = period / SWEPT_STEPS
     simulate(name, fixture(arm, board=False),
-             f"option method=gear reltol=1e-4 rshunt=1e15\ntran {step:.4g} {len(plan) * dwell:.6g} 0 {step:.4g}\n"
+             f"option method=gear reltol=1e-4 rshunt=1e15\ntran {step:.4g} {ends[-1]:.6g} 0 {step:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt i(vdet) v(xdut.xp)")
     data = read_columns(RUN_DIR / f"{name}.txt")
     time = data["time"]
     swept = np.empty((len(SWEPT_DEPTH), len(SWEPT_DET)))
-    for index, (level, depth) in enumerate(plan):
-        end = (index + 1) * dwell
+    for index, (level, depth, _) in enumerate(plan):
+        end = ends[index]
         start = end - SWEPT_AVERAGED * period
         inside = (time > start) & (time <= end + 1e-13)
         if np.count_nonzero(inside) < SWEPT_AVERAGED * SWEPT_STEPS // 2 or time[inside][-1] < end - 1e-12:

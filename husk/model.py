@@ -403,9 +403,38 @@ class LargeSignal:
     xo: np.ndarray
 
 
-def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, measured=4, steps=128, newton=30,
-                     settle_mean=False, rounds=8, round_cycles=6):
-    """Large-signal negative resistance at each motional current amplitude, in one vector run.
+class _PinLoads:
+    """The pin loads of several operating points, each read over its own block of columns."""
+
+    def __init__(self, loads, width):
+        self.loads, self.width = loads, width
+        self.voltage = loads[0].voltage
+        self.shared = all(np.array_equal(load.voltage, self.voltage) for load in loads)
+        if self.shared:
+            self.current = np.array([load.current for load in loads])
+
+    def __call__(self, voltage):
+        blocks = voltage.reshape(-1, len(self.loads), self.width)
+        if not self.shared:
+            return np.stack([load(blocks[:, index]) for index, load in enumerate(self.loads)], axis=1).reshape(voltage.shape)
+        if np.min(voltage) < self.voltage[0] or np.max(voltage) > self.voltage[-1]:
+            raise ModelError("voltage outside the pin load table")
+        index = np.clip(np.searchsorted(self.voltage, blocks, side="right") - 1, 0, len(self.voltage) - 2)
+        share = (blocks - self.voltage[index]) / (self.voltage[index + 1] - self.voltage[index])
+        rows = np.arange(len(self.loads))[None, :, None]
+        current = (1 - share) * self.current[rows, index] + share * self.current[rows, index + 1]
+        return current.reshape(voltage.shape)
+
+
+def large_signal_run(network, amplifier, pass_ratio, freq, currents, **options):
+    """Large-signal negative resistance at each motional current amplitude, in one vector run (see large_signal_runs)."""
+    return large_signal_runs(network, [amplifier], pass_ratio, freq, currents, **options)[0]
+
+
+def large_signal_runs(network, amplifiers, pass_ratio, freq, currents, cycles=12, measured=4, steps=128, newton=30,
+                      settle_mean=False, rounds=8, round_cycles=6):
+    """Large-signal runs at several operating points of one gain pair, side by side in one vector
+    run with a column for each operating point and motional current; one LargeSignal each.
 
     Trapezoidal steps over the charge balance of XI, XO and the rail, each step solved by
     Newton's method. The pair's gm and gds come from its tables alone. The .ac network's are
@@ -418,64 +447,80 @@ def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, 
     each round of a few cycles reads the last cycle's mean current through RF and XI's loads,
     which rises with XI's mean, and a RisingRoot brackets and narrows the level where it is zero.
     """
-    currents = np.asarray(currents, dtype=float)
+    nmos, pmos = amplifiers[0].nmos, amplifiers[0].pmos
+    if any(amplifier.nmos is not nmos or amplifier.pmos is not pmos for amplifier in amplifiers):
+        raise ModelError("the operating points of one large-signal run must share the pair's tables")
+    width = len(currents)
+    column = lambda name: np.repeat([float(getattr(amplifier, name)) for amplifier in amplifiers], width)
+    xp_dc, xo_dc, rail_dc = column("xp_dc"), column("xo_dc"), column("rail_dc")
+    bias, conductance = column("bias_current"), column("feedback_conductance")
+    xi_load = _PinLoads([amplifier.xi_load for amplifier in amplifiers], width)
+    xo_load = _PinLoads([amplifier.xo_load for amplifier in amplifiers], width)
+    motional = np.tile(np.asarray(currents, dtype=float), len(amplifiers))
+    count = len(motional)
     c1, c2, c3 = network.c1, network.c2, network.c3
     k = float(np.real(pass_ratio))
-    bias, rail_c = amplifier.bias_current, amplifier.rail_capacitance
     omega, h = 2 * math.pi * freq, 1 / (freq * steps)
-    capacitance = np.array([[c1 + c3, -c3, 0], [-c3, c2 + c3, 0], [0, 0, rail_c]])
-    conductance = amplifier.feedback_conductance
-    if settle_mean and conductance <= 0:
+    capacitance = np.zeros((count, 3, 3))
+    capacitance[:, :2, :2] = [[c1 + c3, -c3], [-c3, c2 + c3]]
+    capacitance[:, 2, 2] = column("rail_capacitance")
+    if settle_mean and np.any(conductance <= 0):
         raise ModelError("XI's mean cannot settle without RF's conductance")
 
+    # the operating point for one block of columns, and for the four that a Newton step reads
+    operating = {blocks: [np.tile(values, blocks) for values in (xp_dc, xo_dc, rail_dc, conductance, bias)]
+                 for blocks in (1, 4)}
+
     def flows(state):
-        """Current leaving XI, XO and the rail through the devices, for swings in state (3, N).
+        """Current leaving XI, XO and the rail through the devices, for swings in state (3, N)
+        or for four such blocks side by side.
 
         XI's operating point is XP's, since MN1 carries no DC current.
         """
+        xp_level, xo_level, rail_level, feedback_conductance, bias_current = operating[state.shape[1] // count]
         xi, xo, rail = state
-        xp = amplifier.xp_dc + k * xi
-        vi = amplifier.xp_dc + xi
-        vo = amplifier.xo_dc + xo
-        vr = amplifier.rail_dc + rail
-        pmos = amplifier.pmos(vr - xp, vr - vo)
-        feedback = conductance * (xi - xo)
-        return np.array([amplifier.xi_load(vi) + feedback,
-                         amplifier.nmos(xp, vo) - pmos + amplifier.xo_load(vo) - feedback, pmos - bias])
+        xp = xp_level + k * xi
+        vi = xp_level + xi
+        vo = xo_level + xo
+        vr = rail_level + rail
+        drain = pmos(vr - xp, vr - vo)
+        feedback = feedback_conductance * (xi - xo)
+        return np.array([xi_load(vi) + feedback,
+                         nmos(xp, vo) - drain + xo_load(vo) - feedback, drain - bias_current])
 
     # the first round is twice as long, since it also carries the start from rest
     round_ends = round_cycles * (2 + np.arange(rounds)) if settle_mean else np.array([], dtype=int)
     settling = int(round_ends[-1]) if settle_mean else 0
     total = settling + cycles
-    state = np.zeros((3, len(currents)))
+    state = np.zeros((3, count))
     before = flows(state)
-    energy = np.zeros_like(currents)
-    power_before = np.zeros_like(currents)
-    dc_flow = np.zeros_like(currents)
+    energy = np.zeros(count)
+    power_before = np.zeros(count)
+    dc_flow = np.zeros(count)
     # steps of at most 100 mV while bracketing, since the first one from a slope bound can
     # overshoot by the pair's gain and take XI's tops past the pin loads' table; a mean current
     # that RF would carry with 0.2 mV across it counts as settled
-    root = (RisingRoot(np.zeros_like(currents), 1 / conductance, largest_step=0.1, tolerance=conductance * 2e-4)
+    root = (RisingRoot(np.zeros(count), 1 / conductance, largest_step=0.1, tolerance=conductance * 2e-4)
             if settle_mean else None)
-    applied = np.zeros_like(currents)
+    applied = np.zeros(count)
     last_cycle = []
     delta = 1e-6
-    tolerance = 1e-8 * currents * h
+    tolerance = 1e-8 * motional * h
+    probes = np.kron(np.eye(3), np.ones(count)) * delta
     for index in range(total * steps):
         # charge the arm takes out of XI and puts into XO over this step
-        charge = currents * (math.sin(omega * h * (index + 1)) - math.sin(omega * h * index)) / omega
-        arm = np.array([-charge, charge, np.zeros_like(charge)])
+        charge = motional * (math.sin(omega * h * (index + 1)) - math.sin(omega * h * index)) / omega
+        arm = np.array([-charge, charge, np.zeros(count)])
         trial = state.copy()
         for _ in range(newton):
-            now = flows(trial)
-            residual = capacitance @ (trial - state) - arm + h / 2 * (before + now)
+            # the flows at the trial and at a probe along each unknown, in one call
+            probed = flows(np.concatenate([trial, np.tile(trial, 3) + probes], axis=1))
+            now = probed[:, :count]
+            residual = np.einsum("nij,jn->in", capacitance, trial - state) - arm + h / 2 * (before + now)
             if np.all(np.max(np.abs(residual), axis=0) < tolerance):
                 break
-            jacobian = np.empty((len(currents), 3, 3))
-            for column in range(3):
-                probe = trial.copy()
-                probe[column] += delta
-                jacobian[:, :, column] = (capacitance[:, column][:, None] + h / 2 * (flows(probe) - now) / delta).T
+            slopes = (probed[:, count:].reshape(3, 3, count) - now[:, None, :]) / delta
+            jacobian = capacitance + h / 2 * slopes.transpose(2, 0, 1)
             step = np.linalg.solve(jacobian, residual.T[:, :, None])[:, :, 0].T
             step = np.clip(step, -0.02, 0.02)
             trial = trial - step
@@ -484,7 +529,7 @@ def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, 
             if np.max(np.abs(step)) < 1e-9:
                 break
         else:
-            worst = np.max(np.max(np.abs(residual), axis=0) / (currents * h))
+            worst = np.max(np.max(np.abs(residual), axis=0) / (motional * h))
             raise ModelError(f"a step of the large-signal run did not converge, residual {worst:.3g} of a step's charge")
         state = trial
         before = flows(state)
@@ -499,9 +544,9 @@ def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, 
                 state[0] += shift - applied
                 applied = shift
                 before = flows(state)
-                dc_flow = np.zeros_like(currents)
+                dc_flow = np.zeros(count)
 
-        power = (state[0] - state[1]) * currents * math.cos(omega * h * (index + 1))
+        power = (state[0] - state[1]) * motional * math.cos(omega * h * (index + 1))
         if index >= (total - measured) * steps:
             energy += h / 2 * (power + power_before)
         if index >= (total - 1) * steps:
@@ -511,9 +556,14 @@ def large_signal_run(network, amplifier, pass_ratio, freq, currents, cycles=12, 
         raise ModelError(f"no level of XI's mean within {1e3 * np.max(np.abs(root.x)):.3g} mV of the operating point "
                          f"carries zero mean current through RF and XI's loads")
     swing = np.array(last_cycle)
-    return LargeSignal(currents=currents, resistance=2 * energy / (measured * steps * h) / currents ** 2,
-                       xi=amplifier.xp_dc + swing[:, 0], xp=amplifier.xp_dc + k * swing[:, 0],
-                       xo=amplifier.xo_dc + swing[:, 1])
+    resistance = 2 * energy / (measured * steps * h) / motional ** 2
+    runs = []
+    for number, amplifier in enumerate(amplifiers):
+        block = slice(number * width, (number + 1) * width)
+        runs.append(LargeSignal(currents=np.asarray(currents, dtype=float), resistance=resistance[block],
+                                xi=amplifier.xp_dc + swing[:, 0, block], xp=amplifier.xp_dc + k * swing[:, 0, block],
+                                xo=amplifier.xo_dc + swing[:, 1, block]))
+    return runs
 
 
 def resistance_curve(network, amplifier, pass_ratio, freq, currents, **options):
@@ -740,8 +790,7 @@ class RegulatedCurves:
 
 def regulated_curves(network, amplifiers, pass_ratio, freq, currents, detector, settle_mean=True):
     """Large-signal runs at each amplifier operating point, amplifiers by rising current."""
-    columns = [large_signal_run(network, amplifier, pass_ratio, freq, currents, settle_mean=settle_mean)
-               for amplifier in amplifiers]
+    columns = large_signal_runs(network, amplifiers, pass_ratio, freq, currents, settle_mean=settle_mean)
     stack = lambda values: np.stack(values, axis=1)
     return RegulatedCurves(
         currents=np.asarray(currents, dtype=float),

@@ -463,3 +463,56 @@ def test_rising_root_steps_no_further_than_asked():
     root = model.RisingRoot(np.zeros(1), 1.0, largest_step=0.05)
     assert root.update(np.array([-3.0])) == pytest.approx([0.05])
     assert root.update(np.array([-2.0])) == pytest.approx([0.10])
+
+
+def square_law_tables():
+    """A pair that compresses: square law above 0.3 V of gate, 5% a volt of drain slope."""
+    grid = np.arange(-2.0, 3.0 + 1e-9, 0.025)
+    gate, drain = np.meshgrid(grid, grid, indexing="ij")
+    current = 200e-6 * np.maximum(gate - 0.3, 0) ** 2 * (1 + 0.05 * drain) + 1e-12
+    return model.DeviceTable(grid, grid, current), model.DeviceTable(grid, grid, 2 * current)
+
+
+def test_large_signal_runs_side_by_side_match_runs_one_at_a_time():
+    nmos, pmos = square_law_tables()
+    diode = model.PinLoad(np.linspace(-3, 3, 61), 1e-9 * np.expm1(np.linspace(-3, 3, 61) / 0.4))
+    amplifiers = []
+    for xp, xo in ((0.45, 0.4), (0.5, 0.55)):
+        rail = model.balanced_rail(nmos, pmos, xp, xo, 1.2)
+        amplifiers.append(model.Amplifier(nmos=nmos, pmos=pmos, xp_dc=xp, xo_dc=xo, rail_dc=rail,
+                                          rail_capacitance=5e-12, xi_load=diode.zeroed_at(xp),
+                                          xo_load=diode.zeroed_at(xo), feedback_conductance=2e-6))
+    options = dict(cycles=4, measured=2, steps=64, settle_mean=True, rounds=3, round_cycles=2)
+    currents = [20e-6, 150e-6]
+    together = model.large_signal_runs(network(gm=100e-6), amplifiers, 1.0, FREQ, currents, **options)
+    for amplifier, joint in zip(amplifiers, together):
+        alone = model.large_signal_run(network(gm=100e-6), amplifier, 1.0, FREQ, currents, **options)
+        assert joint.resistance == pytest.approx(alone.resistance, rel=1e-6)
+        assert joint.xo == pytest.approx(alone.xo, abs=1e-7)
+        assert joint.xi == pytest.approx(alone.xi, abs=1e-7)
+    # the large swing compresses the pair
+    assert together[0].resistance[1] < 0.8 * together[0].resistance[0]
+
+
+@pytest.mark.parametrize("shared", [True, False])
+def test_pin_loads_read_side_by_side_match_each_load(shared):
+    voltage = np.linspace(-1.0, 2.0, 31)
+    other = voltage if shared else np.linspace(-1.5, 2.5, 17)
+    loads = [model.PinLoad(voltage, np.sin(3 * voltage)), model.PinLoad(other, other ** 3)]
+    levels = np.array([[-0.93, 0.0, 0.51], [1.27, -0.2, 1.99], [0.1, 0.2, 0.3], [1.0, 1.5, -1.0]]).ravel()
+    read = model._PinLoads(loads, 3)(levels)
+    blocks = levels.reshape(-1, 2, 3)
+    direct = np.stack([loads[0](blocks[:, 0]), loads[1](blocks[:, 1])], axis=1).ravel()
+    assert read == pytest.approx(direct, abs=1e-12)
+    with pytest.raises(model.ModelError):
+        model._PinLoads(loads, 3)(levels + 5)
+
+
+def test_large_signal_runs_need_one_pair():
+    nmos, pmos = square_law_tables()
+    other, _ = square_law_tables()
+    amplifiers = [model.Amplifier(nmos=table, pmos=pmos, xp_dc=0.45, xo_dc=0.4,
+                                  rail_dc=model.balanced_rail(table, pmos, 0.45, 0.4, 1.2), rail_capacitance=5e-12)
+                  for table in (nmos, other)]
+    with pytest.raises(model.ModelError):
+        model.large_signal_runs(network(gm=100e-6), amplifiers, 1.0, FREQ, [20e-6])
