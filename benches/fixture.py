@@ -339,8 +339,9 @@ def detector_static(name="alc_detector"):
     its coupling to XP at FREQ, from an operating point and an .ac run with XI driven.
 
     The describing function reads this table only at G's resting level, so G is swept over
-    the grid's one cell that holds it, which keeps the reading of the whole grid's sweep
-    and saves most of its points.
+    the grid's one cell that holds it, which keeps the reading of the whole grid's sweep.
+    ngspice solves each step of the outer sweep from scratch, by gmin stepping at about 1 s a
+    step on the extracted core, so DET is swept inside G.
     """
     det, g, rep = probe("alc", "det"), probe("alc", "g"), probe("alc", "rep")
     ports = "Cport_xi PXI port_xi 1\nVport_xi port_xi 0 dc 0 ac 1\nVhold PXO 0 0\n"
@@ -360,19 +361,19 @@ def detector_static(name="alc_detector"):
     g_low, g_high = g_start + cell * g_step, g_start + (cell + 1) * g_step
     body = fixture(f"Vdet {det} 0 0\nVg {g} 0 {g_low:.6g}", board=False)
     # the node shunt lets the sweep's first point converge at ss_cold on the extracted core
-    simulate(name, body, f"option sparse rshunt=1e15\ndc Vg {g_low:.6g} {g_high:.6g} {g_step} Vdet {det_start} {det_stop} {det_step}\n"
+    simulate(name, body, f"option sparse rshunt=1e15\ndc Vdet {det_start} {det_stop} {det_step} Vg {g_low:.6g} {g_high:.6g} {g_step}\n"
                          f"write {name}.raw v({g}) v({det}) i(vdet)")
     g_grid = np.array([g_low, g_high])
     det_grid = np.linspace(det_start, det_stop, round((det_stop - det_start) / det_step) + 1)
     plot = read_plot(f"{name}.raw", "sweep")
     if plot.points != len(g_grid) * len(det_grid):
         raise SimulationError(f"{name}: {plot.points} points, expected {len(g_grid) * len(det_grid)}")
-    shape = (len(det_grid), len(g_grid))
+    shape = (len(g_grid), len(det_grid))
     held_g = np.real(plot.voltage(g)).reshape(shape)
-    if not (np.allclose(held_g[0], g_grid, atol=1e-6) and np.allclose(np.real(plot.voltage(det)).reshape(shape)[:, 0], det_grid, atol=1e-6)):
+    if not (np.allclose(held_g[:, 0], g_grid, atol=1e-6) and np.allclose(np.real(plot.voltage(det)).reshape(shape)[0], det_grid, atol=1e-6)):
         raise SimulationError(f"{name}: sweep grid is not the one asked for")
     # the source's current flows into its + node, which is DET, so i(vdet) is what the circuit puts into DET
-    return model.Detector(g_grid, det_grid, np.real(plot.vector("i(vdet)")).reshape(shape).T, rest, coupling)
+    return model.Detector(g_grid, det_grid, np.real(plot.vector("i(vdet)")).reshape(shape), rest, coupling)
 
 
 SWEPT_DEPTH = tuple(round(0.05 * step, 2) for step in range(1, 11))
