@@ -124,7 +124,7 @@ def regulated(parameters, tables, loads, detector, held, filters):
     # below the curves' least amplifier current the regulator has cut the DAC off
     floor = curves.amplifier_currents[0]
     resistance = lambda im, current: curves.resistance_at(im, max(current, floor))
-    net = lambda im, current, det: float(curves.detector_at(im, max(current, floor), det))
+    net = lambda im, current, det: curves.detector_at(im, max(current, floor), det)
     held_current = lambda det: held.at(det, "amplifier_current")
     quasi_static = lambda im: model.regulated_resistance(curves, held, im)[0]
     estimate = model.start_up_time(quasi_static, state.motional_current, CRYSTAL, TEMP)

@@ -956,7 +956,8 @@ def regulated_envelope(resistance, detector, held_current, det_capacitance, pamp
     """The three equations above stepped in time: ln Im by Euler, DET and the amplifier
     current by exponential steps, so that a step much longer than the filters stays stable.
 
-    resistance(im, current), detector(im, current, det) and held_current(det) are callables.
+    resistance(im, current), detector(im, current, det) and held_current(det) are callables;
+    detector takes an array of DET levels, so that DET's conductance comes from the same call.
     """
     h = horizon / steps
     decay = math.exp(-h / pamp_time)
@@ -964,8 +965,8 @@ def regulated_envelope(resistance, detector, held_current, det_capacitance, pamp
     time, record = np.arange(1, steps + 1) * h, np.empty((steps, 3))
     for index in range(steps):
         im *= math.exp(h * (resistance(im, current) - crystal.rm) / (2 * crystal.lm))
-        net = detector(im, current, det)
-        conductance = -(detector(im, current, det + 1e-4) - detector(im, current, det - 1e-4)) / 2e-4
+        net, above, below = detector(im, current, det + np.array([0.0, 1e-4, -1e-4]))
+        conductance = -(above - below) / 2e-4
         if conductance > 0:
             det += net / conductance * -math.expm1(-h * conductance / det_capacitance)
         else:
