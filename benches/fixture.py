@@ -376,10 +376,10 @@ def detector_static(name="alc_detector"):
     return model.Detector(g_grid, det_grid, np.real(plot.vector("i(vdet)")).reshape(shape), rest, coupling)
 
 
-SWEPT_DEPTH = tuple(round(0.05 * step, 2) for step in range(1, 11))
+SWEPT_DEPTH = (0.1, 0.2, 0.3, 0.4, 0.5)
 SWEPT_DET = (0.1, 0.2, 0.3)
-SWEPT_DWELL = 2
-SWEPT_LEVEL_DWELL = 3
+SWEPT_DWELL = 4
+SWEPT_LEVEL_DWELL = 5
 SWEPT_AVERAGED = 1
 SWEPT_STEPS = 40
 SWEPT_EDGE = 1e-9
@@ -396,11 +396,11 @@ def detector(name="alc_swept"):
     the sine's zero crossings, and the current is averaged over the last cycle of each step,
     once G's coupling has settled. Depth runs up at one DET level and down at the next, so each
     step is one depth apart.
-    The current settles within a cycle of a depth step, and within two of a DET step, which
-    charges DET's capacitance from the source. A cycle's mean then sits within 0.6% of the
-    table's span of the mean over a step's fourth and fifth cycles (tt, code 0, extracted), no
-    further than two cycles differ by Gear's own noise, so each step dwells two cycles and
-    the first at each DET level three.
+    G's coupling settles slowly after a depth step, and a step's second cycle still read the
+    amplitude 0.1 to 0.2% high, the third 0.05% (tt, codes 0 and 4, extracted), so each
+    step dwells four cycles and the first at each DET level, which also charges DET's
+    capacitance from the source, five. Depths 0.1 V apart move the table by 0.4% of its span
+    against 0.05 V apart, and the amplitude by under 0.1%.
     At ss_cold a 1 F hold on XO and the trapezoidal method both stopped the run on XO's ESD
     diode in its first nanosecond, hence the smaller hold, Gear's method and the node shunt.
     """
