@@ -376,9 +376,9 @@ def detector_static(name="alc_detector"):
     return model.Detector(g_grid, det_grid, np.real(plot.vector("i(vdet)")).reshape(shape), rest, coupling)
 
 
-SWEPT_DEPTH = (0.1, 0.2, 0.3, 0.4, 0.5)
+SWEPT_DEPTH = (0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5)
 SWEPT_DET = (0.1, 0.2, 0.3)
-SWEPT_DWELL = 4
+SWEPT_DWELL = 3
 SWEPT_LEVEL_DWELL = 5
 SWEPT_AVERAGED = 1
 SWEPT_STEPS = 40
@@ -396,11 +396,14 @@ def detector(name="alc_swept"):
     the sine's zero crossings, and the current is averaged over the last cycle of each step,
     once G's coupling has settled. Depth runs up at one DET level and down at the next, so each
     step is one depth apart.
-    G's coupling settles slowly after a depth step, and a step's second cycle still read the
-    amplitude 0.1 to 0.2% high, the third 0.05% (tt, codes 0 and 4, extracted), so each
-    step dwells four cycles and the first at each DET level, which also charges DET's
-    capacitance from the source, five. Depths 0.1 V apart move the table by 0.4% of its span
-    against 0.05 V apart, and the amplitude by under 0.1%.
+    G's coupling settles slowly after a depth step. Read from a step's second cycle, the table
+    moved the model's amplitude by up to 0.2%, from its third by up to 0.05% (tt, codes 0 and 4,
+    ss_cold and ff_hot, code 0, extracted), so each step dwells three cycles. A step of DET
+    also charges DET's capacitance from the source, which takes three cycles at ss_cold, so
+    the first step at each level dwells five. The regulated swing is 0.26 to 0.31 V deep at
+    every corner, and depths 0.05 V apart around it and 0.1 V apart elsewhere read the same
+    amplitude as ten depths 0.05 V apart, where five depths 0.1 V apart moved it by 1.4% at
+    ss_cold, code 0.
     At ss_cold a 1 F hold on XO and the trapezoidal method both stopped the run on XO's ESD
     diode in its first nanosecond, hence the smaller hold, Gear's method and the node shunt.
     """

@@ -511,3 +511,23 @@ XI out of range while the three in range read 3.6, 2.3 and -18.9 Ohm, so the poi
 settled. Such a point now bounds the search from above with its last in-range resistance,
 since the motional current is plainly above the steady one. The model's own point must still
 settle, because the seeded run starts from its state.
+
+Detector's static sweep no faster over one cell of G
+----------------------------------------------------
+
+The model's DC table of the detector swept G over 61 levels inside DET's 41 and took about
+45 s at tt (extracted). Only G's resting level is ever read, so the sweep was cut to the one
+20 mV cell of G that holds it, but the run still took 35 s. ngspice solves each step of the
+outer sweep afresh, with dynamic gmin stepping at about 1 s a step on the extracted core, and
+DET was the outer sweep. With DET swept inside G's two levels the run takes 4 s and reads
+the same row within 12 fA.
+
+Two-cycle steps in the detector's swept run
+-------------------------------------------
+
+The first cut of the swept run's time dwelt two cycles at each depth and averaged the second,
+since the cycle means of a five-cycle run looked settled after one cycle. The table moved by
+only 0.1% of its span, but the model's amplitude rose by 0.17%, 0.33% and 0.40% at tt, codes
+0, 4 and 7 (extracted). G's coupling settles slowly after a depth step, and the regulated
+amplitude is sensitive to the detector's current near its balance. The steps now dwell four
+cycles at five depths 0.1 V apart, in about as many cycles as before.
