@@ -400,10 +400,10 @@ def detector(name="alc_swept"):
     moved the model's amplitude by up to 0.2%, from its third by up to 0.05% (tt, codes 0 and 4,
     ss_cold and ff_hot, code 0, extracted), so each step dwells three cycles. A step of DET
     also charges DET's capacitance from the source, which takes three cycles at ss_cold, so
-    the first step at each level dwells five. The regulated swing is 0.26 to 0.31 V deep at
-    every corner, and depths 0.05 V apart around it and 0.1 V apart elsewhere read the same
-    amplitude as ten depths 0.05 V apart, where five depths 0.1 V apart moved it by 1.4% at
-    ss_cold, code 0.
+    the first step at each level dwells five. The regulated swing is 0.26 to 0.32 V deep at
+    every corner, and depths 0.05 V apart around it and 0.1 V apart elsewhere read the
+    amplitude of ten depths 0.05 V apart to 0.01%, where five depths 0.1 V apart moved it by
+    1.4% at ss_cold, code 0.
     At ss_cold a 1 F hold on XO and the trapezoidal method both stopped the run on XO's ESD
     diode in its first nanosecond, hence the smaller hold, Gear's method and the node shunt.
     """
