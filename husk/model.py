@@ -416,7 +416,8 @@ class _PinLoads:
     def __call__(self, voltage):
         blocks = voltage.reshape(-1, len(self.loads), self.width)
         if not self.shared:
-            return np.stack([load(blocks[:, index]) for index, load in enumerate(self.loads)], axis=1).reshape(voltage.shape)
+            read = [load(blocks[:, index]) for index, load in enumerate(self.loads)]
+            return np.stack(read, axis=1).reshape(voltage.shape)
         if np.min(voltage) < self.voltage[0] or np.max(voltage) > self.voltage[-1]:
             raise ModelError("voltage outside the pin load table")
         index = np.clip(np.searchsorted(self.voltage, blocks, side="right") - 1, 0, len(self.voltage) - 2)
@@ -427,7 +428,7 @@ class _PinLoads:
 
 
 def large_signal_run(network, amplifier, pass_ratio, freq, currents, **options):
-    """Large-signal negative resistance at each motional current amplitude, in one vector run (see large_signal_runs)."""
+    """Large-signal negative resistance at each motional current amplitude (see large_signal_runs)."""
     return large_signal_runs(network, [amplifier], pass_ratio, freq, currents, **options)[0]
 
 
