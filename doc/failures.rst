@@ -529,5 +529,14 @@ The first cut of the swept run's time dwelt two cycles at each depth and average
 since the cycle means of a five-cycle run looked settled after one cycle. The table moved by
 only 0.1% of its span, but the model's amplitude rose by 0.17%, 0.33% and 0.40% at tt, codes
 0, 4 and 7 (extracted). G's coupling settles slowly after a depth step, and the regulated
-amplitude is sensitive to the detector's current near its balance. The steps now dwell four
-cycles at five depths 0.1 V apart, in about as many cycles as before.
+amplitude is sensitive to the detector's current near its balance. Each step now dwells three
+cycles, and five at a new DET level, whose step charges DET's capacitance.
+
+Five depths in the detector's swept run
+---------------------------------------
+
+To pay for longer steps, the depths were thinned to five, 0.1 V apart. At ss_cold, code 0 the
+model's amplitude then fell by 1.42% (extracted), with the table moved by only 0.5% of its
+span. The regulated swing is 0.26 to 0.32 V deep, and the detector's current bends there, so
+a straight line from 0.2 to 0.3 V misreads it. The depths are now 0.05 V apart from 0.2 to
+0.4 V and 0.1 V apart elsewhere, which reads the amplitude of ten depths to 0.01%.
