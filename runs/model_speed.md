@@ -43,11 +43,11 @@ the count of cycles and a coarser cap saves nothing.
   in place of 150.
 
 The swept run's settings came from the five-cycle runs before the change, read again at other
-windows by a scratch Python script that was not kept. Reading only a step's third cycle moved the amplitude by up to 0.05%, its
-second by up to 0.2% (tt, codes 0 and 4, ss_cold and ff_hot, code 0). After DET's step to 0.3 V
-at ss_cold the current needs three cycles to come within 0.1% of the table's span. Rebuilding
-the table from a subset of the ten depths and running the model on it gave these amplitude
-shifts against all ten:
+windows by a scratch Python script that was not kept. Reading only a step's third cycle moved
+the amplitude by up to 0.05%, its second by up to 0.2% (tt, codes 0 and 4, ss_cold and ff_hot,
+code 0). After DET's step to 0.3 V at ss_cold the current needs three cycles to come within
+0.1% of the table's span. Rebuilding the table from a subset of the ten depths and running the
+model on it gave these amplitude shifts against all ten:
 
 | Depths (V) | Runs | Largest shift |
 |---|---|---|
