@@ -51,8 +51,14 @@ MAX_BALANCE_POINTS = 8
 
 # regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero
 STATE_NAMES = ("xi", "xo", "det", "pamp")
+# The state is read at four cycle boundaries of each balance run, not at its end alone. The
+# regulation loop rings with a period near the run's 5 us (tt, code 4, extracted), so a state on
+# that ringing comes back to itself at cycle 20 while it sits a quarter and a half period off at
+# cycles 5 and 10.
+BOUNDARY_CYCLES = (5, 10, 15, BALANCE_CYCLES)
 SETTLED = 0.002
 MAX_SETTLE_RUNS = 12
+MAX_MEASUREMENTS = 3
 MAX_STATE_STEP = 0.15
 # A balance run whose XI mean moves this far has left the oscillator's range: XI's tops passed
 # VDD and the tolerant input's keeper pumped XI up (ff_hot, code 4, extracted: +0.81 V in one run).
@@ -62,6 +68,8 @@ OUT_OF_RANGE = 0.3
 PRIOR_REMAINING = (0.85, 0.3, 0.1, 0.6)
 PERTURBATION = (0.01, 0.01, 0.01, 0.02)
 PAST_CUTOFF = 0.03
+# singular values of the stacked Jacobian below this share of the largest give no step
+RCOND = 1e-3
 
 
 def whole_cycles(time, value, cycles, period):
@@ -97,7 +105,8 @@ def show(state):
 
 def arm_resistance(im, state, name):
     """Large-signal negative resistance at motional current amplitude im, C0 in place, from a
-    preset state; and the state at the run's end, at the cosine's phase zero."""
+    preset state; and the state at each of BOUNDARY_CYCLES, at the cosine's phase zero, one row
+    a boundary."""
     # a cosine switched on after the operating point: the pads start at their mean, as in the steady state
     arm = (f"Barm PXI PXO I={im:.6g}*cos({2 * math.pi * F_PULLED:.9g}*time)*u(time-1e-12)\n"
            f"Xc0 PXI PXO crystal_static")
@@ -110,8 +119,9 @@ def arm_resistance(im, state, name):
     time = data["time"]
     current = im * np.cos(2 * math.pi * F_PULLED * time)
     power = (data["v(pxi)"] - data["v(pxo)"]) * current
-    end = np.array([np.interp(stop, time, data[node]) for node in state_nodes()])
-    return 2 * whole_cycles(time, power, BALANCE_MEASURE_CYCLES, 1 / F_PULLED) / im ** 2, end
+    ends = np.array([[np.interp(cycle / F_PULLED, time, data[node]) for node in state_nodes()]
+                     for cycle in BOUNDARY_CYCLES])
+    return 2 * whole_cycles(time, power, BALANCE_MEASURE_CYCLES, 1 / F_PULLED) / im ** 2, ends
 
 
 class AboveSteadyAmplitude(SimulationError):
@@ -124,101 +134,122 @@ class AboveSteadyAmplitude(SimulationError):
 
 
 class StateSolver:
-    """Newton steps on the map from a balance run's preset to its end state.
+    """Gauss-Newton steps on a balance run's residual: the state at each of BOUNDARY_CYCLES less
+    the preset, stacked into one vector of four rows a boundary.
 
-    The Jacobian of (end less preset) comes from runs with one state moved, and Broyden's
-    update keeps it from run to run and from one motional current to the next. It is measured
-    again when a Newton step leaves a larger extrapolated error than before, and where the regime
+    The Jacobian of that residual comes from runs with one state moved, and Broyden's update on
+    the stacked form keeps it from run to run and from one motional current to the next. It is
+    measured again when a step comes out longer than the one before, and where the regime
     changes (below). XO's mean integrates the pair's mean current against the DAC's, so a
     millivolt of XI moves it by several millivolts over a run: no diagonal guess works.
 
     Past the DAC's cut-off PAMP only creeps towards VDD on the picoamperes that its diode
     still carries, and no longer moves the amplifier's current. There its preset is held
-    and not judged, and the Newton step is taken in the other three states. Letting it
-    follow its own runs would move the map under the other three from run to run.
+    and not judged, and the step is taken in the other three states. Letting it follow its
+    own runs would move the map under the other three from run to run.
     """
 
     def __init__(self, cutoff):
         self.cutoff = cutoff
-        self.jacobian = np.diag(np.array(PRIOR_REMAINING) - 1)
+        self.jacobian = np.vstack([np.diag(np.array(PRIOR_REMAINING) ** (cycles / BALANCE_CYCLES) - 1)
+                                   for cycles in BOUNDARY_CYCLES])
         self.regime = None
 
     def pinned(self, preset, change):
-        return preset[3] > self.cutoff and change[3] > 0
+        return preset[3] > self.cutoff and change[-1, 3] > 0
 
-    def measure(self, im, preset, change, pinned, count):
-        for index in range(3 if pinned else 4):
+    @staticmethod
+    def judged(pinned):
+        """The free states, and their rows in the stacked residual."""
+        free = [0, 1, 2] if pinned else [0, 1, 2, 3]
+        return free, [boundary * 4 + index for boundary in range(len(BOUNDARY_CYCLES)) for index in free]
+
+    def measure(self, im, preset, residual, pinned, count):
+        for index in self.judged(pinned)[0]:
             moved = preset.copy()
             moved[index] += PERTURBATION[index]
-            _, end = arm_resistance(im, moved, f"balance_{im * 1e6:.1f}u_{count}_{STATE_NAMES[index]}")
-            self.jacobian[:, index] = (end - moved - change) / PERTURBATION[index]
+            _, ends = arm_resistance(im, moved, f"balance_{im * 1e6:.1f}u_{count}_{STATE_NAMES[index]}")
+            self.jacobian[:, index] = ((ends - moved).ravel() - residual) / PERTURBATION[index]
         self.regime = pinned
 
-    def newton(self, change, pinned):
-        """The extrapolated error: the Newton step from the run's preset."""
-        # a state keeps under 95% of its own error over a run, so no step is unbounded
-        diagonal = np.diag_indices(4)
-        self.jacobian[diagonal] = np.minimum(self.jacobian[diagonal], -0.05)
-        if not pinned:
-            return -np.linalg.solve(self.jacobian, change)
-        return np.append(-np.linalg.solve(self.jacobian[:3, :3], change[:3]), 0.0)
+    def step(self, residual, pinned):
+        """The least-squares step from the run's preset, zero in PAMP where it is held."""
+        free, rows = self.judged(pinned)
+        solution = np.linalg.lstsq(self.jacobian[np.ix_(rows, free)], -residual[rows], rcond=RCOND)[0]
+        step = np.zeros(4)
+        step[free] = solution
+        return step
 
     def update(self, moved, changed, pinned):
         """Broyden's update from two runs at the same motional current."""
-        free = slice(0, 3 if pinned else 4)
-        moved, changed = moved[free], changed[free]
+        free, rows = self.judged(pinned)
+        moved, changed = moved[free], changed[rows]
         if np.dot(moved, moved) > 0:
-            block = self.jacobian[free, free]
-            self.jacobian[free, free] = block + np.outer(changed - block @ moved, moved) / np.dot(moved, moved)
+            block = self.jacobian[np.ix_(rows, free)]
+            self.jacobian[np.ix_(rows, free)] = block + np.outer(changed - block @ moved, moved) / np.dot(moved, moved)
 
     def settle(self, im, preset):
         """The regulated state at motional current im, and the negative resistance there.
 
-        The state counts as settled when the extrapolated error is under SETTLED in every
-        state that is judged; the resistance is that run's.
+        The state counts as settled when the Gauss-Newton step and the measured residual at
+        every boundary are both under SETTLED in every state that is judged; the resistance is
+        that run's. The residual alone would pass XI, whose 48 us settling leaves a tenth of
+        its error over a run, and the step alone would pass a state whose boundaries disagree
+        with each other in a way no preset can remove.
         """
-        last, tried, accepted, out_of_range = None, [], [], 0
+        last, tried, accepted, out_of_range, measured = None, [], [], 0, 0
         for count in range(MAX_SETTLE_RUNS):
-            resistance, end = arm_resistance(im, preset, f"balance_{im * 1e6:.1f}u_{count}")
+            resistance, ends = arm_resistance(im, preset, f"balance_{im * 1e6:.1f}u_{count}")
             tried.append(resistance)
-            change = end - preset
+            change = ends - preset
+            xi_moved = change[np.argmax(np.abs(change[:, 0])), 0]
 
             # Such a run says nothing of the map near the regulated state, so it updates no
             # Jacobian. The next preset goes halfway back to the last run that stayed in range,
             # or, before any did, one bounded step the way XI moved.
-            if abs(change[0]) > OUT_OF_RANGE:
+            if abs(xi_moved) > OUT_OF_RANGE:
                 out_of_range += 1
                 print(f"balance: im {im * 1e6:.1f} uA, run {count}: from {show(preset)}; XI's mean moved "
-                      f"{change[0] * 1e3:+.1f} mV, out of the oscillator's range; run not used")
+                      f"{xi_moved * 1e3:+.1f} mV, out of the oscillator's range; run not used")
                 if last is None:
                     preset = preset.copy()
-                    preset[0] = min(max(preset[0] + math.copysign(MAX_STATE_STEP, change[0]), 0.0), VDD)
+                    preset[0] = min(max(preset[0] + math.copysign(MAX_STATE_STEP, xi_moved), 0.0), VDD)
                 else:
                     preset = (last[0] + preset) / 2
                 continue
             accepted.append(resistance)
             pinned = self.pinned(preset, change)
+            residual = change.ravel()
             if self.regime is not pinned:
-                self.measure(im, preset, change, pinned, count)
-                error = self.newton(change, pinned)
+                self.measure(im, preset, residual, pinned, count)
+                measured += 1
+                step = self.step(residual, pinned)
             else:
                 if last is not None:
-                    self.update(preset - last[0], change - last[1], pinned)
-                error = self.newton(change, pinned)
-                if last is not None and np.max(np.abs(error)) > np.max(np.abs(last[2])):
-                    self.measure(im, preset, change, pinned, count)
-                    error = self.newton(change, pinned)
+                    self.update(preset - last[0], residual - last[1], pinned)
+                step = self.step(residual, pinned)
+                if (last is not None and measured < MAX_MEASUREMENTS
+                        and np.max(np.abs(step)) > np.max(np.abs(last[2]))):
+                    self.measure(im, preset, residual, pinned, count)
+                    measured += 1
+                    step = self.step(residual, pinned)
+            free = self.judged(pinned)[0]
+            worst = change[np.argmax(np.abs(change), axis=0), range(4)]
             print(f"balance: im {im * 1e6:.1f} uA, run {count}: from {show(preset)}; "
-                  f"negative resistance {resistance:.1f} ohm; change "
-                  + " ".join(f"{value * 1e3:+.1f}" for value in change) + " mV; extrapolated error "
-                  + " ".join(f"{value * 1e3:+.1f}" for value in error) + " mV"
+                  f"negative resistance {resistance:.1f} ohm; largest residual "
+                  + " ".join(f"{value * 1e3:+.1f}" for value in worst) + " mV at cycles "
+                  + " ".join(str(BOUNDARY_CYCLES[row]) for row in np.argmax(np.abs(change), axis=0))
+                  + "; step " + " ".join(f"{value * 1e3:+.1f}" for value in step) + " mV"
                   + ("; PAMP past the DAC's cut-off" if pinned else ""))
-            if np.max(np.abs(error[:3] if pinned else error)) < SETTLED:
+            if np.max(np.abs(step[free])) < SETTLED and np.max(np.abs(change[:, free])) < SETTLED:
                 return preset, resistance
 
             # a long step on a Jacobian that no run has checked yet can leave the operating region
-            last = (preset, change, error)
-            preset = np.clip(preset + error * min(1.0, MAX_STATE_STEP / np.max(np.abs(error))), 0.0, VDD)
+            last = (preset, residual, step)
+            longest = np.max(np.abs(step))
+            if longest > MAX_STATE_STEP:
+                step = step * MAX_STATE_STEP / longest
+            preset = np.clip(preset + step, 0.0, VDD)
             if not pinned:
                 preset[3] = min(preset[3], self.cutoff + PAST_CUTOFF)
         message = (f"the regulated state at {im * 1e6:.1f} uA did not settle in {MAX_SETTLE_RUNS} balance runs "

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -7,12 +8,23 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 import osc  # noqa: E402
 
-# a settled state and a run map with XO's mean strongly tied to XI's, as the core has it
+# a settled state and a run map over five cycles with XO's mean strongly tied to XI's, as the
+# core has it
 SETTLED = np.array([0.26, 0.25, 0.174, 0.864])
-RUN = np.array([[0.85, 0.0, 0.0, 0.02],
-                [6.0, 0.3, 0.0, -0.5],
-                [0.0, 0.0, 0.1, 0.0],
-                [0.1, 0.0, 0.3, 0.6]])
+FIVE_CYCLES = np.array([[0.96, 0.0, 0.0, 0.005],
+                        [1.5, 0.74, 0.0, -0.12],
+                        [0.0, 0.0, 0.56, 0.0],
+                        [0.025, 0.0, 0.075, 0.88]])
+
+
+def boundaries(preset, per_five=FIVE_CYCLES):
+    return np.array([SETTLED + np.linalg.matrix_power(per_five, cycles // 5) @ (preset - SETTLED)
+                     for cycles in osc.BOUNDARY_CYCLES])
+
+
+def drifting(step):
+    """A state that moves by `step` every run and has no fixed point."""
+    return lambda preset: np.array([preset + step * cycles / osc.BALANCE_CYCLES for cycles in osc.BOUNDARY_CYCLES])
 
 
 def linear_run(resistance=50.0):
@@ -20,8 +32,28 @@ def linear_run(resistance=50.0):
 
     def run(im, preset, name):
         calls.append(name)
-        return resistance, SETTLED + RUN @ (preset - SETTLED)
+        return resistance, boundaries(preset)
     return run, calls
+
+
+def ringing_states(hidden):
+    """Cycle boundaries of a loop whose DET and PAMP ring with a period of exactly 20 cycles,
+    losing 4% a period, beside a hidden node that starts `hidden` volts off its oscillating
+    level in every run, decays within a few cycles and kicks DET on its way."""
+    angle = 2 * math.pi / 20
+    per_cycle = np.zeros((5, 5))
+    per_cycle[0, 0] = 0.995
+    per_cycle[1, :2] = (0.3, 0.7)
+    per_cycle[2:4, 2:4] = 0.998 * np.array([[math.cos(angle), -math.sin(angle)],
+                                            [math.sin(angle), math.cos(angle)]])
+    per_cycle[4, 4] = 0.88
+    per_cycle[2, 4] = 0.02
+
+    def states(preset):
+        start = np.append(preset - SETTLED, hidden)
+        return np.array([SETTLED + (np.linalg.matrix_power(per_cycle, cycles) @ start)[:4]
+                         for cycles in osc.BOUNDARY_CYCLES])
+    return states
 
 
 def test_settle_finds_the_fixed_point(monkeypatch):
@@ -30,19 +62,42 @@ def test_settle_finds_the_fixed_point(monkeypatch):
     state, resistance = osc.StateSolver(cutoff=0.95).settle(150e-6, np.array([0.29, 0.285, 0.17, 0.846]))
     assert np.max(np.abs(state - SETTLED)) < osc.SETTLED
     assert resistance == 50.0
-    assert len(calls) <= osc.MAX_SETTLE_RUNS + 4
+    assert len(calls) <= osc.MAX_SETTLE_RUNS + 4 * osc.MAX_MEASUREMENTS
 
 
 def test_settle_fails_plainly_without_a_fixed_point(monkeypatch):
     # a state that only drifts has no fixed point, and the bench must say so
-    monkeypatch.setattr(osc, "arm_resistance", lambda im, preset, name: (50.0, preset + np.array([0.0, 0.0, 0.0, -0.004])))
+    states = drifting(np.array([0.0, 0.0, 0.0, -0.004]))
+    monkeypatch.setattr(osc, "arm_resistance", lambda im, preset, name: (50.0, states(preset)))
     with pytest.raises(osc.SimulationError, match="did not settle"):
         osc.StateSolver(cutoff=0.95).settle(150e-6, SETTLED)
 
 
+def test_ringing_loop_settles_at_its_steady_state(monkeypatch):
+    states = ringing_states(hidden=0.0)
+    monkeypatch.setattr(osc, "arm_resistance", lambda im, preset, name: (50.0, states(preset)))
+    state, _ = osc.StateSolver(cutoff=0.95).settle(150e-6, np.array([0.27, 0.26, 0.18, 0.85]))
+    assert np.max(np.abs(state - SETTLED)) < osc.SETTLED
+
+
+def test_ringing_state_that_returns_at_the_run_end_is_rejected(monkeypatch):
+    # The end state alone has a fixed point 16 mV off in DET and 69 mV in PAMP, on the ringing,
+    # which a solver judging cycle 20 alone accepts. No preset brings back all four boundaries.
+    states = ringing_states(hidden=0.05)
+    end_map = np.column_stack([states(SETTLED + column)[-1] - states(SETTLED)[-1] for column in np.eye(4)])
+    end_fixed_point = SETTLED + np.linalg.solve(np.eye(4) - end_map, states(SETTLED)[-1] - SETTLED)
+    assert np.max(np.abs(states(end_fixed_point)[-1] - end_fixed_point)) < 1e-6
+    assert np.max(np.abs(end_fixed_point - SETTLED)) > 0.05
+
+    monkeypatch.setattr(osc, "arm_resistance", lambda im, preset, name: (50.0, states(preset)))
+    with pytest.raises(osc.SimulationError, match="did not settle"):
+        osc.StateSolver(cutoff=0.95).settle(150e-6, end_fixed_point)
+
+
 def test_pamp_past_the_cutoff_is_not_judged(monkeypatch):
     # past the cut-off PAMP creeps up by a few millivolts a run; the other three are settled
-    monkeypatch.setattr(osc, "arm_resistance", lambda im, preset, name: (-20.0, preset + np.array([0.0, 0.0, 0.0, 0.004])))
+    states = drifting(np.array([0.0, 0.0, 0.0, 0.004]))
+    monkeypatch.setattr(osc, "arm_resistance", lambda im, preset, name: (-20.0, states(preset)))
     state, resistance = osc.StateSolver(cutoff=0.95).settle(205e-6, np.array([0.27, 0.27, 0.209, 0.99]))
     assert state[3] == pytest.approx(0.99)
     assert resistance == -20.0
@@ -51,7 +106,7 @@ def test_pamp_past_the_cutoff_is_not_judged(monkeypatch):
 def test_balance_amplitude_brackets_rm(monkeypatch):
     # R falls linearly in log(Im) through Rm at 155 uA
     def run(im, preset, name):
-        return 35 - 600 * np.log(im / 155e-6), SETTLED + RUN @ (preset - SETTLED)
+        return 35 - 600 * np.log(im / 155e-6), boundaries(preset)
     monkeypatch.setattr(osc, "arm_resistance", run)
     found, state, resistance = osc.balance_amplitude(205e-6, SETTLED, cutoff=0.95)
     assert found == pytest.approx(155e-6, rel=0.002)
@@ -64,10 +119,10 @@ def test_run_out_of_range_is_not_used(monkeypatch):
     run, calls = linear_run()
 
     def latching(im, preset, name):
-        resistance, end = run(im, preset, name)
+        resistance, ends = run(im, preset, name)
         if preset[0] < 0.2:
-            return -900.0, end + np.array([0.8, -0.2, -0.06, -0.08])
-        return resistance, end
+            return -900.0, ends + np.array([0.8, -0.2, -0.06, -0.08])
+        return resistance, ends
     monkeypatch.setattr(osc, "arm_resistance", latching)
     state, resistance = osc.StateSolver(cutoff=0.95).settle(150e-6, np.array([0.15, 0.285, 0.17, 0.846]))
     assert np.max(np.abs(state - SETTLED)) < osc.SETTLED
@@ -75,14 +130,16 @@ def test_run_out_of_range_is_not_used(monkeypatch):
     assert not any(name.endswith("_0_xi") for name in calls)
 
 
-
 def test_point_out_of_range_is_above_the_steady_amplitude(monkeypatch):
     # runs from XI below 0.2 V pump XI out of range, and those in range read 10 Ohm and drift,
     # so the point cannot settle; it is reported as above the steady amplitude, not as a crash
+    pumped = drifting(np.array([0.75, -0.2, -0.09, -0.12]))
+    falling = drifting(np.array([-0.06, 0.0, 0.0, 0.0]))
+
     def pumping(im, preset, name):
         if preset[0] < 0.2:
-            return -600.0, preset + np.array([0.75, -0.2, -0.09, -0.12])
-        return 10.0, preset + np.array([-0.06, 0.0, 0.0, 0.0])
+            return -600.0, pumped(preset)
+        return 10.0, falling(preset)
     monkeypatch.setattr(osc, "arm_resistance", pumping)
     with pytest.raises(osc.AboveSteadyAmplitude) as raised:
         osc.StateSolver(cutoff=0.95).settle(243.6e-6, np.array([0.15, 0.25, 0.17, 0.85]))
@@ -91,7 +148,8 @@ def test_point_out_of_range_is_above_the_steady_amplitude(monkeypatch):
 
 def test_point_in_range_that_drifts_still_fails(monkeypatch):
     # no run left the range, so a point that does not settle is a plain failure
-    monkeypatch.setattr(osc, "arm_resistance", lambda im, preset, name: (10.0, preset + np.array([-0.06, 0.0, 0.0, 0.0])))
+    states = drifting(np.array([-0.06, 0.0, 0.0, 0.0]))
+    monkeypatch.setattr(osc, "arm_resistance", lambda im, preset, name: (10.0, states(preset)))
     with pytest.raises(osc.SimulationError) as raised:
         osc.StateSolver(cutoff=0.95).settle(243.6e-6, np.array([0.3, 0.25, 0.17, 0.85]))
     assert not isinstance(raised.value, osc.AboveSteadyAmplitude)
