@@ -49,8 +49,11 @@ IM_CLOSE = 1.03
 R_CLOSE = 2.0
 MAX_BALANCE_POINTS = 8
 
-# regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero
-STATE_NAMES = ("xi", "xo", "det", "pamp")
+# regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero,
+# then husk_alc's mirror node N1 and the amplifier's rail, which are carried from run to run
+# and not solved for
+STATE_NAMES = ("xi", "xo", "det", "pamp", "n1", "rail")
+SOLVED = 4
 # The state is read at four cycle boundaries of each balance run, not at its end alone. The
 # regulation loop rings with a period near the run's 5 us (tt, code 4, extracted), so a state on
 # that ringing comes back to itself at cycle 20 while it sits a quarter and a half period off at
@@ -59,6 +62,8 @@ BOUNDARY_CYCLES = (5, 10, 15, BALANCE_CYCLES)
 SETTLED = 0.002
 MAX_SETTLE_RUNS = 12
 MAX_MEASUREMENTS = 3
+# runs in a row whose step is settled while their boundaries are not, before a point is given up
+MAX_STUCK_RUNS = 3
 MAX_STATE_STEP = 0.15
 # A balance run whose XI mean moves this far has left the oscillator's range: XI's tops passed
 # VDD and the tolerant input's keeper pumped XI up (ff_hot, code 4, extracted: +0.81 V in one run).
@@ -80,27 +85,34 @@ def whole_cycles(time, value, cycles, period):
 
 
 def presets(state):
-    """.ic lines that start husk_alc's filter nodes and the pins at a regulated state (XI, XO, DET, PAMP).
+    """.ic lines that start husk_alc's nodes, the amplifier's rail and the pins at a regulated
+    state (XI, XO, DET, PAMP, N1, rail); N1 and the rail are left to the operating point where
+    they are not known (NaN).
 
     XP and the pads start at their pin's level, as at the sine's mean crossing, where the
     cosine of the motional current starts.
     """
-    xi, xo, det, pamp = state
-    return (f".ic v({fixture.probe('alc', 'det')})={det:.6g} v(xdut.pamp)={pamp:.6g}\n"
-            f".ic v(xi)={xi:.6g} v(pxi)={xi:.6g} v(xdut.xp)={xi:.6g}\n"
-            f".ic v(xo)={xo:.6g} v(pxo)={xo:.6g}")
+    xi, xo, det, pamp, n1, rail = state
+    lines = [f".ic v({fixture.probe('alc', 'det')})={det:.6g} v(xdut.pamp)={pamp:.6g}",
+             f".ic v(xi)={xi:.6g} v(pxi)={xi:.6g} v(xdut.xp)={xi:.6g}",
+             f".ic v(xo)={xo:.6g} v(pxo)={xo:.6g}"]
+    for node, value in zip(state_nodes()[SOLVED:], (n1, rail)):
+        if math.isfinite(value):
+            lines.append(f".ic {node}={value:.6g}")
+    return "\n".join(lines)
 
 
 def state_nodes():
-    return ("v(xi)", "v(xo)", f"v({fixture.probe('alc', 'det')})", "v(xdut.pamp)")
+    return ("v(xi)", "v(xo)", f"v({fixture.probe('alc', 'det')})", "v(xdut.pamp)",
+            f"v({fixture.probe('alc', 'n1')})", f"v({fixture.probe('amp', 'vrail')})")
 
 
 def model_preset(state):
-    return np.array([state.xi_mean, state.xo_mean, state.det, state.pamp])
+    return np.array([state.xi_mean, state.xo_mean, state.det, state.pamp, math.nan, math.nan])
 
 
 def show(state):
-    return ", ".join(f"{name} {value:.4f}" for name, value in zip(STATE_NAMES, state))
+    return ", ".join(f"{name} {value:.4f}" for name, value in zip(STATE_NAMES, state) if math.isfinite(value))
 
 
 def arm_resistance(im, state, name):
@@ -134,14 +146,19 @@ class AboveSteadyAmplitude(SimulationError):
 
 
 class StateSolver:
-    """Gauss-Newton steps on a balance run's residual: the state at each of BOUNDARY_CYCLES less
-    the preset, stacked into one vector of four rows a boundary.
+    """Gauss-Newton steps on a balance run's residual: the solved states at each of
+    BOUNDARY_CYCLES less their presets, stacked into one vector of four rows a boundary.
 
     The Jacobian of that residual comes from runs with one state moved, and Broyden's update on
     the stacked form keeps it from run to run and from one motional current to the next. It is
     measured again when a step comes out longer than the one before, and where the regime
     changes (below). XO's mean integrates the pair's mean current against the DAC's, so a
     millivolt of XI moves it by several millivolts over a run: no diagonal guess works.
+
+    N1 and the amplifier's rail settle within a microsecond or two once the others hold still,
+    so each run starts them where the run before ended. Left at their operating point, N1 sits
+    about 30 mV and the rail 70 mV off their oscillating levels (tt, code 4, extracted) and kick
+    the regulation loop into a ringing that no preset of the other four removes.
 
     Past the DAC's cut-off PAMP only creeps towards VDD on the picoamperes that its diode
     still carries, and no longer moves the amplifier's current. There its preset is held
@@ -162,21 +179,21 @@ class StateSolver:
     def judged(pinned):
         """The free states, and their rows in the stacked residual."""
         free = [0, 1, 2] if pinned else [0, 1, 2, 3]
-        return free, [boundary * 4 + index for boundary in range(len(BOUNDARY_CYCLES)) for index in free]
+        return free, [boundary * SOLVED + index for boundary in range(len(BOUNDARY_CYCLES)) for index in free]
 
     def measure(self, im, preset, residual, pinned, count):
         for index in self.judged(pinned)[0]:
             moved = preset.copy()
             moved[index] += PERTURBATION[index]
             _, ends = arm_resistance(im, moved, f"balance_{im * 1e6:.1f}u_{count}_{STATE_NAMES[index]}")
-            self.jacobian[:, index] = ((ends - moved).ravel() - residual) / PERTURBATION[index]
+            self.jacobian[:, index] = ((ends - moved)[:, :SOLVED].ravel() - residual) / PERTURBATION[index]
         self.regime = pinned
 
     def step(self, residual, pinned):
-        """The least-squares step from the run's preset, zero in PAMP where it is held."""
+        """The least-squares step of the solved states from the run's preset, zero in PAMP where it is held."""
         free, rows = self.judged(pinned)
         solution = np.linalg.lstsq(self.jacobian[np.ix_(rows, free)], -residual[rows], rcond=RCOND)[0]
-        step = np.zeros(4)
+        step = np.zeros(SOLVED)
         step[free] = solution
         return step
 
@@ -191,13 +208,14 @@ class StateSolver:
     def settle(self, im, preset):
         """The regulated state at motional current im, and the negative resistance there.
 
-        The state counts as settled when the Gauss-Newton step and the measured residual at
-        every boundary are both under SETTLED in every state that is judged; the resistance is
-        that run's. The residual alone would pass XI, whose 48 us settling leaves a tenth of
-        its error over a run, and the step alone would pass a state whose boundaries disagree
-        with each other in a way no preset can remove.
+        The state counts as settled when the Gauss-Newton step is under SETTLED in every solved
+        state that is judged, and every judged state, N1 and the rail among them, comes back
+        within SETTLED of its preset at every boundary; the resistance is that run's. The
+        residual alone would pass XI, whose 48 us settling leaves a tenth of its error over a
+        run, and the step alone would pass a state whose boundaries disagree in a way that no
+        preset removes.
         """
-        last, tried, accepted, out_of_range, measured = None, [], [], 0, 0
+        last, tried, accepted, out_of_range, measured, stuck = None, [], [], 0, 0, 0
         for count in range(MAX_SETTLE_RUNS):
             resistance, ends = arm_resistance(im, preset, f"balance_{im * 1e6:.1f}u_{count}")
             tried.append(resistance)
@@ -219,40 +237,46 @@ class StateSolver:
                 continue
             accepted.append(resistance)
             pinned = self.pinned(preset, change)
-            residual = change.ravel()
+            residual = change[:, :SOLVED].ravel()
             if self.regime is not pinned:
                 self.measure(im, preset, residual, pinned, count)
                 measured += 1
                 step = self.step(residual, pinned)
             else:
                 if last is not None:
-                    self.update(preset - last[0], residual - last[1], pinned)
+                    self.update((preset - last[0])[:SOLVED], residual - last[1], pinned)
                 step = self.step(residual, pinned)
                 if (last is not None and measured < MAX_MEASUREMENTS
                         and np.max(np.abs(step)) > np.max(np.abs(last[2]))):
                     self.measure(im, preset, residual, pinned, count)
                     measured += 1
                     step = self.step(residual, pinned)
-            free = self.judged(pinned)[0]
-            worst = change[np.argmax(np.abs(change), axis=0), range(4)]
+            judged = self.judged(pinned)[0] + list(range(SOLVED, len(STATE_NAMES)))
+            worst = np.argmax(np.abs(change), axis=0)
             print(f"balance: im {im * 1e6:.1f} uA, run {count}: from {show(preset)}; "
                   f"negative resistance {resistance:.1f} ohm; largest residual "
-                  + " ".join(f"{value * 1e3:+.1f}" for value in worst) + " mV at cycles "
-                  + " ".join(str(BOUNDARY_CYCLES[row]) for row in np.argmax(np.abs(change), axis=0))
+                  + " ".join(f"{change[row, index] * 1e3:+.1f}" for index, row in enumerate(worst))
+                  + " mV at cycles " + " ".join(str(BOUNDARY_CYCLES[row]) for row in worst)
                   + "; step " + " ".join(f"{value * 1e3:+.1f}" for value in step) + " mV"
                   + ("; PAMP past the DAC's cut-off" if pinned else ""))
-            if np.max(np.abs(step[free])) < SETTLED and np.max(np.abs(change[:, free])) < SETTLED:
-                return preset, resistance
+            if np.max(np.abs(step)) < SETTLED and np.all(np.isfinite(preset)):
+                if np.max(np.abs(change[:, judged])) < SETTLED:
+                    return preset, resistance
+                stuck += 1
+                if stuck == MAX_STUCK_RUNS:
+                    break
+            else:
+                stuck = 0
 
             # a long step on a Jacobian that no run has checked yet can leave the operating region
             last = (preset, residual, step)
             longest = np.max(np.abs(step))
             if longest > MAX_STATE_STEP:
                 step = step * MAX_STATE_STEP / longest
-            preset = np.clip(preset + step, 0.0, VDD)
+            preset = np.concatenate([np.clip(preset[:SOLVED] + step, 0.0, VDD), ends[-1, SOLVED:]])
             if not pinned:
                 preset[3] = min(preset[3], self.cutoff + PAST_CUTOFF)
-        message = (f"the regulated state at {im * 1e6:.1f} uA did not settle in {MAX_SETTLE_RUNS} balance runs "
+        message = (f"the regulated state at {im * 1e6:.1f} uA did not settle in {len(tried)} balance runs "
                    f"(negative resistance {', '.join(f'{value:.1f}' for value in tried)} ohm)")
         if out_of_range and accepted and max(accepted) < RM - R_CLOSE:
             raise AboveSteadyAmplitude(message, accepted[-1])
@@ -420,7 +444,7 @@ def seeded_run(im, state):
     xi = data["v(xi)"][keep]
     drift = state_drift(time, data, motional, state)
     return {
-        **{f"{name}_drift_mv": value * 1e3 for name, value in zip(STATE_NAMES, drift)},
+        **{f"{name}_drift_mv": value * 1e3 for name, value in zip(STATE_NAMES[:SOLVED], drift)},
         "xi_min_v": float(xi.min()),
         "xi_max_v": float(xi.max()),
         "duty_pct": duty,
