@@ -50,10 +50,14 @@ R_CLOSE = 2.0
 MAX_BALANCE_POINTS = 8
 
 # regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero,
-# then husk_alc's mirror node N1 and the amplifier's rail, which are carried from run to run
-# and not solved for
-STATE_NAMES = ("xi", "xo", "det", "pamp", "n1", "rail")
-SOLVED = 4
+# then the nodes of husk_alc and the amplifier's rail that are carried from run to run and not
+# solved for
+SOLVED_NAMES = ("xi", "xo", "det", "pamp")
+CARRIED = (("alc", "g"), ("alc", "rep"), ("alc", "vcs"), ("alc", "dz"), ("alc", "xp_d"), ("alc", "ref_d"),
+           ("alc", "n1"), ("alc", "n1_low"), ("alc", "pamp_low"), ("alc", "copy_d"), ("alc", "tail_d"),
+           ("amp", "vrail"), ("amp", "d_off"), ("amp", "d_1x"), ("amp", "d_2x"), ("amp", "d_4x"))
+STATE_NAMES = SOLVED_NAMES + tuple(f"{block}_{net}" for block, net in CARRIED)
+SOLVED = len(SOLVED_NAMES)
 # The state is read at four cycle boundaries of each balance run, not at its end alone. The
 # regulation loop rings with a period near the run's 5 us (tt, code 4, extracted), so a state on
 # that ringing comes back to itself at cycle 20 while it sits a quarter and a half period off at
@@ -86,33 +90,33 @@ def whole_cycles(time, value, cycles, period):
 
 def presets(state):
     """.ic lines that start husk_alc's nodes, the amplifier's rail and the pins at a regulated
-    state (XI, XO, DET, PAMP, N1, rail); N1 and the rail are left to the operating point where
-    they are not known (NaN).
+    state (STATE_NAMES); a carried node that is not known (NaN) is left to the operating point.
 
     XP and the pads start at their pin's level, as at the sine's mean crossing, where the
     cosine of the motional current starts.
     """
-    xi, xo, det, pamp, n1, rail = state
+    xi, xo, det, pamp = state[:SOLVED]
     lines = [f".ic v({fixture.probe('alc', 'det')})={det:.6g} v(xdut.pamp)={pamp:.6g}",
              f".ic v(xi)={xi:.6g} v(pxi)={xi:.6g} v(xdut.xp)={xi:.6g}",
              f".ic v(xo)={xo:.6g} v(pxo)={xo:.6g}"]
-    for node, value in zip(state_nodes()[SOLVED:], (n1, rail)):
+    for node, value in zip(state_nodes()[SOLVED:], state[SOLVED:]):
         if math.isfinite(value):
             lines.append(f".ic {node}={value:.6g}")
     return "\n".join(lines)
 
 
 def state_nodes():
-    return ("v(xi)", "v(xo)", f"v({fixture.probe('alc', 'det')})", "v(xdut.pamp)",
-            f"v({fixture.probe('alc', 'n1')})", f"v({fixture.probe('amp', 'vrail')})")
+    return (("v(xi)", "v(xo)", f"v({fixture.probe('alc', 'det')})", "v(xdut.pamp)")
+            + tuple(f"v({fixture.probe(block, net)})" for block, net in CARRIED))
 
 
 def model_preset(state):
-    return np.array([state.xi_mean, state.xo_mean, state.det, state.pamp, math.nan, math.nan])
+    return np.concatenate([[state.xi_mean, state.xo_mean, state.det, state.pamp], np.full(len(CARRIED), math.nan)])
 
 
-def show(state):
-    return ", ".join(f"{name} {value:.4f}" for name, value in zip(STATE_NAMES, state) if math.isfinite(value))
+def show(state, carried=False):
+    names = STATE_NAMES if carried else SOLVED_NAMES
+    return ", ".join(f"{name} {value:.4f}" for name, value in zip(names, state) if math.isfinite(value))
 
 
 def arm_resistance(im, state, name):
@@ -155,10 +159,11 @@ class StateSolver:
     changes (below). XO's mean integrates the pair's mean current against the DAC's, so a
     millivolt of XI moves it by several millivolts over a run: no diagonal guess works.
 
-    N1 and the amplifier's rail settle within a microsecond or two once the others hold still,
-    so each run starts them where the run before ended. Left at their operating point, N1 sits
-    about 30 mV and the rail 70 mV off their oscillating levels (tt, code 4, extracted) and kick
-    the regulation loop into a ringing that no preset of the other four removes.
+    The nodes in CARRIED settle within a microsecond or two once the others hold still, so each
+    run starts them where the run before ended. Left at their operating point, G sits about
+    70 mV, the rail 70 mV and the PAMP mirror's gate 15 mV off their oscillating levels (tt,
+    code 4, extracted), and they kick the regulation loop into a ringing that no preset of the
+    other four removes.
 
     Past the DAC's cut-off PAMP only creeps towards VDD on the picoamperes that its diode
     still carries, and no longer moves the amplifier's current. There its preset is held
@@ -209,7 +214,7 @@ class StateSolver:
         """The regulated state at motional current im, and the negative resistance there.
 
         The state counts as settled when the Gauss-Newton step is under SETTLED in every solved
-        state that is judged, and every judged state, N1 and the rail among them, comes back
+        state that is judged, and every judged state, the carried nodes among them, comes back
         within SETTLED of its preset at every boundary; the resistance is that run's. The
         residual alone would pass XI, whose 48 us settling leaves a tenth of its error over a
         run, and the step alone would pass a state whose boundaries disagree in a way that no
@@ -252,11 +257,15 @@ class StateSolver:
                     measured += 1
                     step = self.step(residual, pinned)
             judged = self.judged(pinned)[0] + list(range(SOLVED, len(STATE_NAMES)))
-            worst = np.argmax(np.abs(change), axis=0)
+            worst = np.argmax(np.abs(change[:, :SOLVED]), axis=0)
+            carried = np.nan_to_num(np.abs(change[:, SOLVED:]), nan=np.inf)
+            row, column = np.unravel_index(np.argmax(carried), carried.shape)
             print(f"balance: im {im * 1e6:.1f} uA, run {count}: from {show(preset)}; "
                   f"negative resistance {resistance:.1f} ohm; largest residual "
                   + " ".join(f"{change[row, index] * 1e3:+.1f}" for index, row in enumerate(worst))
                   + " mV at cycles " + " ".join(str(BOUNDARY_CYCLES[row]) for row in worst)
+                  + f", {STATE_NAMES[SOLVED + column]} {change[row, SOLVED + column] * 1e3:+.1f} mV"
+                  + f" at cycle {BOUNDARY_CYCLES[row]}"
                   + "; step " + " ".join(f"{value * 1e3:+.1f}" for value in step) + " mV"
                   + ("; PAMP past the DAC's cut-off" if pinned else ""))
             if np.max(np.abs(step)) < SETTLED and np.all(np.isfinite(preset)):
@@ -444,7 +453,7 @@ def seeded_run(im, state):
     xi = data["v(xi)"][keep]
     drift = state_drift(time, data, motional, state)
     return {
-        **{f"{name}_drift_mv": value * 1e3 for name, value in zip(STATE_NAMES[:SOLVED], drift)},
+        **{f"{name}_drift_mv": value * 1e3 for name, value in zip(SOLVED_NAMES, drift)},
         "xi_min_v": float(xi.min()),
         "xi_max_v": float(xi.max()),
         "duty_pct": duty,
@@ -509,7 +518,7 @@ def main():
         figures["model_im_ua"] = im_model * 1e6
         figures["balance_im_ua"] = im_balance * 1e6
         figures["model_im_error_pct"] = 100 * (im_model / im_balance - 1)
-    print(f"seeded run from the state settled at {im_model * 1e6:.1f} uA: {show(settled)}")
+    print(f"seeded run from the state settled at {im_model * 1e6:.1f} uA: {show(settled, carried=True)}")
 
     figures |= seeded_run(im_model, settled)
     figures["stress_margin_mv"] = stress_margin()

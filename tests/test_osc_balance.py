@@ -9,9 +9,9 @@ sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 import osc  # noqa: E402
 
 # a settled state and a run map over five cycles with XO's mean strongly tied to XI's, as the
-# core has it; N1 and the rail settle at once unless a case says otherwise
+# core has it; the carried nodes settle at once unless a case says otherwise
 SETTLED = np.array([0.26, 0.25, 0.174, 0.864])
-CARRIED = np.array([0.277, 0.552])
+CARRIED = np.linspace(0.1, 0.6, len(osc.STATE_NAMES) - 4)
 FIVE_CYCLES = np.array([[0.96, 0.0, 0.0, 0.005],
                         [1.5, 0.74, 0.0, -0.12],
                         [0.0, 0.0, 0.56, 0.0],
@@ -19,8 +19,8 @@ FIVE_CYCLES = np.array([[0.96, 0.0, 0.0, 0.005],
 
 
 def start(*solved):
-    """A preset as the model gives it, with N1 and the rail not known."""
-    return np.append(solved, [np.nan, np.nan])
+    """A preset as the model gives it, with the carried nodes not known."""
+    return np.append(solved, np.full(len(CARRIED), np.nan))
 
 
 def with_carried(solved):
@@ -50,7 +50,7 @@ def linear_run(resistance=50.0):
 def ringing_states(hidden=None):
     """Cycle boundaries of a loop whose DET and PAMP ring with a period of exactly 20 cycles,
     losing 4% a period, beside a node that decays within a few cycles and kicks DET on its way.
-    That node is the bench's N1, preset from the run before, or, given `hidden`, a node that
+    That node is one the bench carries from the run before, or, given `hidden`, a node that
     the bench does not preset and that starts that far off its oscillating level in every run."""
     angle = 2 * math.pi / 20
     per_cycle = np.zeros((5, 5))
@@ -69,7 +69,7 @@ def ringing_states(hidden=None):
         first = np.append(preset[:4] - SETTLED, node)
         ends = np.array([np.linalg.matrix_power(per_cycle, cycles) @ first for cycles in osc.BOUNDARY_CYCLES])
         carried = ends[:, 4] + CARRIED[0] if hidden is None else np.full(len(ends), CARRIED[0])
-        return np.column_stack([SETTLED + ends[:, :4], carried, np.full(len(ends), CARRIED[1])])
+        return np.column_stack([SETTLED + ends[:, :4], carried, np.tile(CARRIED[1:], (len(ends), 1))])
     return states
 
 
@@ -91,7 +91,7 @@ def test_settle_fails_plainly_without_a_fixed_point(monkeypatch):
 
 
 def test_ringing_loop_settles_at_its_steady_state(monkeypatch):
-    # N1 starts 50 mV off while it is not known and then follows the runs' ends
+    # the carried node starts 50 mV off while it is not known and then follows the runs' ends
     states = ringing_states()
     monkeypatch.setattr(osc, "arm_resistance", lambda im, preset, name: (50.0, states(preset)))
     state, _ = osc.StateSolver(cutoff=0.95).settle(150e-6, start(0.27, 0.26, 0.18, 0.85))
@@ -143,7 +143,7 @@ def test_run_out_of_range_is_not_used(monkeypatch):
     def latching(im, preset, name):
         resistance, ends = run(im, preset, name)
         if preset[0] < 0.2:
-            return -900.0, ends + np.array([0.8, -0.2, -0.06, -0.08, 0.0, 0.0])
+            return -900.0, ends + np.append([0.8, -0.2, -0.06, -0.08], np.zeros(len(CARRIED)))
         return resistance, ends
     monkeypatch.setattr(osc, "arm_resistance", latching)
     state, resistance = osc.StateSolver(cutoff=0.95).settle(150e-6, start(0.15, 0.285, 0.17, 0.846))
