@@ -425,7 +425,7 @@ def seeded_run(im, state):
     simulate("seeded", fixture.fixture(arm),
              f"option method=trap\ntran {RAW_STEP:.4g} {stop:.6g} 0 {STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"
-             f"wrdata seeded.txt v(xc) i(vdd) i(v.xcrystal.vm) v(xdut.xp) {' '.join(state_nodes())}\n"
+             f"wrdata seeded.txt v(xc) i(vdd) i(v.xcrystal.vm) v(xdut.xp) {' '.join(state_nodes()[:SOLVED])}\n"
              f"linearize\nwrite seeded.raw")
     data = read_columns(RUN_DIR / "seeded.txt")
     time = data["time"]
@@ -471,7 +471,7 @@ def state_drift(time, data, motional, state):
     the phase that the presets stand for."""
     falls = crossings(time, motional, 0.0, False)
     peak = falls[-1] - PERIOD / 4
-    return np.array([np.interp(peak, time, data[node]) for node in state_nodes()]) - state
+    return np.array([np.interp(peak, time, data[node]) for node in state_nodes()[:SOLVED]]) - state[:SOLVED]
 
 
 def crystal_loss(im):

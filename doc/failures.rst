@@ -451,8 +451,23 @@ the end of a 20-cycle balance run. At tt, code 4 (extracted) it accepted such a 
 152.6 uA, but inside that run XO's cycle mean rang between 0.24 and 0.27 V and PAMP's between
 0.84 and 0.87 V: the regulation loop's ringing has a period near the run's 5 us, so a state on
 it returns to itself at the end. The crystal seeded from it for 240 us decayed at 26 Ohm and
-XI's mean fell by 21 mV (runs/osc_settled_240us.md). The residual must take the state at
-several cycle boundaries of the run, not its end alone.
+XI's mean fell by 21 mV (runs/osc_settled_240us.md).
+
+The solver now reads the state at cycles 5, 10, 15 and 20 of every balance run and takes
+Gauss-Newton steps on the stacked residual, each boundary's state less the preset, with the
+same measured Jacobian and Broyden's update. A point is settled only when the step is under
+2 mV and every boundary comes back within 2 mV of its preset. A state on a ringing of about
+20 cycles sits half a period off at cycle 10, so it fails the test.
+
+The first runs with that test never settled (tt and ff_hot, code 4, extracted). At 202.4 uA
+and tt the step fell to 0.1 mV while DET stayed 3.9 mV low at cycle 5 and PAMP went from
+-5.5 mV at cycle 5 to +3.8 mV at cycle 20, run after run. Nodes that the presets did not
+reach were the cause. G starts at REP, about 70 mV from where the coupling puts it at the
+cosine's phase zero, the amplifier's rail starts 70 mV high and the PAMP mirror's gate 15 mV
+high. They settle within a microsecond or two, but on the way they kick DET and start the
+ringing. husk_alc's nodes, the rail and the DAC's drains are now carried from the end of
+each run to the start of the next and are judged at every boundary as well. The same point
+then settled in four runs at 29.8 Ohm, against the 41 Ohm that the unsettled runs read.
 
 Regulated amplitude from a static detector table
 ------------------------------------------------
