@@ -54,7 +54,7 @@ MAX_BALANCE_POINTS = 8
 # solved for
 SOLVED_NAMES = ("xi", "xo", "det", "pamp")
 CARRIED = (("alc", "g"), ("alc", "rep"), ("alc", "vcs"), ("alc", "dz"), ("alc", "xp_d"), ("alc", "ref_d"),
-           ("alc", "n1"), ("alc", "n1_low"), ("alc", "pamp_low"), ("alc", "copy_d"), ("alc", "tail_d"),
+           ("alc", "n1"), ("alc", "n1_low"), ("alc", "pamp_low"), ("alc", "copy_d"), ("alc", "tail_d"), ("alc", "vref"),
            ("amp", "vrail"), ("amp", "d_off"), ("amp", "d_1x"), ("amp", "d_2x"), ("amp", "d_4x"))
 STATE_NAMES = SOLVED_NAMES + tuple(f"{block}_{net}" for block, net in CARRIED)
 SOLVED = len(SOLVED_NAMES)
@@ -214,11 +214,14 @@ class StateSolver:
         """The regulated state at motional current im, and the negative resistance there.
 
         The state counts as settled when the Gauss-Newton step is under SETTLED in every solved
-        state that is judged, and every judged state, the carried nodes among them, comes back
-        within SETTLED of its preset at every boundary; the resistance is that run's. The
-        residual alone would pass XI, whose 48 us settling leaves a tenth of its error over a
-        run, and the step alone would pass a state whose boundaries disagree in a way that no
-        preset removes.
+        state that is judged, every judged state comes back within SETTLED of its preset at
+        every boundary, and the carried nodes do so at the run's end; the resistance is that
+        run's. The residual alone would pass XI, whose 48 us settling leaves a tenth of its
+        error over a run, and the step alone would pass a state whose boundaries disagree in a
+        way that no preset removes. A carried node is judged inside the run only through the
+        solved states, since nodes that are not preset at all still move it by a few millivolts in
+        the first cycles at ss_cold (the taps of the VREF divider, which the extracted netlist
+        leaves unnamed, settle over about ten cycles).
         """
         last, tried, accepted, out_of_range, measured, stuck = None, [], [], 0, 0, 0
         for count in range(MAX_SETTLE_RUNS):
@@ -256,7 +259,7 @@ class StateSolver:
                     self.measure(im, preset, residual, pinned, count)
                     measured += 1
                     step = self.step(residual, pinned)
-            judged = self.judged(pinned)[0] + list(range(SOLVED, len(STATE_NAMES)))
+            free = self.judged(pinned)[0]
             worst = np.argmax(np.abs(change[:, :SOLVED]), axis=0)
             carried = np.nan_to_num(np.abs(change[:, SOLVED:]), nan=np.inf)
             row, column = np.unravel_index(np.argmax(carried), carried.shape)
@@ -269,7 +272,7 @@ class StateSolver:
                   + "; step " + " ".join(f"{value * 1e3:+.1f}" for value in step) + " mV"
                   + ("; PAMP past the DAC's cut-off" if pinned else ""))
             if np.max(np.abs(step)) < SETTLED and np.all(np.isfinite(preset)):
-                if np.max(np.abs(change[:, judged])) < SETTLED:
+                if max(np.max(np.abs(change[:, free])), np.max(np.abs(change[-1, SOLVED:]))) < SETTLED:
                     return preset, resistance
                 stuck += 1
                 if stuck == MAX_STUCK_RUNS:

@@ -114,3 +114,34 @@ now bounds the search from above with its last in-range resistance. With that ch
 222.3 uA (35.3 Ohm), the model's 221.5 uA is -0.37% from it, and the seeded run is the same as
 before: osc_stress 56.7 mV, 21.52 uW, 53.05% duty. ff_hot, code 4 gave the same figures as in the
 record above.
+
+## Judged at four cycle boundaries
+
+The solver now reads the four states at cycles 5, 10, 15 and 20 of every balance run and
+takes Gauss-Newton steps on the stacked residual (each boundary's state less the preset),
+with the Jacobian measured by the same one-state-moved runs and kept by Broyden's update. A
+point is settled when the step is under 2 mV and every judged state comes back within 2 mV of
+its preset at every boundary. All runs below are on the extracted core.
+
+| Attempt | Result |
+|---|---|
+| Stacked residual, the same four presets as before | tt, code 4, 202.4 uA: within eight runs the step fell to 0.1 mV while DET came back 3.9 mV low at cycle 5 and PAMP went from -5.5 mV at cycle 5 to +3.8 mV at cycle 20, the same in every run. ff_hot, code 4, 209.8 uA: the same pattern (DET -3.6 mV, PAMP -7.0 to +4.2 mV). Neither point could settle, and both runs were stopped |
+| A 40-cycle run from the last tt preset with every node saved | G starts at REP (0.360 V) and sits at 0.292 V at the cosine's phase zero from cycle 3 on. The amplifier's rail goes from 0.624 V to 0.567 V at cycle 5 and 0.557 V at cycle 20, the PAMP mirror's gate (n1_low) from 0.153 V to 0.138 V over about 10 cycles, and DET dips by 10 mV in the first cycle |
+| The mirror's cascode gate N1 and the rail carried from each run's end to the next run's start (a copy of that run's folder) | N1 came back 18.6 mV off at cycle 5, because the operating point set n1_low, which holds the mirror's memory, from DET |
+| n1_low in place of N1 | not settled in 10 runs: DET -3.1 mV and PAMP -3.6 mV at cycle 5, n1_low +9.9 mV and the rail +5 mV, step under 0.1 mV |
+| Every labelled node of husk_alc, the rail and the DAC's drains carried (CARRIED in the bench) | 202.4 uA settled in four runs at 29.8 Ohm, against the 41 Ohm that the runs of the attempts above read |
+
+The Jacobian is measured at most three times a point, and a point whose step stays under
+2 mV for three runs while its boundaries do not come back stops at once, since more runs from
+the same preset only repeat it.
+
+### Bench runs
+
+Each is `signoff sim signoff/husk.toml osc --samples 0` on the extracted core, one ngspice
+thread, on a machine shared with three to five other simulations. Times are wall times from
+the run folder's files.
+
+| Corner, code | Model (uA) | Settled balance (uA) | Model against balance | Balance points (uA: Ohm, runs) | R - Rm at the model's amplitude, balance / seeded (Ohm) | Preset drift over the seeded run, XI / XO / DET / PAMP (mV) | Power (uW) | Duty (%) | osc_stress (mV) | XI lowest / highest (V) | Time: total, model, balance (runs), seeded and the rest (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 4 | 202.4 | 201.1 | +0.64% | 202.4: 30.4 (4, and one Jacobian of 4), 184.0: 98.0 (5), 201.1: 34.1 (2) | -4.6 / -4.0 | +1.4 / -0.3 / +0.0 / +1.1 | 7.41 | 53.2 | 72.5 | -0.018 / 0.569 | 624, 379, 168 (15), 77 |
+| ff_hot, 4 | 209.8 | 206.2 | +1.77% | 209.8: 22.4 (6, of which 2 out of range, and one Jacobian of 4), 190.8: 90.9 (3), 206.2: 34.1 (2) | -12.6 / -9.5 | -0.7 / +0.2 / -0.0 / +0.1 | 20.94 | 53.2 | 60.7 | 0.018 / 0.630 | 619, 419, 147 (15), 53 |
