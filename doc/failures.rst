@@ -466,8 +466,15 @@ reach were the cause. G starts at REP, about 70 mV from where the coupling puts 
 cosine's phase zero, the amplifier's rail starts 70 mV high and the PAMP mirror's gate 15 mV
 high. They settle within a microsecond or two, but on the way they kick DET and start the
 ringing. husk_alc's nodes, the rail and the DAC's drains are now carried from the end of
-each run to the start of the next and are judged at every boundary as well. The same point
-then settled in four runs at 29.8 Ohm, against the 41 Ohm that the unsettled runs read.
+each run to the start of the next. The same point then settled in four runs at 29.8 Ohm,
+against the 41 Ohm that the unsettled runs read.
+
+The carried nodes were first judged at every boundary too. At ss_cold, code 0 (extracted)
+the model's point then never settled. The four solved states came back within 1.3 mV, but N1
+came back 2.4 mV low at cycle 5 in every run, because the taps of the VREF divider, which the
+extracted netlist leaves unnamed and no preset reaches, settle over about ten cycles. A
+carried node is now judged at the run's end, so that the next run starts where this one
+ended, and inside the run only through its effect on the four solved states.
 
 Regulated amplitude from a static detector table
 ------------------------------------------------

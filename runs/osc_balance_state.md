@@ -130,6 +130,8 @@ its preset at every boundary. All runs below are on the extracted core.
 | The mirror's cascode gate N1 and the rail carried from each run's end to the next run's start (a copy of that run's folder) | N1 came back 18.6 mV off at cycle 5, because the operating point set n1_low, which holds the mirror's memory, from DET |
 | n1_low in place of N1 | not settled in 10 runs: DET -3.1 mV and PAMP -3.6 mV at cycle 5, n1_low +9.9 mV and the rail +5 mV, step under 0.1 mV |
 | Every labelled node of husk_alc, the rail and the DAC's drains carried (CARRIED in the bench) | 202.4 uA settled in four runs at 29.8 Ohm, against the 41 Ohm that the runs of the attempts above read |
+| As above, with the carried nodes judged at every boundary (the tt and ff_hot, code 4 bench runs below) | ss_cold, code 0, 184.1 uA: the four solved states came back within 1.3 mV at every boundary and the step fell to 0.2 mV, but N1 came back 2.3 to 2.4 mV low at cycle 5 in the last three runs, so the point did not settle in 12 runs and the bench gave no figure (600 s). A 20-cycle run from the last preset with every node saved showed the taps of husk_alc's VREF divider, which the extracted netlist leaves unnamed, settling by 3 to 11 mV over about ten cycles |
+| Carried nodes judged at the run's end only, the solved states at every boundary, VREF carried | ss_cold, code 0 settled at 184.1 uA in 10 runs (below) |
 
 The Jacobian is measured at most three times a point, and a point whose step stays under
 2 mV for three runs while its boundaries do not come back stops at once, since more runs from
@@ -145,3 +147,11 @@ the run folder's files.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, 4 | 202.4 | 201.1 | +0.64% | 202.4: 30.4 (4, and one Jacobian of 4), 184.0: 98.0 (5), 201.1: 34.1 (2) | -4.6 / -4.0 | +1.4 / -0.3 / +0.0 / +1.1 | 7.41 | 53.2 | 72.5 | -0.018 / 0.569 | 624, 379, 168 (15), 77 |
 | ff_hot, 4 | 209.8 | 206.2 | +1.77% | 209.8: 22.4 (6, of which 2 out of range, and one Jacobian of 4), 190.8: 90.9 (3), 206.2: 34.1 (2) | -12.6 / -9.5 | -0.7 / +0.2 / -0.0 / +0.1 | 20.94 | 53.2 | 60.7 | 0.018 / 0.630 | 619, 419, 147 (15), 53 |
+| ss_cold, 0 | 184.1 | 184.1 | 0.00% | 184.1: 36.5 (10, and three Jacobians of 4) | +1.5 / +0.6 | -1.3 / -0.6 / +0.2 / +0.2 | 3.31 | 54.4 | 59.0 | 0.031 / 0.563 | 645, 375, 210 (22), 60 |
+
+The tt and ff_hot runs used the bench before its last change: 16 carried nodes without VREF,
+judged at every boundary. A point that settles under that test also settles under today's.
+At ss_cold the model's point fell within 2 Ohm of Rm, so the search ended there and the
+model's error reads 0.00%. With the slope of about 4 Ohm per uA seen at tt, that window is
+about 0.3% of the amplitude. The XI and XO steps at ss_cold swung between -46 and +34 mV
+for six runs before they closed, since XI's 67 us settling leaves little of its error in a run.
