@@ -471,10 +471,15 @@ against the 41 Ohm that the unsettled runs read.
 
 The carried nodes were first judged at every boundary too. At ss_cold, code 0 (extracted)
 the model's point then never settled. The four solved states came back within 1.3 mV, but N1
-came back 2.4 mV low at cycle 5 in every run, because the taps of the VREF divider, which the
-extracted netlist leaves unnamed and no preset reaches, settle over about ten cycles. A
+came back 2.4 mV low at cycle 5 in every run. The likely cause is the taps of the VREF
+divider, which the extracted netlist leaves unnamed and no preset reaches, since a run with
+every node saved showed them settling over about ten cycles. A
 carried node is now judged at the run's end, so that the next run starts where this one
 ended, and inside the run only through its effect on the four solved states.
+
+Seeded from the new balance at tt, code 4 (201.1 uA), the crystal held within 0.6 Ohm of Rm
+over 240 us, and DET and PAMP stayed within 0.4 mV. XI's mean still rose by 9 mV in the first
+100 us (runs/osc_settled_240us.md).
 
 Regulated amplitude from a static detector table
 ------------------------------------------------
