@@ -54,10 +54,25 @@ IM_CLOSE = 1.03
 R_CLOSE = 2.0
 MAX_BALANCE_POINTS = 8
 
-# regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero
-STATE_NAMES = ("xi", "xo", "det", "pamp")
+# regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero,
+# then the nodes of husk_alc and the amplifier's rail that are carried from run to run and not
+# solved for
+SOLVED_NAMES = ("xi", "xo", "det", "pamp")
+CARRIED = (("alc", "g"), ("alc", "rep"), ("alc", "vcs"), ("alc", "dz"), ("alc", "xp_d"), ("alc", "ref_d"),
+           ("alc", "n1"), ("alc", "n1_low"), ("alc", "pamp_low"), ("alc", "copy_d"), ("alc", "tail_d"), ("alc", "vref"),
+           ("amp", "vrail"), ("amp", "d_off"), ("amp", "d_1x"), ("amp", "d_2x"), ("amp", "d_4x"))
+STATE_NAMES = SOLVED_NAMES + tuple(f"{block}_{net}" for block, net in CARRIED)
+SOLVED = len(SOLVED_NAMES)
+# The state is read at four cycle boundaries of each balance run, not at its end alone. The
+# regulation loop rings with a period near the run's 5 us (tt, code 4, extracted), so a state on
+# that ringing comes back to itself at cycle 20 while it sits a quarter and a half period off at
+# cycles 5 and 10.
+BOUNDARY_CYCLES = (5, 10, 15, BALANCE_CYCLES)
 SETTLED = 0.002
 MAX_SETTLE_RUNS = 12
+MAX_MEASUREMENTS = 3
+# runs in a row whose step is settled while their boundaries are not, before a point is given up
+MAX_STUCK_RUNS = 3
 MAX_STATE_STEP = 0.15
 # A balance run whose XI mean moves this far has left the oscillator's range: XI's tops passed
 # VDD and the tolerant input's keeper pumped XI up (ff_hot, code 4, extracted: +0.81 V in one run).
@@ -67,6 +82,8 @@ OUT_OF_RANGE = 0.3
 PRIOR_REMAINING = (0.85, 0.3, 0.1, 0.6)
 PERTURBATION = (0.01, 0.01, 0.01, 0.02)
 PAST_CUTOFF = 0.03
+# singular values of the stacked Jacobian below this share of the largest give no step
+RCOND = 1e-3
 
 # A mismatch sample takes the nominal run's state at the model's amplitude from the bench's
 # folder, where the nominal run publishes it under a lock. A sample that finds neither the
@@ -83,32 +100,40 @@ def whole_cycles(time, value, cycles, period):
 
 
 def presets(state):
-    """.ic lines that start husk_alc's filter nodes and the pins at a regulated state (XI, XO, DET, PAMP).
+    """.ic lines that start husk_alc's nodes, the amplifier's rail and the pins at a regulated
+    state (STATE_NAMES); a carried node that is not known (NaN) is left to the operating point.
 
     XP and the pads start at their pin's level, as at the sine's mean crossing, where the
     cosine of the motional current starts.
     """
-    xi, xo, det, pamp = state
-    return (f".ic v({fixture.probe('alc', 'det')})={det:.6g} v(xdut.pamp)={pamp:.6g}\n"
-            f".ic v(xi)={xi:.6g} v(pxi)={xi:.6g} v(xdut.xp)={xi:.6g}\n"
-            f".ic v(xo)={xo:.6g} v(pxo)={xo:.6g}")
+    xi, xo, det, pamp = state[:SOLVED]
+    lines = [f".ic v({fixture.probe('alc', 'det')})={det:.6g} v(xdut.pamp)={pamp:.6g}",
+             f".ic v(xi)={xi:.6g} v(pxi)={xi:.6g} v(xdut.xp)={xi:.6g}",
+             f".ic v(xo)={xo:.6g} v(pxo)={xo:.6g}"]
+    for node, value in zip(state_nodes()[SOLVED:], state[SOLVED:]):
+        if math.isfinite(value):
+            lines.append(f".ic {node}={value:.6g}")
+    return "\n".join(lines)
 
 
 def state_nodes():
-    return ("v(xi)", "v(xo)", f"v({fixture.probe('alc', 'det')})", "v(xdut.pamp)")
+    return (("v(xi)", "v(xo)", f"v({fixture.probe('alc', 'det')})", "v(xdut.pamp)")
+            + tuple(f"v({fixture.probe(block, net)})" for block, net in CARRIED))
 
 
 def model_preset(state):
-    return np.array([state.xi_mean, state.xo_mean, state.det, state.pamp])
+    return np.concatenate([[state.xi_mean, state.xo_mean, state.det, state.pamp], np.full(len(CARRIED), math.nan)])
 
 
-def show(state):
-    return ", ".join(f"{name} {value:.4f}" for name, value in zip(STATE_NAMES, state))
+def show(state, carried=False):
+    names = STATE_NAMES if carried else SOLVED_NAMES
+    return ", ".join(f"{name} {value:.4f}" for name, value in zip(names, state) if math.isfinite(value))
 
 
 def arm_resistance(im, state, name):
     """Large-signal negative resistance at motional current amplitude im, C0 in place, from a
-    preset state; and the state at the run's end, at the cosine's phase zero."""
+    preset state; and the state at each of BOUNDARY_CYCLES, at the cosine's phase zero, one row
+    a boundary."""
     # a cosine switched on after the operating point: the pads start at their mean, as in the steady state
     arm = (f"Barm PXI PXO I={im:.6g}*cos({2 * math.pi * F_PULLED:.9g}*time)*u(time-1e-12)\n"
            f"Xc0 PXI PXO crystal_static")
@@ -121,8 +146,9 @@ def arm_resistance(im, state, name):
     time = data["time"]
     current = im * np.cos(2 * math.pi * F_PULLED * time)
     power = (data["v(pxi)"] - data["v(pxo)"]) * current
-    end = np.array([np.interp(stop, time, data[node]) for node in state_nodes()])
-    return 2 * whole_cycles(time, power, BALANCE_MEASURE_CYCLES, 1 / F_PULLED) / im ** 2, end
+    ends = np.array([[np.interp(cycle / F_PULLED, time, data[node]) for node in state_nodes()]
+                     for cycle in BOUNDARY_CYCLES])
+    return 2 * whole_cycles(time, power, BALANCE_MEASURE_CYCLES, 1 / F_PULLED) / im ** 2, ends
 
 
 class AboveSteadyAmplitude(SimulationError):
@@ -135,104 +161,145 @@ class AboveSteadyAmplitude(SimulationError):
 
 
 class StateSolver:
-    """Newton steps on the map from a balance run's preset to its end state.
+    """Gauss-Newton steps on a balance run's residual: the solved states at each of
+    BOUNDARY_CYCLES less their presets, stacked into one vector of four rows a boundary.
 
-    The Jacobian of (end less preset) comes from runs with one state moved, and Broyden's
-    update keeps it from run to run and from one motional current to the next. It is measured
-    again when a Newton step leaves a larger extrapolated error than before, and where the regime
+    The Jacobian of that residual comes from runs with one state moved, and Broyden's update on
+    the stacked form keeps it from run to run and from one motional current to the next. It is
+    measured again when a step comes out longer than the one before, and where the regime
     changes (below). XO's mean integrates the pair's mean current against the DAC's, so a
     millivolt of XI moves it by several millivolts over a run: no diagonal guess works.
 
+    The nodes in CARRIED settle within a microsecond or two once the others hold still, so each
+    run starts them where the run before ended. Left at their operating point, G sits about
+    70 mV, the rail 70 mV and the PAMP mirror's gate 15 mV off their oscillating levels (tt,
+    code 4, extracted), and they kick the regulation loop into a ringing that no preset of the
+    other four removes.
+
     Past the DAC's cut-off PAMP only creeps towards VDD on the picoamperes that its diode
     still carries, and no longer moves the amplifier's current. There its preset is held
-    and not judged, and the Newton step is taken in the other three states. Letting it
-    follow its own runs would move the map under the other three from run to run.
+    and not judged, and the step is taken in the other three states. Letting it follow its
+    own runs would move the map under the other three from run to run.
     """
 
     def __init__(self, cutoff):
         self.cutoff = cutoff
-        self.jacobian = np.diag(np.array(PRIOR_REMAINING) - 1)
+        self.jacobian = np.vstack([np.diag(np.array(PRIOR_REMAINING) ** (cycles / BALANCE_CYCLES) - 1)
+                                   for cycles in BOUNDARY_CYCLES])
         self.regime = None
 
     def pinned(self, preset, change):
-        return preset[3] > self.cutoff and change[3] > 0
+        return preset[3] > self.cutoff and change[-1, 3] > 0
 
-    def measure(self, im, preset, change, pinned, count):
-        for index in range(3 if pinned else 4):
+    @staticmethod
+    def judged(pinned):
+        """The free states, and their rows in the stacked residual."""
+        free = [0, 1, 2] if pinned else [0, 1, 2, 3]
+        return free, [boundary * SOLVED + index for boundary in range(len(BOUNDARY_CYCLES)) for index in free]
+
+    def measure(self, im, preset, residual, pinned, count):
+        for index in self.judged(pinned)[0]:
             moved = preset.copy()
             moved[index] += PERTURBATION[index]
-            _, end = arm_resistance(im, moved, f"balance_{im * 1e6:.1f}u_{count}_{STATE_NAMES[index]}")
-            self.jacobian[:, index] = (end - moved - change) / PERTURBATION[index]
+            _, ends = arm_resistance(im, moved, f"balance_{im * 1e6:.1f}u_{count}_{STATE_NAMES[index]}")
+            self.jacobian[:, index] = ((ends - moved)[:, :SOLVED].ravel() - residual) / PERTURBATION[index]
         self.regime = pinned
 
-    def newton(self, change, pinned):
-        """The extrapolated error: the Newton step from the run's preset."""
-        # a state keeps under 95% of its own error over a run, so no step is unbounded
-        diagonal = np.diag_indices(4)
-        self.jacobian[diagonal] = np.minimum(self.jacobian[diagonal], -0.05)
-        if not pinned:
-            return -np.linalg.solve(self.jacobian, change)
-        return np.append(-np.linalg.solve(self.jacobian[:3, :3], change[:3]), 0.0)
+    def step(self, residual, pinned):
+        """The least-squares step of the solved states from the run's preset, zero in PAMP where it is held."""
+        free, rows = self.judged(pinned)
+        solution = np.linalg.lstsq(self.jacobian[np.ix_(rows, free)], -residual[rows], rcond=RCOND)[0]
+        step = np.zeros(SOLVED)
+        step[free] = solution
+        return step
 
     def update(self, moved, changed, pinned):
         """Broyden's update from two runs at the same motional current."""
-        free = slice(0, 3 if pinned else 4)
-        moved, changed = moved[free], changed[free]
+        free, rows = self.judged(pinned)
+        moved, changed = moved[free], changed[rows]
         if np.dot(moved, moved) > 0:
-            block = self.jacobian[free, free]
-            self.jacobian[free, free] = block + np.outer(changed - block @ moved, moved) / np.dot(moved, moved)
+            block = self.jacobian[np.ix_(rows, free)]
+            self.jacobian[np.ix_(rows, free)] = block + np.outer(changed - block @ moved, moved) / np.dot(moved, moved)
 
     def settle(self, im, preset):
         """The regulated state at motional current im, and the negative resistance there.
 
-        The state counts as settled when the extrapolated error is under SETTLED in every
-        state that is judged; the resistance is that run's.
+        The state counts as settled when the Gauss-Newton step is under SETTLED in every solved
+        state that is judged, every judged state comes back within SETTLED of its preset at
+        every boundary, and the carried nodes do so at the run's end; the resistance is that
+        run's. The residual alone would pass XI, whose 48 us settling leaves a tenth of its
+        error over a run, and the step alone would pass a state whose boundaries disagree in a
+        way that no preset removes. A carried node is judged inside the run only through the
+        solved states, since nodes that are not preset at all still move it by a few millivolts in
+        the first cycles at ss_cold (the taps of the VREF divider, which the extracted netlist
+        leaves unnamed, settle over about ten cycles).
         """
-        last, tried, accepted, out_of_range = None, [], [], 0
+        last, tried, accepted, out_of_range, measured, stuck = None, [], [], 0, 0, 0
         for count in range(MAX_SETTLE_RUNS):
-            resistance, end = arm_resistance(im, preset, f"balance_{im * 1e6:.1f}u_{count}")
+            resistance, ends = arm_resistance(im, preset, f"balance_{im * 1e6:.1f}u_{count}")
             tried.append(resistance)
-            change = end - preset
+            change = ends - preset
+            xi_moved = change[np.argmax(np.abs(change[:, 0])), 0]
 
             # Such a run says nothing of the map near the regulated state, so it updates no
             # Jacobian. The next preset goes halfway back to the last run that stayed in range,
             # or, before any did, one bounded step the way XI moved.
-            if abs(change[0]) > OUT_OF_RANGE:
+            if abs(xi_moved) > OUT_OF_RANGE:
                 out_of_range += 1
                 print(f"balance: im {im * 1e6:.1f} uA, run {count}: from {show(preset)}; XI's mean moved "
-                      f"{change[0] * 1e3:+.1f} mV, out of the oscillator's range; run not used")
+                      f"{xi_moved * 1e3:+.1f} mV, out of the oscillator's range; run not used")
                 if last is None:
                     preset = preset.copy()
-                    preset[0] = min(max(preset[0] + math.copysign(MAX_STATE_STEP, change[0]), 0.0), VDD)
+                    preset[0] = min(max(preset[0] + math.copysign(MAX_STATE_STEP, xi_moved), 0.0), VDD)
                 else:
                     preset = (last[0] + preset) / 2
                 continue
             accepted.append(resistance)
             pinned = self.pinned(preset, change)
+            residual = change[:, :SOLVED].ravel()
             if self.regime is not pinned:
-                self.measure(im, preset, change, pinned, count)
-                error = self.newton(change, pinned)
+                self.measure(im, preset, residual, pinned, count)
+                measured += 1
+                step = self.step(residual, pinned)
             else:
                 if last is not None:
-                    self.update(preset - last[0], change - last[1], pinned)
-                error = self.newton(change, pinned)
-                if last is not None and np.max(np.abs(error)) > np.max(np.abs(last[2])):
-                    self.measure(im, preset, change, pinned, count)
-                    error = self.newton(change, pinned)
+                    self.update((preset - last[0])[:SOLVED], residual - last[1], pinned)
+                step = self.step(residual, pinned)
+                if (last is not None and measured < MAX_MEASUREMENTS
+                        and np.max(np.abs(step)) > np.max(np.abs(last[2]))):
+                    self.measure(im, preset, residual, pinned, count)
+                    measured += 1
+                    step = self.step(residual, pinned)
+            free = self.judged(pinned)[0]
+            worst = np.argmax(np.abs(change[:, :SOLVED]), axis=0)
+            carried = np.nan_to_num(np.abs(change[:, SOLVED:]), nan=np.inf)
+            row, column = np.unravel_index(np.argmax(carried), carried.shape)
             print(f"balance: im {im * 1e6:.1f} uA, run {count}: from {show(preset)}; "
-                  f"negative resistance {resistance:.1f} ohm; change "
-                  + " ".join(f"{value * 1e3:+.1f}" for value in change) + " mV; extrapolated error "
-                  + " ".join(f"{value * 1e3:+.1f}" for value in error) + " mV"
+                  f"negative resistance {resistance:.1f} ohm; largest residual "
+                  + " ".join(f"{change[row, index] * 1e3:+.1f}" for index, row in enumerate(worst))
+                  + " mV at cycles " + " ".join(str(BOUNDARY_CYCLES[row]) for row in worst)
+                  + f", {STATE_NAMES[SOLVED + column]} {change[row, SOLVED + column] * 1e3:+.1f} mV"
+                  + f" at cycle {BOUNDARY_CYCLES[row]}"
+                  + "; step " + " ".join(f"{value * 1e3:+.1f}" for value in step) + " mV"
                   + ("; PAMP past the DAC's cut-off" if pinned else ""))
-            if np.max(np.abs(error[:3] if pinned else error)) < SETTLED:
-                return preset, resistance
+            if np.max(np.abs(step)) < SETTLED and np.all(np.isfinite(preset)):
+                if max(np.max(np.abs(change[:, free])), np.max(np.abs(change[-1, SOLVED:]))) < SETTLED:
+                    return preset, resistance
+                stuck += 1
+                if stuck == MAX_STUCK_RUNS:
+                    break
+            else:
+                stuck = 0
 
             # a long step on a Jacobian that no run has checked yet can leave the operating region
-            last = (preset, change, error)
-            preset = np.clip(preset + error * min(1.0, MAX_STATE_STEP / np.max(np.abs(error))), 0.0, VDD)
+            last = (preset, residual, step)
+            longest = np.max(np.abs(step))
+            if longest > MAX_STATE_STEP:
+                step = step * MAX_STATE_STEP / longest
+            preset = np.concatenate([np.clip(preset[:SOLVED] + step, 0.0, VDD), ends[-1, SOLVED:]])
             if not pinned:
                 preset[3] = min(preset[3], self.cutoff + PAST_CUTOFF)
-        message = (f"the regulated state at {im * 1e6:.1f} uA did not settle in {MAX_SETTLE_RUNS} balance runs "
+        message = (f"the regulated state at {im * 1e6:.1f} uA did not settle in {len(tried)} balance runs "
                    f"(negative resistance {', '.join(f'{value:.1f}' for value in tried)} ohm)")
         if out_of_range and accepted and max(accepted) < RM - R_CLOSE:
             raise AboveSteadyAmplitude(message, accepted[-1])
@@ -374,7 +441,7 @@ def seeded_run(im, state):
     simulate("seeded", fixture.fixture(arm),
              f"option method=trap\ntran {RAW_STEP:.4g} {stop:.6g} 0 {STEP:.4g}\n"
              f"set wr_singlescale\nset wr_vecnames\n"
-             f"wrdata seeded.txt v(xc) i(vdd) i(v.xcrystal.vm) v(xdut.xp) {' '.join(state_nodes())}\n"
+             f"wrdata seeded.txt v(xc) i(vdd) i(v.xcrystal.vm) v(xdut.xp) {' '.join(state_nodes()[:SOLVED])}\n"
              f"linearize\nwrite seeded.raw")
     data = read_columns(RUN_DIR / "seeded.txt")
     time = data["time"]
@@ -402,7 +469,7 @@ def seeded_run(im, state):
     xi = data["v(xi)"][keep]
     drift = state_drift(time, data, motional, state)
     return {
-        **{f"{name}_drift_mv": value * 1e3 for name, value in zip(STATE_NAMES, drift)},
+        **{f"{name}_drift_mv": value * 1e3 for name, value in zip(SOLVED_NAMES, drift)},
         "xi_min_v": float(xi.min()),
         "xi_max_v": float(xi.max()),
         "duty_pct": duty,
@@ -420,7 +487,7 @@ def state_drift(time, data, motional, state):
     the phase that the presets stand for."""
     falls = crossings(time, motional, 0.0, False)
     peak = falls[-1] - PERIOD / 4
-    return np.array([np.interp(peak, time, data[node]) for node in state_nodes()]) - state
+    return np.array([np.interp(peak, time, data[node]) for node in state_nodes()[:SOLVED]]) - state[:SOLVED]
 
 
 def crystal_loss(im):
@@ -518,7 +585,7 @@ def main():
         figures = {}
     else:
         im_model, settled, figures = nominal_run(shared)
-    print(f"seeded run from the state settled at {im_model * 1e6:.1f} uA: {show(settled)}")
+    print(f"seeded run from the state settled at {im_model * 1e6:.1f} uA: {show(settled, carried=True)}")
 
     figures |= seeded_run(im_model, settled)
     figures["stress_margin_mv"] = stress_margin()
