@@ -280,13 +280,14 @@ bench, corner and netlist are named.
        and the balance reads a state on its way. A 240 us run seeded at the old balance's
        167 uA (tt, code 4, extracted) still decayed at -44 Ohm.
      - Each balance point solves for the regulated state (XI's and XO's means, DET, PAMP) by
-       Newton steps on the map from a run's preset to its end state, with a measured Jacobian,
-       and counts it settled when the extrapolated error is under 2 mV; a point that does not
-       settle in eight runs fails the bench. Open: the regulation loop rings with a period near
-       the run's length, so a state on that ringing passes the end-state test. The 240 us run
-       from the new balance's 152.4 uA, on the core with the 0.3 pF coupling, still decays at
-       -26 Ohm (runs/osc_settled_240us.md).
-       The residual must take the state at several cycle boundaries of the run.
+       Gauss-Newton steps on the states read at cycles 5, 10, 15 and 20 of each run, with a
+       measured Jacobian, and counts it settled when the step and every boundary's residual
+       are under 2 mV. A state on the regulation loop's ringing, whose period is near the
+       run's length, returns to itself at the run's end but not at cycle 10, so it fails.
+       husk_alc's other nodes, the rail and the DAC's drains start each run where the last
+       ended. The crystal seeded at tt, code 4 from the balance's 201.1 uA ran 240 us at
+       -0.59 Ohm over its last 100 us, with XI's mean 8 mV above its preset after 100 us
+       (extracted).
      - osc bench at every corner and code; the 240 us run at tt, code 4
        (runs/osc_settled_240us.md); tests/test_osc_balance.py
    * - DR22
@@ -319,9 +320,11 @@ bench, corner and netlist are named.
      - medium
      - CI time. The last run took 1323 s, and the settled balance, the EN-pulse bench, recv_host
        with XCEN low and the ratings runs add about 2200 s on 8 cores.
-     - Each deck bench has a CPU budget at its slowest corner beside it in signoff/husk.toml.
-       A mismatch sample of the osc bench skips the amplitude search: it solves only the state
-       at the model's amplitude and runs the seeded transient. .ci/run prints each stage's time.
-       Open: CI took about 38 minutes, since each osc run repeats the model step (about 320 s
-       of its 490 to 710 s) and the model bench takes about 790 s a corner.
+     - Each bench has a CPU budget at its slowest corner beside it in signoff/husk.toml. A
+       mismatch sample of the osc bench takes the nominal run's state at the model's amplitude,
+       which that run publishes in the bench's folder, and runs only the seeded transient
+       (about 65 s against 540 to 620 s before). The model step runs the large-signal points
+       side by side and reads the detector's describing function from a shorter swept run, so
+       it takes about 130 s against 375 s, and the model bench about 250 s a corner against
+       750 s (runs/model_speed.md). .ci/run prints each stage's time.
      - .ci/run's stage times

@@ -158,38 +158,22 @@ corner, so nothing is typed in from another run:
   slope there, and the squarer's part is nearly all of it.
 
 The model's negative resistance at code 0 agrees with the transistors' .ac figure within
-1.3% at every corner (model_agreement). From the same run:
+1.6% at every corner (model_agreement). The figures below are from the model bench at commit
+f53aa4b (`signoff sim signoff/husk.toml osc model`, extracted core), with the amplitude
+regulated by husk_alc:
 
 | Figure (model bench, extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| negative resistance at code 0, model / transistors (Ohm) | 365.9 / 361.7 | 265.6 / 262.2 | 528.7 / 522.1 |
-| critical gm / gm at code 0 (uS) | 27.7 / 187.7 | 23.0 / 133.1 | 37.8 / 284.1 |
-| steady amplitude at codes 0, 4 and 7 (uA) | 233, 360, 447 | 193, 292, 339 | 264, 448, 544 |
-| start-up to 90%, codes 0, 4 and 7 (ms) | 34.7, 21.4, 20.4 | 51.0, 27.0, 23.4 | 24.6, 19.3, 18.1 |
-| phase noise at 1 kHz and 100 kHz, code 4 (dBc/Hz, estimate) | -94.5, -114.3 | -96.8, -116.6 | -91.3, -111.2 |
-| RMS period jitter at XC, codes 0, 4 and 7 (ps, estimate) | 16.5, 10.9, 8.9 | 19.4, 13.1, 11.3 | 16.7, 10.1, 8.4 |
+| negative resistance at code 0, model / transistors (Ohm) | 367.2 / 362.2 | 265.6 / 261.6 | 515.2 / 507.5 |
+| critical gm / gm at code 0 (uS) | 27.8 / 188.6 | 23.1 / 133.3 | 37.2 / 276.4 |
+| regulated steady amplitude at codes 0, 4 and 7 (uA) | 183.0, 202.2, 208.2 | 184.1, 203.9, 209.3 | 181.0, 209.8, 220.6 |
+| start-up to 90%, codes 0, 4 and 7 (ms) | 30.5, 15.0, 12.6 | 47.5, 21.0, 16.8 | 20.8, 12.2, 10.4 |
+| phase noise at 1 kHz and 100 kHz, code 4 (dBc/Hz, estimate) | -101.9, -121.3 | -103.7, -123.0 | -96.7, -116.3 |
+| RMS period jitter at XC, codes 0, 4 and 7 (ps, estimate) | 20.7, 18.8, 18.3 | 20.0, 18.2, 17.7 | 24.1, 20.9, 19.9 |
 
-The oscillation bench seeds the crystal at the model's steady amplitude, as the specification
-asks, and beside it finds the transistors' own steady amplitude by energy balance. The
-residual is the growth of the seeded run's envelope, 2 Lm d(ln Im)/dt, in Ohm:
-
-| osc run (extracted) | model (uA) | energy balance (uA) | residual (Ohm) |
-|---|---|---|---|
-| tt, code 0 | 233 | 234 | 1.1 |
-| tt, code 4 | 360 | 361 | 0.8 |
-| tt, code 7 | 447 | 444 | -0.5 |
-| ss_cold, code 0 | 193 | 199 | 3.5 |
-| ss_cold, code 7 | 339 | 362 | 10.1 |
-| ff_hot, code 0 | 264 | 262 | -0.7 |
-| ff_hot, code 7 | 544 | 523 | -5.7 |
-
-The residual is within 5 Ohm at tt at every code and at code 0 of ss_cold and ff_hot. At
-code 7 the model's amplitude is 6.3% low at ss_cold and 3.9% high at ff_hot, and the negative
-resistance falls steeply there (about 0.3 to 0.45 Ohm per uA), so the residual reaches
-10.1 Ohm. runs/model_amplitude.md records the attempts, and doc/failures.rst what was
-found about the cause. The model's start-up times at those two points rest on the same curve.
-Under mismatch the model's gain-pair tables stay nominal while the core's pair draws its
-mismatch, so the eight osc samples at tt, code 0 show residuals up to 15.1 Ohm.
+The model bench measures the detector and the pin loads at code 0 and uses them at codes 4
+and 7, while the osc bench measures them at its own code, so the two give code 4's amplitude
+0.2% apart at tt (202.2 and 202.6 uA).
 
 ## Amplitude regulation
 
@@ -209,13 +193,27 @@ itself with a fixed VREF and latched, because cutting the DAC lowers XP's mean t
 
 XI's mean settles through RF with RF x C1 of 30 to 70 us, far longer than a balance run, so
 the osc bench solves for the regulated state at each motional current instead of waiting for
-it. Newton steps on the map from a 20-cycle balance run's preset (XI's and XO's means, DET and
-PAMP) to its end state, with a Jacobian measured by runs with one state moved, bring the
-extrapolated error under 2 mV. A run whose XI mean moves by more than 0.3 V has left the
-oscillator's range and is not used, and a point above the model's amplitude whose runs keep
-leaving it, while those in range read R below Rm, bounds the search from above. The amplitude where the settled R equals Rm is bracketed by
-false position. The seeded run starts from the state settled at the model's amplitude, and no
-preset drifts by more than 10 mV over it. runs/osc_balance_state.md records the solver.
+it. The state is XI's and XO's means, DET and PAMP at the cosine's phase zero. Each 20-cycle
+balance run reads it at cycles 5, 10, 15 and 20, and Gauss-Newton steps on the stacked
+residual (each boundary's state less the preset), with a Jacobian measured by runs with one
+state moved, bring the step and every boundary's residual under 2 mV. Reading four boundaries
+matters because the regulation loop rings with a period near the run's 5 us, so a state on
+that ringing returns to itself at the run's end. husk_alc's other nodes, the amplifier's rail
+and the DAC's drains are not solved for but start each run where the previous one ended, since
+they settle within a microsecond or two and otherwise kick the loop at every start. A run
+whose XI mean moves by more than 0.3 V has left the oscillator's range and is not used, and a
+point above the model's amplitude whose runs keep leaving it, while those in range read R
+below Rm, bounds the search from above. The amplitude where the settled R equals Rm is
+bracketed by false position. The seeded run starts from the state settled at the model's
+amplitude. A mismatch sample takes that state from the nominal run of its corner and code,
+which publishes it in the bench's folder, and runs only the seeded transient.
+runs/osc_balance_state.md records the solver.
+
+The crystal seeded at tt, code 4 from the balance's 201.1 uA and its state ran for 240 us at
+a residual of -0.59 Ohm over its last 100 us, with DET and PAMP within 0.4 mV. XI's mean rose
+8 mV in the first 100 us and then held, so the solver left XI a few millivolts low, its
+weakest direction (runs/osc_settled_240us.md, extracted, on the bench one change before the
+final one).
 
 The model (husk/model.py) takes every parameter from the core's own runs: DC sweeps with DET
 held, .ac runs for DET's capacitance and PAMP's time constant, and one transient of the core
@@ -228,25 +226,20 @@ runs/model_amplitude.md records the attempts.
 
 | osc run (extracted) | model (uA) | settled balance (uA) | model against balance | residual (Ohm) | power (uW) | duty (%) | XI lowest (V) | osc_stress (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt, code 0 | 182.9 | 184.4 | -0.81% | +0.1 | 7.08 | 53.3 | +0.005 | 78.0 |
-| tt, code 4 | 202.4 | 205.2 | -1.34% | +0.8 | 7.51 | 53.1 | -0.012 | 74.0 |
-| tt, code 7 | 209.0 | 211.2 | -1.01% | -0.6 | 7.49 | 53.0 | -0.012 | 73.8 |
-| ss_cold, code 0 | 184.1 | 190.6 | -3.41% | +5.7 | 3.34 | 54.2 | +0.036 | 59.9 |
-| ss_cold, code 4 | 203.8 | 207.9 | -1.94% | +3.9 | 3.51 | 54.0 | +0.006 | 53.3 |
-| ss_cold, code 7 | 210.1 | 213.2 | -1.47% | +1.9 | 3.45 | 54.0 | -0.002 | 51.5 |
-| ff_hot, code 0 | 181.0 | 179.5 | +0.81% | -5.5 | 20.24 | 53.7 | +0.038 | 67.3 |
-| ff_hot, code 4 | 209.8 | 209.2 | +0.30% | -6.7 | 20.82 | 53.2 | +0.020 | 60.6 |
-| ff_hot, code 7 | 221.5 | 222.3 | -0.37% | -4.9 | 21.52 | 53.0 | +0.015 | 56.7 |
+| tt, code 0 | 183.0 | 181.9 | +0.59% | -1.8 | 7.12 | 53.4 | +0.000 | 77.0 |
+| tt, code 4 | 202.6 | 201.2 | +0.67% | -4.2 | 7.35 | 53.2 | -0.027 | 70.4 |
+| tt, code 7 | 209.4 | 206.8 | +1.25% | -10.5 | 7.20 | 53.1 | -0.020 | 71.8 |
+| ss_cold, code 0 | 184.1 | 184.1 | +0.00% | +0.6 | 3.31 | 54.4 | +0.030 | 58.7 |
+| ss_cold, code 4 | 203.8 | 202.8 | +0.47% | -4.2 | 3.37 | 54.1 | -0.004 | 51.1 |
+| ss_cold, code 7 | 210.1 | 207.9 | +1.08% | -11.8 | 3.13 | 54.0 | -0.017 | 48.2 |
+| ff_hot, code 0 | 181.0 | 177.8 | +1.82% | -6.6 | 19.79 | 53.7 | +0.037 | 67.2 |
+| ff_hot, code 4 | 209.9 | 206.2 | +1.80% | -9.2 | 20.88 | 53.2 | +0.016 | 60.9 |
+| ff_hot, code 7 | 221.7 | 216.1 | +2.59% | -11.7 | 21.33 | 53.1 | +0.013 | 58.3 |
 
-The rows are from the sign-off run named under Results, and ff_hot, code 4 from the separate
-run named there. Note that the balance still reads a state on its way in one respect. The
-regulation loop rings with a period near the balance run's 5 us, so a state on that ringing
-returns to itself at the run's end and passes the solver's test. A 240 us run seeded at the
-balance's 152.4 uA (tt, code 4, extracted, on the core with the earlier 0.3 pF coupling)
-still decayed at 26 Ohm over its last 100 us while XI's mean fell by 21 mV
-(runs/osc_settled_240us.md). The residual must take the state at several cycle boundaries of
-the run, and until it does the model's agreement with the balance says little about the
-crystal's true amplitude. The 240 us run has not been repeated on the 80 fF coupling.
+The rows are from the osc bench at commit f53aa4b named under Model. The residual is the
+seeded run's, at the model's amplitude, so it is negative where the model sits above the
+balance (about 0.4 Ohm per uA at code 7). At ss_cold, code 0 the model's own point read within
+2 Ohm of Rm, so the search stopped there, which stands for about 0.3% of amplitude.
 
 ## Receive robustness
 
