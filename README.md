@@ -268,20 +268,22 @@ and the changes that closed them are in runs/extracted_receive.md.
 
 ## Corners, crossings and mismatch
 
-The short benches (nres, recv, recv_edge, padleak, startup, alc, xcenlow and hostrelease) were
-also run at eight crossings of the specification's ranges (runs/crossings.toml, `make
-crossings`, outside CI): ss at -20 C and 1.32 V and at 85 C and 1.08 V, ff at 85 C and 1.08 V
-and at -20 C and 1.32 V, and ss transistors with bcs passives and ff transistors with wcs
-passives at both supply ends. The figures are in runs/crossings.md. On the core with the
-amplitude regulator, bias_startup gave no figure at the two ss_bcs_cold crossings, since an
-operating point of its deck failed. The project's own recv_edge_stress missed at two
-crossings, and host_memory_release missed at one and gave no figure at another.
+The short benches (nres, recv, recv_edge, padleak, startup, alc, xcenlow and hostrelease) and
+the osc bench at codes 0 and 7 were also run at eight crossings of the specification's ranges
+(runs/crossings.toml, `make crossings`, outside CI): ss at -20 C and 1.32 V and at 85 C and
+1.08 V, ff at 85 C and 1.08 V and at -20 C and 1.32 V, and ss transistors with bcs passives
+and ff transistors with wcs passives at both supply ends. The figures are in
+runs/crossings.md, on the final regulator's extracted core. Every osc row holds at every
+crossing (osc_stress 44.7 mV or more, model_amplitude within -0.73 to +2.36%, at most 20.7 uW).
+The project's own recv_edge_stress misses at two 1.08 V crossings, and host_memory_release
+misses at two and gives no figure at a third.
 
 Three figures besides the negative resistance depend on matching. The amplifier's current at
 code 0 is set by the ratio-8 bias pair and the DAC's offset leg, so neg_res_mismatch runs the
 nres bench over eight fixed-seed mismatch samples. XC's duty in oscillation depends on the
 squarer's replica matching its NAND, and osc_duty_mismatch runs the osc bench at code 0 over
-eight samples. Both are in CI at tt, on the extracted core. The receive duty depends on the
+eight samples, each seeded from the nominal run's state at the model's amplitude. Both are in
+CI at tt, on the extracted core. The receive duty depends on the
 squarer's NAND and inverter and on the tolerant input's edges; it has no mismatch run. The
 DAC's steps depend on how its 29 unit devices match. Each unit is its own instance and draws
 its own mismatch, but no row judges the steps and they have not been run over mismatch.

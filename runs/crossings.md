@@ -20,8 +20,8 @@ The corners are defined in runs/crossings.toml, which includes signoff/husk.toml
 the benches and the rows. It sits outside signoff/ because CI runs every configuration there.
 `make crossings` runs nres, recv, recv_edge, padleak, startup, alc, xcenlow and hostrelease at
 all eight, two simulations at a time, and leaves the runs and spec/table.md in
-build/signoff/crossings/. The seeded oscillation bench (osc) and the model bench are not part
-of it. A subset is run with, for example, `make crossings CROSSING_BENCHES="recv recv_edge
+build/signoff/crossings/, then osc at codes 0 and 7 into build/signoff/crossings_osc/
+(CROSSING_CORES sets how many run at a time). The model bench is not part of it. A subset is run with, for example, `make crossings CROSSING_BENCHES="recv recv_edge
 padleak"` after a change to the tolerant input. Each figure is judged against the limit of its
 row, whatever corners the row names (the pad_leakage row, for one, names ff_hot only). The
 target exits non-zero while a row is missed or a run gives no figure. The first section below
@@ -30,6 +30,81 @@ lists what does so today.
 Note that when one run of a row gives no value, signoff reports the whole row as not measured
 and leaves its other figures out of spec/values.csv. A figure past the limit at another
 crossing then shows only in that bench's own line of the log, so read every line.
+
+## Extracted runs of the final regulator, with osc at codes 0 and 7
+
+These figures come from the two `signoff sim` commands of `make crossings`. The short benches
+ran at commit 4af6a95 and osc at commit f53aa4b, whose cells and layout are the same (the
+commits between them change only the osc and model benches' Python). The core is the one
+with husk_alc's 80 fF coupling onto a cascoded pair, drawn and extracted by `make gds
+extracted` (245.1 x 415.7 um, 36.8 fF of floating well added), and every run simulated that
+extracted netlist. Every run is one nominal sample. osc ran at codes 0 and 7, the second pass
+of the target; model, recv_enphase, recv_host and padleak_devices were not run.
+
+Every row holds at every crossing but two:
+
+- recv_edge_stress is missed at ss_bcs_cold_1v08 (-33.4 mV) and ff_hot_1v08 (-18.5 mV), worse
+  than on the first regulator's core (-40.4 and -24.4 mV there). It is listed in signoff/pending and belongs to the tolerant input's control.
+- host_memory_release is missed at ff_hot_1v08 and ff_wcs_hot_1v08 and gives no value at
+  ff_wcs_hot_1v32. The row is missed at ff_hot too and is listed.
+
+bias_startup now gives a value at both ss_bcs crossings, where the operating point failed on
+the earlier core.
+
+### Figures
+
+Receive mode and the amplifier:
+
+| Crossing | neg_res Ohm | recv_duty_2x % | recv_duty_1x % | recv_stress mV | recv_modechange mV | recv_edge mV | pad_leakage nA |
+|---|---|---|---|---|---|---|---|
+| ss_cold_1v32 | 288.7 | 50.94 | 50.39 | 6.6 | 6.1 | 16.3 | 0.0526 |
+| ff_hot_1v08 | 482.7 | 50.91 | 50.39 | 39.9 | 39.6 | -18.5 (missed) | 57.9 |
+| ss_bcs_cold_1v08 | 390.9 | 50.85 | 50.08 | 29.9 | 29.9 | -33.4 (missed) | 0.0462 |
+| ss_bcs_cold_1v32 | 434.2 | 50.97 | 50.37 | 17.1 | 17.0 | 7.1 | 0.0526 |
+| ff_wcs_hot_1v08 | 321.2 | 50.86 | 50.42 | 28.1 | 27.7 | 33.2 | 57.9 |
+| ff_wcs_hot_1v32 | 339.1 | 51.01 | 50.51 | 22.8 | 22.0 | 21.5 | 66.6 |
+| ss_hot_1v08 | 341.1 | 50.77 | 50.23 | 34.9 | 34.5 | 17.4 | 1.48 |
+| ff_cold_1v32 | 413.5 | 51.06 | 50.47 | 19.6 | 19.4 | 11.0 | 1.19 |
+
+Bias start-up, the regulator and the kick:
+
+| Crossing | bias_startup us | alc_rest mV | alc_cut mV | xcenlow_stress mV | host_memory_release us |
+|---|---|---|---|---|---|
+| ss_cold_1v32 | 0.25 | -0.42 | 127.5 | 57.9 | 1.52 |
+| ff_hot_1v08 | 0.69 | 3.65 | 168.9 | 51.0 | 5.27 (missed) |
+| ss_bcs_cold_1v08 | 0.23 | -0.01 | 149.8 | 59.2 | 1.02 |
+| ss_bcs_cold_1v32 | 0.09 | -0.40 | 153.9 | 58.5 | 0.28 |
+| ff_wcs_hot_1v08 | 0.79 | 4.61 | 137.1 | 50.4 | 6.02 (missed) |
+| ff_wcs_hot_1v32 | 0.77 | 4.04 | 139.0 | 50.0 | no value (failed) |
+| ss_hot_1v08 | 2.51 | 0.12 | 182.1 | 53.8 | 1.02 |
+| ff_cold_1v32 | 0.07 | -0.64 | 154.9 | 54.7 | 3.52 |
+
+Seeded oscillation at the regulated amplitude (osc bench, the balance judged at four cycle
+boundaries; osc_duty, osc_frequency, osc_power_corners and model_amplitude are judged here
+against their limits at every crossing):
+
+| Crossing, code | model (uA) | settled balance (uA) | model_amplitude % | residual Ohm | power uW | duty % | XI lowest V | osc_stress mV |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v32, 0 | 188.0 | 189.4 | -0.73 | +1.7 | 5.92 | 55.0 | +0.029 | 58.3 |
+| ss_cold_1v32, 7 | 214.2 | 212.5 | +0.83 | -9.3 | 5.74 | 54.6 | +0.013 | 54.4 |
+| ff_hot_1v08, 0 | 178.5 | 175.9 | +1.50 | -5.2 | 10.75 | 52.7 | +0.024 | 69.9 |
+| ff_hot_1v08, 7 | 218.8 | 213.8 | +2.36 | -10.4 | 12.18 | 52.2 | -0.005 | 60.3 |
+| ss_bcs_cold_1v08, 0 | 216.9 | 215.2 | +0.78 | -3.1 | 4.43 | 53.0 | -0.014 | 48.7 |
+| ss_bcs_cold_1v08, 7 | 242.7 | 240.5 | +0.90 | -9.0 | 4.66 | 52.8 | -0.031 | 44.7 |
+| ss_bcs_cold_1v32, 0 | 221.6 | 220.0 | +0.70 | -3.1 | 7.25 | 53.4 | -0.005 | 50.7 |
+| ss_bcs_cold_1v32, 7 | 248.1 | 244.8 | +1.35 | -11.5 | 7.41 | 53.2 | -0.028 | 45.3 |
+| ff_wcs_hot_1v08, 0 | 143.8 | 142.4 | +0.96 | -1.4 | 8.65 | 53.5 | +0.070 | 75.2 |
+| ff_wcs_hot_1v08, 7 | 178.3 | 175.4 | +1.64 | -5.6 | 9.68 | 53.0 | +0.047 | 66.9 |
+| ff_wcs_hot_1v32, 0 | 144.8 | 143.1 | +1.17 | -2.9 | 20.16 | 55.7 | +0.089 | 72.8 |
+| ff_wcs_hot_1v32, 7 | 179.9 | 176.1 | +2.12 | -7.8 | 20.71 | 54.9 | +0.070 | 64.4 |
+| ss_hot_1v08, 0 | 186.4 | 184.2 | +1.22 | -3.8 | 5.07 | 53.2 | -0.000 | 80.4 |
+| ss_hot_1v08, 7 | 212.9 | 209.9 | +1.41 | -9.9 | 5.29 | 52.9 | -0.022 | 76.8 |
+| ff_cold_1v32, 0 | 187.3 | 185.7 | +0.90 | -3.2 | 12.57 | 53.4 | +0.006 | 75.1 |
+| ff_cold_1v32, 7 | 214.2 | 211.9 | +1.13 | -8.5 | 12.78 | 53.1 | -0.013 | 70.1 |
+
+The lowest osc_stress margin, 44.7 mV, is at ss_bcs_cold_1v08, code 7, where the regulated
+swing is largest (242.7 uA, XI down to -0.031 V), and the most power, 20.7 uW, at
+ff_wcs_hot_1v32, code 7. The frequency is 4.0005 to 4.0006 MHz everywhere.
 
 ## Extracted runs at 70f7dba, with the amplitude regulator
 
