@@ -59,13 +59,10 @@ All pins are on Metal4 at the top edge of the core.
 ## Results
 
 The tables below are from the `signoff run signoff/husk.toml` of `.ci/run` on a clean clone at
-commit 7775ed4, on the extracted netlist of the drawn core (Magic's, with the floating well's
-capacitance added, see Layout). The osc bench gave no figure at ff_hot, code 4 in that run, and
-that cell comes from `signoff sim signoff/husk.toml osc --corner ff_hot --at trim=4` after the
-balance's state solver learnt to leave a run that pumps XI out of range (doc/failures.rst). The
-next sign-off run, at 9b831d0, gave the same figures everywhere but at ff_hot, code 7, where the
-search then stopped, and that point comes from the same command with `--at trim=7` at the
-final bench (same seeded run, balance at 222.3 against 221.8 uA).
+commit eebb001, on the extracted netlist of the drawn core (Magic's, with the floating well's
+capacitance added, see Layout). That run took 1382 s, 1332 s of it in sign-off, and ended
+SIGNOFF OPEN with the four rows below listed in signoff/pending; signoff/husk_core.toml said
+SIGNOFF PASS.
 doc/datasheet.md's characteristics block is written by `make datasheet` from a sign-off run.
 Where a row runs at several codes, the cell gives the one nearest its limit. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives).
@@ -73,11 +70,11 @@ Where a row runs at several codes, the cell gives the one nearest its limit. The
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | neg_res, code 0 | nres | at least 175 Ohm | 362.2 | 261.6 | 507.5 |
-| osc_power, code 4 | osc | at most 25 uW | 7.51 | | |
-| osc_duty, codes 0 and 7 | osc | 40 to 60% | 53.33 | 54.24 | 53.72 |
-| osc_duty_mismatch, code 0, 8 samples | osc | 40 to 60% | 50.55 to 55.21 | | |
+| osc_power, code 4 | osc | at most 25 uW | 7.35 | | |
+| osc_duty, codes 0 and 7 | osc | 40 to 60% | 53.35 | 54.36 | 53.72 |
+| osc_duty_mismatch, code 0, 8 samples | osc | 40 to 60% | 50.54 to 55.40 | | |
 | osc_frequency_typ, code 4 | osc | 3.998 to 4.002 MHz | 4.00059 | | |
-| osc_frequency, codes 0 and 7 | osc | 3.998 to 4.002 MHz | 4.00061 | 4.00071 | 4.00057 |
+| osc_frequency, codes 0 and 7 | osc | 3.998 to 4.002 MHz | 4.00059 | 4.00065 | 4.00057 |
 | recv_duty_2x | recv | 45 to 55% | 50.91 | 50.82 | 51.06 |
 | recv_duty_1x | recv | 45 to 55% | 50.37 | 50.14 | 50.51 |
 | recv_stress, margin to VDD + 100 mV | recv | at least 0 mV | 21.9 | 22.8 | 31.2 |
@@ -85,16 +82,16 @@ Where a row runs at several codes, the cell gives the one nearest its limit. The
 | bias_startup | startup | at most 20 us | 0.28 | 0.16 | 0.65 |
 | model_agreement, code 0 | model | at most 15% | 1.38 | 1.53 | 1.51 |
 | jitter_estimate (stretch, an estimate) | model | at most 50 ps | 20.7 | 20.0 | 24.1 |
-| alc_phase_margin, codes 0 and 7 | model | at least 60 deg | 99.6 | 94.4 | 121.1 |
+| alc_phase_margin, codes 0 and 7 | model | at least 60 deg | 99.7 | 94.5 | 121.5 |
 
 The project adds rows of its own, from the design review:
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | neg_res_mismatch, code 0, 8 samples | nres | at least 175 Ohm | 349.3 to 379.1 | | |
-| osc_stress, codes 0, 4 and 7 | osc | at least 0 mV | 73.8 | 51.5 | 56.7 |
-| osc_power_corners, code 4 | osc | at most 25 uW | 7.51 | 3.51 | 20.82 |
-| model_amplitude, codes 0, 4 and 7 | osc | -5 to +5% | -1.34 | -3.41 | +0.81 |
+| osc_stress, codes 0, 4 and 7 | osc | at least 0 mV | 70.4 | 48.2 | 58.3 |
+| osc_power_corners, code 4 | osc | at most 25 uW | 7.35 | 3.37 | 20.87 |
+| model_amplitude, codes 0, 4 and 7 | osc | -5 to +5% | +1.25 | +1.08 | +2.59 |
 | alc_rest, code 7 | alc | -10 to +10 mV | -0.43 | -0.10 | 3.10 |
 | alc_cut, code 7 | alc | at least 50 mV | 167.0 | 124.2 | 171.1 |
 | recv_edge_stress, 0.3 ns and 5 ns host edges | recv_edge | at least 0 mV | 20.4 | 28.5 | 18.5 |
@@ -107,11 +104,10 @@ The project adds rows of its own, from the design review:
 | host_memory_release, XC back after a 2 ns kick of XI | hostrelease | at most 5 us | 4.02 | 0.26 | no edge found |
 
 The last four rows are missed and listed in signoff/pending. In the same run the seeded
-oscillation drew 5.9 to 6.3 uA at tt (7.1 to 7.5 uW over codes 0, 4 and 7), 3.1 to 3.2 uA at
-ss_cold and 15.3 to 16.3 uA at ff_hot, and XI stayed between -0.012 and 0.664 V at every corner
+oscillation drew 5.9 to 6.1 uA at tt (7.1 to 7.4 uW over codes 0, 4 and 7), 2.9 to 3.1 uA at
+ss_cold and 15.0 to 16.2 uA at ff_hot, and XI stayed between -0.027 and 0.662 V at every corner
 and code. The crystal alone shows 0.17 Ohm of numerical loss under the seeded run's
-integration. In receive mode the core draws 18.7 uA at tt with XO held at 3.6 mV (last measured
-on the core before regulation). The pad current at ff_hot splits into MN1 4.4 nA, MP1 40.0 nA,
+integration. In receive mode the core draws 19.1 uA at tt with XO held at 3.4 mV. The pad current at ff_hot splits into MN1 4.4 nA, MP1 40.0 nA,
 the well and gate switches 22.5 nA and the ESD diode 0.003 nA (runs/padleak_devices.md,
 schematic, since device currents do not survive extraction). FNW's junction leakage is not
 included, because the kit has no N-well to substrate diode model.
@@ -422,9 +418,7 @@ signoff/pending is the one list of what is open, and CI prints it. In short:
   the bench's run (host_memory_release). An EN pulse while oscillating and a host with XCEN low
   have no bench yet. The tolerant input's control, which is the next piece of work, covers all
   of these.
-- The osc bench's balance accepts a state on the regulation loop's ringing, so the settled
-  amplitude, and the model's agreement with it, are not yet shown to be the crystal's own.
-- CI takes about 38 minutes, over its 30-minute aim, most of it in the osc and model benches.
-- The final regulator has not been run at the crossings, and the 3xVDD variant is not built.
+- recv_edge_stress misses at two 1.08 V crossings (runs/crossings.md), and the 3xVDD variant
+  is not built.
 - The receive stress margin is short of the plan's 50 mV design target, and the bias start-up
   branch draws 16 nA at ff_hot against a 10 nA target. Neither is a limit.
