@@ -280,7 +280,11 @@ nres bench over eight fixed-seed mismatch samples. XC's duty in oscillation depe
 squarer's replica matching its NAND, and osc_duty_mismatch runs the osc bench at code 0 over
 eight samples, each seeded from the nominal run's state at the model's amplitude. Both are in
 CI at tt, on the extracted core. The receive duty depends on the
-squarer's NAND and inverter and on the tolerant input's edges; it has no mismatch run. The
+squarer's NAND and inverter and on the tolerant input's edges, and the receive stress margin on
+the keeper's race. recv_duty_mismatch_2x, recv_duty_mismatch_1x and recv_stress_mismatch run the
+recv bench over eight samples at tt in CI. Before they were added, a run of those samples at
+e1dac64 (same cells) gave duties of 50.86 to 50.94% and 50.35 to 50.39% and a margin of 21.5 to
+22.1 mV (runs/recv_mismatch.md). The
 DAC's steps depend on how its 29 unit devices match. Each unit is its own instance and draws
 its own mismatch, but no row judges the steps and they have not been run over mismatch.
 
