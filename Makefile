@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_1v32,ff_hot_1v08,ss_bcs_cold_1v08,ss_bcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ss_hot_1v08,ff_cold_1v32
 CROSSING_BENCHES ?= nres recv recv_edge padleak startup alc xcenlow hostrelease
 
-.PHONY: sim crossings check install test gds signoff pending padleak-devices layout-picture netlists latchup extracted datasheet datasheet-check clean
+.PHONY: sim crossings ratings check install test gds signoff pending padleak-devices layout-picture netlists latchup extracted datasheet datasheet-check clean
 
 # main job: oscillation and receive at typical on the drawn core, built here first. Both benches
 # always run. A row that misses is listed at the end and leaves the exit status at 0; a run that
@@ -32,6 +32,20 @@ crossings:
 	@status=0; \
 	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_CORES) --out build/signoff/crossings || status=1; \
 	$(SIGNOFF) sim runs/crossings.toml osc --corner $(CROSSINGS) --samples 0 --at trim=0,7 -j $(CROSSING_CORES) --out build/signoff/crossings_osc || status=1; \
+	exit $$status
+
+# XI's ratings, outside CI: the receive and edge decks with the host's high level raised and its
+# low level below VSS at the sign-off corners and the 1.08 V crossings, then the board note's
+# trace at two source resistances
+RATING_CORNERS := tt,ss_cold,ff_hot,ff_hot_1v08,ss_bcs_cold_1v08,ff_wcs_hot_1v08,ss_hot_1v08
+RATING_OVERSHOOTS ?= 0,0.01,0.025,0.05,0.075,0.1
+RATING_UNDERSHOOTS ?= 0.025,0.05,0.075,0.1
+RATING_CORES ?= 2
+ratings:
+	@status=0; \
+	$(SIGNOFF) sim runs/ratings.toml ratings_recv ratings_edge --corner $(RATING_CORNERS) --samples 0 --at overshoot=$(RATING_OVERSHOOTS) -j $(RATING_CORES) --out build/signoff/ratings_overshoot || status=1; \
+	$(SIGNOFF) sim runs/ratings.toml ratings_recv ratings_edge --corner $(RATING_CORNERS) --samples 0 --at undershoot=$(RATING_UNDERSHOOTS) -j $(RATING_CORES) --out build/signoff/ratings_undershoot || status=1; \
+	$(SIGNOFF) sim runs/ratings.toml ratings_board --corner tt,ff_hot --samples 0 --at rsource=50,150 -j $(RATING_CORES) --out build/signoff/ratings_board || status=1; \
 	exit $$status
 
 # the CI job, timing each stage
