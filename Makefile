@@ -39,7 +39,7 @@ crossings:
 # trace at two source resistances
 RATING_CORNERS := tt,ss_cold,ff_hot,ff_hot_1v08,ss_bcs_cold_1v08,ff_wcs_hot_1v08,ss_hot_1v08
 RATING_OVERSHOOTS ?= 0,0.01,0.025,0.05,0.075,0.1
-RATING_UNDERSHOOTS ?= 0.025,0.05,0.075,0.1
+RATING_UNDERSHOOTS ?= 0.025,0.05,0.1
 RATING_CORES ?= 2
 ratings:
 	@status=0; \

@@ -567,3 +567,15 @@ model's amplitude then fell by 1.42% (extracted), with the table moved by only 0
 span. The regulated swing is 0.26 to 0.32 V deep, and the detector's current bends there, so
 a straight line from 0.2 to 0.3 V misreads it. The depths are now 0.05 V apart from 0.2 to
 0.4 V and 0.1 V apart elsewhere, which reads the amplitude of ten depths to 0.01%.
+
+XI's rating narrower than MN1's
+-------------------------------
+
+The plan rated XI from -0.1 V to 2xVDD + 0.1 V, the levels at which MN1's gate-drain reaches
+the limit. Runs of the receive decks with the host's levels moved past the rails (extracted,
+runs/xi_ratings.md) give less. Below VSS, XP follows XI through MN1 while the boost switch's
+source sits at VDD, so Xboost_a's drain-source reaches the limit at about 50 mV of undershoot
+at ss_cold (2.2 mV of margin left). With 0.3 ns edges XP lags XI on the first edge and MN1's
+drain-source takes the whole overshoot, so ss_hot_1v08 misses at 50 mV and ff_hot_1v08 and
+ss_bcs_cold_1v08 already miss at 2xVDD. The rating is now taken from those runs, and the fix
+belongs to the tolerant input's control.
