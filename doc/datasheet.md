@@ -236,8 +236,37 @@ missed:
 - A kick of XI above VDD while oscillating, after which XC does not restart at ff_hot
   (host_memory_release).
 
-Until these rows are met, a host clock above VDD must be applied only with EN low. Each case
-is described under the table above.
+Until these rows are met, a host clock above VDD must be applied only with EN low, as the
+absolute ratings below state. Each case is described under the table above.
+
+## Absolute ratings at XI
+
+Every device of the core stays within VDD + 100 mV while the host's levels stay inside this
+table. The levels are the host's, overshoot and undershoot included, at its source behind
+50 Ohm. They come from the rating decks (runs/ratings_recv.sp, runs/ratings_edge.sp and
+runs/ratings_board.sp, `make ratings`, outside CI) at the three sign-off corners and the four
+1.08 V crossings, on the extracted core with the cells of this datasheet, one nominal sample
+each (runs/xi_ratings.md).
+
+| Parameter | Min | Max | Condition |
+|---|---|---|---|
+| XI level, host clock with EN low | -50 mV | 2xVDD + 75 mV | 1 ns and 5 ns edges, 20 MHz |
+| XI level, 0.3 ns edges with EN low | not rated | not rated | ff_hot_1v08 and ss_bcs_cold_1v08 miss at exactly 2xVDD |
+| Host clock level with EN high | | VDD | a host clock above VDD is applied only with EN low |
+
+With 0.3 ns edges the same levels hold at tt, ss_cold, ff_hot and ff_wcs_hot_1v08, and at
+ss_hot_1v08 only up to 25 mV of overshoot. At 100 mV of overshoot every 1 ns and 5 ns run
+misses by 2 to 3 mV, on MN1, MP1's gate switch or MP1. The undershoot limit is set by the
+keeper's boost switch, not by MN1, because XP follows XI below VSS while the switch's other
+side sits at VDD.
+
+A host clock reaches XI through at least 150 Ohm of source resistance, in the driver or in
+series on the board, for 5 nH of trace. With the 2 nH bond wire and about 1.3 pF at the pad
+that is 2 sqrt(L/C), so the trace is critically damped and XI does not ring past the host's
+levels. With 0.2 ns edges and 5 nH of trace, 50 Ohm rings XI to 2.89 V and -0.46 V at tt and to
+3.16 V and -0.50 V at ff_hot, 388 to 443 mV past the limit, while 150 Ohm keeps XI within a
+millivolt of 0 V and 2xVDD with 29.5 and 31.2 mV of margin (ratings_board, tt and ff_hot,
+extracted). A longer trace needs 2 sqrt((L_trace + 2 nH) / 1.3 pF) or more.
 
 ## Start-up and the model
 
