@@ -228,6 +228,43 @@ bench, corner and netlist are named.
      - Wider track and column pitch, a capacitor on BOOSTB and a slow end of the boost, a
        stronger ENB inverter and a larger capacitor on end_mid (runs/extracted_receive.md).
      - recv_stress, recv_modechange_stress and recv_edge_stress on the extracted core
+   * - DR16
+     - high
+     - A 2xVDD host starting with EN high. XP sits at the host's low level before the first
+       edge, and the race exists only because MP1's gate is at VSS while nothing oscillates;
+       XP and the squarer's input reach about 2 V (host_start_stress -783.0 / -842.6 /
+       -743.9 mV, recv_host, extracted).
+     - Open. MP1's gate goes to VSS only while a crystal sine runs, and the oscillator starts
+       through MN1. Three attempts kept MP1 off until husk_alc cut the DAC, and each needed a
+       detector of the host within the edge: a copy of the gate circuit overstressed its own
+       switch, and detectors of XP were too slow (best -147.8 mV at tt, schematic, while
+       recv_modechange_stress then failed). The core keeps the landed input, and the
+       datasheet's absolute ratings apply a host clock above VDD only with EN low.
+     - recv_host (host_start_stress, host_burst_stress, alc_host_stress) at every corner;
+       runs/host_start_control.md
+   * - DR17
+     - high
+     - The 3xVDD variant in receive mode at ss_cold. With the upper NMOS's gate at 2xVDD the
+       middle node reaches only 2xVDD less a threshold, which puts VDD + 0.17 V on the upper
+       device in a short phase, and in a long phase the node creeps and overstresses the
+       lower one. A 3.3 V host exceeds 3xVDD at 1.08 V.
+     - Not built yet. A keeper restores the middle node to the tracked 2xVDD level while XI
+       is high, and the variant is rated at 3xVDD, not 3.3 V.
+     - none yet; the variant's receive bench and XI held at 3xVDD for 200 us come with it
+       (signoff/pending, husk_core3x)
+   * - DR18
+     - medium
+     - XI's absolute rating taken from MN1 alone (2xVDD + 0.1 V and -0.1 V), while the
+       receive margin at exactly 2xVDD is only 20 to 31 mV and recv_edge already misses at
+       two 1.08 V crossings. A board note of 100 Ohm still overshoots by 5%.
+     - The rating comes from the recv and recv_edge decks with the host's high level raised
+       and its low level below VSS: -50 mV to 2xVDD + 75 mV for 1 ns and 5 ns edges at the
+       three corners and the four 1.08 V crossings, and no rating for 0.3 ns edges at two of
+       those crossings. The undershoot limit is the keeper's boost switch. The board note asks
+       for at least 150 Ohm, which keeps XI within a millivolt of the host's levels with 5 nH
+       of trace (ratings_board, tt and ff_hot, extracted). The datasheet gives both.
+     - make ratings (runs/ratings.toml, outside CI), runs/xi_ratings.md; to be run again once
+       the tolerant input's control changes
    * - R8
      - high
      - Found by the recv_enphase bench, which raises EN at eleven phases of a 2xVDD host

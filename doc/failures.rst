@@ -579,3 +579,16 @@ at ss_cold (2.2 mV of margin left). With 0.3 ns edges XP lags XI on the first ed
 drain-source takes the whole overshoot, so ss_hot_1v08 misses at 50 mV and ff_hot_1v08 and
 ss_bcs_cold_1v08 already miss at 2xVDD. The rating is now taken from those runs, and the fix
 belongs to the tolerant input's control.
+
+MP1 held off, but no fast detector of a host with EN high
+----------------------------------------------------------
+
+Holding MP1's gate at VDD until a sine runs keeps XP and the squarer's input near VDD on a
+host's first edge with EN high, but the keeper must still act within the edge, and the old
+arming came from GATE_LOW, which then sits at VDD. A copy of the gate circuit puts 2.07 V on its
+own switch, because its low node sits at VSS when the edge comes. A detector of XP must trip
+above the sine's tops (0.68 V at ss_cold), and a stack of thresholds there carries only nA, so
+the keeper fires too late (tt: -235.9 and -147.8 mV) or not at all with EN high, and then the
+host memory stays clear and recv_modechange_stress fails (-336.9 mV). All on the schematic at
+tt, runs/host_start_control.md. The core keeps the landed tolerant input; a comparator against a
+held reference near 0.5 V is the next step.
