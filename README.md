@@ -62,7 +62,8 @@ The tables below are from the `signoff run signoff/husk.toml` of `.ci/run` on a 
 commit eebb001, on the extracted netlist of the drawn core (Magic's, with the floating well's
 capacitance added, see Layout). That run took 1382 s, 1332 s of it in sign-off, and ended
 SIGNOFF OPEN with the four rows below listed in signoff/pending; signoff/husk_core.toml said
-SIGNOFF PASS.
+SIGNOFF PASS. The run of `.ci/run` at ca4bda8, which adds the receive mismatch rows, gave the
+same figures in 1302 s, and those rows were met.
 doc/datasheet.md's characteristics block is written by `make datasheet` from a sign-off run.
 Where a row runs at several codes, the cell gives the one nearest its limit. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives).
@@ -89,6 +90,8 @@ The project adds rows of its own, from the design review:
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | neg_res_mismatch, code 0, 8 samples | nres | at least 175 Ohm | 349.3 to 379.1 | | |
+| recv_duty_mismatch_2x and _1x, 8 samples (ca4bda8) | recv | 45 to 55% | 50.86 to 50.94, 50.35 to 50.39 | | |
+| recv_stress_mismatch, 8 samples (ca4bda8) | recv | at least 0 mV | 21.5 to 22.1 | | |
 | osc_stress, codes 0, 4 and 7 | osc | at least 0 mV | 70.4 | 48.2 | 58.3 |
 | osc_power_corners, code 4 | osc | at most 25 uW | 7.35 | 3.37 | 20.87 |
 | model_amplitude, codes 0, 4 and 7 | osc | -5 to +5% | +1.25 | +1.08 | +2.59 |
