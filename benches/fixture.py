@@ -1,5 +1,6 @@
 """The core on its pads and board, as the command benches simulate it, and the model's parameter runs."""
 
+import functools
 import math
 import os
 import re
@@ -73,11 +74,15 @@ Xload XC VDD VSS xc_load
 """
 
 
+@functools.lru_cache(maxsize=None)
+def netlist_text(path):
+    return Path(path).read_text().lower()
+
+
 def probe(block, net):
     """A net inside a block, as the netlist in use names it (flat and labelled in the extracted core)."""
     flat = f"x{block}_{net}"
-    text = Path(NETLIST).read_text().lower()
-    return f"xdut.{flat}" if re.search(rf"\b{flat}\b", text) else f"xdut.x{block}.{net}"
+    return f"xdut.{flat}" if re.search(rf"\b{flat}\b", netlist_text(NETLIST)) else f"xdut.x{block}.{net}"
 
 
 def set_trim(code):
