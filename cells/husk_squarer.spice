@@ -1,27 +1,17 @@
 * HUSK squaring buffer: AC-coupled starved NAND with replica bias, inverter to XC
 .subckt husk_squarer VDD VSS XP XCEN RECV PBIAS XC
 
-* mode decode: OSC, self-bias on (OSC and XCEN), input hold (OSC and not XCEN)
+* mode: OSC couples the input, closes its self-bias and starves the NAND
+* The input stays self-biased while XCEN is low, since the NAND's XCEN input already holds XC
+* low. Held at VSS instead, the coupling capacitor would load XP on a host's first edge with EN
+* high and halve the bootstrap's lift there.
 Xosc_n OSC RECV VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 Xosc_p OSC RECV VDD VDD sg13_lv_pmos w=1u l=0.13u
-Xsb_na SBB OSC sb1 VSS sg13_lv_nmos w=0.5u l=0.13u
-Xsb_nb sb1 XCEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-Xsb_pa SBB OSC VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-Xsb_pb SBB XCEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-Xsbi_n SB SBB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-Xsbi_p SB SBB VDD VDD sg13_lv_pmos w=1u l=0.13u
-Xhd_na HOLD RECV VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-Xhd_nb HOLD XCEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-Xhd_pa HOLD RECV hd1 VDD sg13_lv_pmos w=1u l=0.13u
-Xhd_pb hd1 XCEN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * input coupling, about 0.5 pF MIM, and receive-mode bypass
 Xcc XP SQIN cap_cmim w=18u l=18u
 Xbp_n XP RECV SQIN VSS sg13_lv_nmos w=2u l=0.13u
 Xbp_p XP OSC SQIN VDD sg13_lv_pmos w=4u l=0.13u
-
-* input held at VSS when XC is gated off in oscillation mode, a few kOhm
-Xhold SQIN HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * replica of the starved NAND at half size, input tied to output, gives the trip point
 Xrep_src rs PBIAS VDD VDD sg13_lv_pmos w=2u l=2u             ; 1 unit, about 0.5 uA
@@ -35,8 +25,8 @@ Xrb1 VREF rb1 VSS rhigh w=0.5u l=184u
 Xrb2 rb1 rb2 VSS rhigh w=0.5u l=184u
 Xrb3 rb2 rb3 VSS rhigh w=0.5u l=184u
 Xrb4 rb3 RBO VSS rhigh w=0.5u l=184u
-Xrb_n RBO SB SQIN VSS sg13_lv_nmos w=0.5u l=0.13u
-Xrb_p RBO SBB SQIN VDD sg13_lv_pmos w=0.5u l=0.13u
+Xrb_n RBO OSC SQIN VSS sg13_lv_nmos w=0.5u l=0.13u
+Xrb_p RBO RECV SQIN VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * starved NAND (SQIN, XCEN), starving bypassed in receive mode
 Xnd_src1 vs PBIAS VDD VDD sg13_lv_pmos w=2u l=2u             ; 2 units, about 1 uA

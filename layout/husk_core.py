@@ -674,12 +674,10 @@ def regulation_passives(core, x, y):
 def squarer(core, x, y):
     """Replica beside the NAND in the same orientation."""
     core.left = x
-    y = core.row(["xsquarer.xosc_n", "xsquarer.xsb_na", "xsquarer.xsb_nb", "xsquarer.xsbi_n", "xsquarer.xhd_na",
-                  "xsquarer.xhd_nb", "xsquarer.xbp_n", "xsquarer.xhold", "xsquarer.xrb_n",
+    y = core.row(["xsquarer.xosc_n", "xsquarer.xbp_n", "xsquarer.xrb_n",
                   "xsquarer.xrep_na", "xsquarer.xrep_nb", "xsquarer.xnd_na", "xsquarer.xnd_nb",
                   "xsquarer.xout_n"], y, "n")
-    y = core.row(["xsquarer.xosc_p", "xsquarer.xsb_pa", "xsquarer.xsb_pb", "xsquarer.xsbi_p", "xsquarer.xhd_pa",
-                  "xsquarer.xhd_pb", "xsquarer.xbp_p", "xsquarer.xrb_p", "xsquarer.xnd_byp",
+    y = core.row(["xsquarer.xosc_p", "xsquarer.xbp_p", "xsquarer.xrb_p", "xsquarer.xnd_byp",
                   "xsquarer.xrep_pa", "xsquarer.xrep_pb", "xsquarer.xnd_pa", "xsquarer.xnd_pb",
                   "xsquarer.xout_p"], y, "p", "VDD")
     return core.row(["xsquarer.xcc"], y, "passive")
