@@ -108,8 +108,9 @@ bench, corner and netlist are named.
      - high
      - Oscillating with XCEN low: a NAND output stuck high pulls the self-biased input to
        VDD, and the sine on top of it overstresses the NAND's gate.
-     - With EN high and XCEN low the bias path is opened and an NMOS of a few kOhm holds
-       the squarer input at VSS. The replica bias also no longer follows the NAND output.
+     - The self-bias comes from a replica of the NAND, not from its output, so with XCEN low
+       the input stays at the trip point. An NMOS that held the input at VSS with XCEN low
+       was removed again for DR24.
      - xcenlow bench: sqin_max_mv, and the row xcenlow_stress over the whole core
    * - R3
      - medium
@@ -350,9 +351,11 @@ bench, corner and netlist are named.
      - medium
      - A host's first edge with EN high and XCEN low. HOLD ties the squarer's input to VSS, so
        its 0.49 pF coupling capacitor loads XP and halves the bootstrap's share of the edge.
-     - Not built yet. The squarer's input stays self-biased while XCEN is low, with the
-       tolerant input's control.
-     - none yet; recv_host with XCEN low comes with the control
+     - The squarer's input stays self-biased while XCEN is low, and the NAND's XCEN input
+       alone holds XC low. XP's peak in recv_host now moves by under 7 mV between the XCEN
+       states at every corner (recv_host bench, extracted).
+     - recv_host runs each case with XCEN high and again with XCEN low, and
+       host_start_stress, host_burst_stress and alc_host_stress judge both; xcenlow_stress
    * - DR25
      - medium
      - CI time. The last run took 1323 s, and the settled balance, the EN-pulse bench, recv_host

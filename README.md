@@ -422,9 +422,8 @@ signoff/pending is the one list of what is open, and CI prints it. In short:
   then rises to about 2 V, which also overstresses husk_alc's pair (alc_host_stress, -227.3 mV
   at tt). With XP held within VDD + 0.1 V husk_alc keeps about 99 mV at every corner
   (runs/alc_coupling.md). At ff_hot the oscillator does not restart after a kick of XI within
-  the bench's run (host_memory_release). An EN pulse while oscillating and a host with XCEN low
-  have no bench yet. The tolerant input's control, which is the next piece of work, covers all
-  of these.
+  the bench's run (host_memory_release). An EN pulse while oscillating has no bench yet. The
+  tolerant input's control, which is the next piece of work, covers all of these.
 - recv_edge_stress misses at two 1.08 V crossings (runs/crossings.md), and the 3xVDD variant
   is not built.
 - The receive stress margin is short of the plan's 50 mV design target, and the bias start-up
