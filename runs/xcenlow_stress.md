@@ -21,3 +21,9 @@ code 7 and ff_hot is 523 uA, so the bench now holds 530 uA. On the extracted cor
 worst devices are the well switch from XI to FNW (gate-drain 1.516 V at tt, gate-source 1.674 V
 at ff_hot) and the gain PMOS (gate-drain 1.422 V at ss_cold). No further attempt was made at
 530 uA.
+
+The squarer's input is no longer held at VSS with XCEN low (design review DR24). It stays
+self-biased at its trip point, so sqin_max_mv now reads the trip point with the sine on top:
+734, 812 and 659 mV at tt, ss_cold and ff_hot, with XC at most 0.012 mV. xcenlow_stress is
+54.9, 58.7 and 51.2 mV there, and the worst device is the amplifier's RF switch (xcenlow
+bench, extracted, runs/recv_host_xcen_low.md).
