@@ -1,5 +1,5 @@
 * HUSK Pierce amplifier: current-starved inverter with binary trim
-.subckt husk_amp VDD VSS XP XO PAMP EN TRIM0 TRIM1 TRIM2
+.subckt husk_amp VDD VSS XP XO PAMP EN TRIM0 TRIM1 TRIM2 REST
 
 * mode and trim decode
 Xen_n ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -81,6 +81,13 @@ Xrf3 rf2 rf3 VSS rhigh w=0.5u l=184u
 Xrf4 rf3 RFO VSS rhigh w=0.5u l=184u
 Xrf_n RFO EN XO VSS sg13_lv_nmos w=0.5u l=0.13u
 Xrf_p RFO ENB XO VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* restore, XP tied to XO for a few microseconds after a host or a pulse of EN
+Xrest_r XP rest_r VSS rhigh w=0.5u l=16u                        ; about 43 kOhm, XI's mean back within about 1 us through MN1
+Xrest_n rest_r REST XO VSS sg13_lv_nmos w=1u l=0.13u             ; a full switch, so that the resistor alone sets the mean
+Xrest_p rest_r RESTB XO VDD sg13_lv_pmos w=2u l=0.13u            ; a full switch, so that the resistor alone sets the mean
+Xrestb_n RESTB REST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xrestb_p RESTB REST VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * XO held low in receive mode
 Xhold XO ENB VSS VSS sg13_lv_nmos w=1u l=0.13u

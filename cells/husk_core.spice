@@ -2,8 +2,8 @@
 .subckt husk_core VDD VSS XI XO EN TRIM0 TRIM1 TRIM2 XCEN XC
 
 * blocks
-Xtolerant VDD VSS XI XP EN RECV husk_tolerant
-Xamp VDD VSS XP XO PAMP EN TRIM0 TRIM1 TRIM2 husk_amp
+Xtolerant VDD VSS XI XP EN RECV REST husk_tolerant
+Xamp VDD VSS XP XO PAMP EN TRIM0 TRIM1 TRIM2 REST husk_amp
 Xsquarer VDD VSS XP XCEN RECV PBIAS XC husk_squarer
 Xalc VDD VSS XP PBIAS EN PAMP husk_alc
 Xbias VDD VSS PBIAS husk_bias

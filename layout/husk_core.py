@@ -567,10 +567,11 @@ def tolerant(core, x, y):
 def amplifier_decode(core, x, y):
     core.left = x
     y = core.row(["xamp.xen_n", "xamp.xsel0_na", "xamp.xsel0_nb", "xamp.xsel1_na", "xamp.xsel1_nb",
-                  "xamp.xsel2_na", "xamp.xsel2_nb", "xamp.xhold", "xamp.xrf_n"], y, "n")
+                  "xamp.xsel2_na", "xamp.xsel2_nb", "xamp.xhold", "xamp.xrf_n", "xamp.xrest_n",
+                  "xamp.xrestb_n"], y, "n")
     return core.row(["xamp.xen_p", "xamp.xsel0_pa", "xamp.xsel0_pb", "xamp.xsel1_pa", "xamp.xsel1_pb",
                      "xamp.xsel2_pa", "xamp.xsel2_pb", "xamp.xsw_off", "xamp.xsw_1x", "xamp.xsw_2x",
-                     "xamp.xsw_4x", "xamp.xrf_p"], y, "p", "VDD")
+                     "xamp.xsw_4x", "xamp.xrf_p", "xamp.xrest_p", "xamp.xrestb_p"], y, "p", "VDD")
 
 
 def rail_bypass(core, x, y):
@@ -583,7 +584,8 @@ def rail_bypass(core, x, y):
 
 def feedback_resistor(core, x, y):
     core.left = x
-    return core.row([("resistors", "xamp.xrf1", "xamp.xrf2", "xamp.xrf3", "xamp.xrf4")], y, "passive")
+    return core.row([("resistors", "xamp.xrf1", "xamp.xrf2", "xamp.xrf3", "xamp.xrf4"), ("resistors", "xamp.xrest_r")],
+                    y, "passive")
 
 
 def gain_pair(core, x, y):
