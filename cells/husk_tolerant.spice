@@ -5,18 +5,19 @@
 * node switches at the rails. Without it a node left floating at a rail is pushed 0.1 to
 * 0.3 V past it by the next gate edge and by the wiring's coupling on the drawn core.
 
-* arming: ARM is high with EN low, or while DET sees XI above VDD within the host memory
-* A crystal's ring never arms the keeper with EN high. Armed, the keeper would hold XP at VDD
-* on every top of the ring and pump XI's mean up through MN1, and each boost would refresh DET.
+* arming: ARM is high with EN low, or while DET sees XI above VDD within the EN-low memory
+* A crystal's ring must not keep the keeper armed after EN rises. Armed, the keeper would hold XP
+* at VDD on every top of the ring and pump XI's mean up through MN1, and each boost would
+* refresh DET.
 Xenb_n ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u                    ; holds ENB against EN's kick through the wiring
 Xenb_p ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u                    ; holds ENB against EN's kick through the wiring
 Xarmb_pa armb_mid DET VDD VDD sg13_lv_pmos w=1u l=0.13u           ; logic, light load
-Xarmb_pc armb_mid SEEN VDD VDD sg13_lv_pmos w=1u l=0.13u          ; logic, light load
+Xarmb_pc armb_mid RECENT VDD VDD sg13_lv_pmos w=1u l=0.13u          ; logic, light load
 Xarmb_pb ARMB ENB armb_mid VDD sg13_lv_pmos w=1u l=0.13u          ; logic, light load
 Xarmb_c VSS armb_mid VSS VSS sg13_lv_nmos w=2u l=2u               ; series node capacitor
 Xarmb_na ARMB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u             ; logic, light load
 Xarmb_nb ARMB DET armb_low VSS sg13_lv_nmos w=1u l=0.13u          ; logic, light load
-Xarmb_nc armb_low SEEN VSS VSS sg13_lv_nmos w=1u l=0.13u          ; logic, light load
+Xarmb_nc armb_low RECENT VSS VSS sg13_lv_nmos w=1u l=0.13u          ; logic, light load
 Xarmb_d VSS armb_low VSS VSS sg13_lv_nmos w=2u l=2u               ; series node capacitor
 Xarm_n ARM ARMB VSS VSS sg13_lv_nmos w=1u l=0.13u                  ; logic
 Xarm_p ARM ARMB VDD VDD sg13_lv_pmos w=4u l=0.13u                  ; holds ARM up while KEEPB falls through Xkeepb_nb
@@ -27,42 +28,39 @@ Xdet_n DETB GATE_LOW VSS VSS sg13_lv_nmos w=1u l=0.13u             ; logic
 Xdet_ip DET DETB VDD VDD sg13_lv_pmos w=1u l=0.13u                 ; logic
 Xdet_in DET DETB VSS VSS sg13_lv_nmos w=0.5u l=0.13u               ; logic
 
-* host edge detector
-* EDGE sits at the gate level of a diode at the bias current, so Xedge_n idles at a small
-* fraction of its pull-up. A 2xVDD edge lifts EDGE by about 0.2 V through the tenth that Xedge_c
-* couples, which multiplies Xedge_n's current by more than a hundred at every corner. The 4 MHz
-* ring moves EDGE by about 20 mV and is never taken for an edge.
+* bias for GATE_LOW's droop
 Xbias_src VB VSS VDD VDD sg13_lv_pmos w=0.15u l=100u                ; 40 to 70 nA
-Xbias_diode VB VB VSS VSS sg13_lv_nmos w=1u l=1u                   ; sets EDGE's level
-Xedge_r VB VDD EDGE VSS sg13_lv_nmos w=0.15u l=20u                 ; about 1 MOhm, EDGE returns to VB within 150 ns
-Xedge_c XI EDGE cap_cmim w=3u l=3u                                  ; about 14 fF, a tenth of EDGE's load
-Xedge_load EDGE VSS cap_cmim w=9u l=9u                              ; about 120 fF
-Xedge_n EDGEB EDGE VSS VSS sg13_lv_nmos w=0.5u l=1u                ; half of Xbias_diode, for margin at ff_hot, where its drain level doubles its current
-Xedge_p EDGEB VSS VDD VDD sg13_lv_pmos w=1.2u l=25u                ; 1 to 1.7 uA, 25 times Xedge_n at rest
+Xbias_diode VB VB VSS VSS sg13_lv_nmos w=1u l=1u                   ; mirrored by Xgate_down
+Xbias_c VDD VB VDD VDD sg13_lv_pmos w=2u l=4u                      ; about 60 fF, holds VB against the kicks of the gates it feeds
 
-* edge memory, about 0.5 us past the last edge
-Xseen_set SEEN_HOLD EDGEB VDD VDD sg13_lv_pmos w=1u l=0.13u       ; charges the memory within a few ns
-Xseen_leak SEEN_HOLD VDD VSS VSS sg13_lv_nmos w=0.15u l=80u        ; weak
-Xseen_cap VSS SEEN_HOLD VSS VSS sg13_lv_nmos w=2u l=2u             ; about 60 fF
-Xseenb_n SEENB SEEN_HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; logic
-Xseenb_p SEENB SEEN_HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u         ; logic
-Xseen_n SEEN SEENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u             ; logic
-Xseen_p SEEN SEENB VDD VDD sg13_lv_pmos w=1u l=0.13u               ; logic
+* EN-low memory, about 0.6 us past EN's rise
+* A host that is still clocking when EN rises keeps the keeper armed through this window, and
+* DET's refresh keeps it armed after. Past the window, the crystal's ring cannot arm the keeper.
+Xrecent_set RECENT_HOLD EN VDD VDD sg13_lv_pmos w=1u l=0.13u      ; charges the memory while EN is low
+Xrecent_leak RECENT_HOLD VDD VSS VSS sg13_lv_nmos w=0.15u l=80u    ; about 250 nA at every corner
+Xrecent_cap VSS RECENT_HOLD VSS VSS sg13_lv_nmos w=4u l=6u         ; about 190 fF
+Xrecentb_n RECENTB RECENT_HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; logic
+Xrecentb_p RECENTB RECENT_HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u   ; logic
+Xrecent_n RECENT RECENTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; logic
+Xrecent_p RECENT RECENTB VDD VDD sg13_lv_pmos w=1u l=0.13u         ; logic
 
-* restore: XP tied to XO for about 4 us after the keeper is disarmed with EN high
+* restore: XP tied to XO for about 8 us after the keeper is disarmed with EN high
 * It brings XI's mean back through MN1 after EN rises on a crystal that the keeper has lifted
-* with EN low, before GATE_LOW has drooped far enough to let MP1 pass XI's raised tops. The
-* timer is its own quiet node: GATE_LOW carries the ring, and a restore switch that chatters
-* with it as it droops through DET's threshold shifts XI's mean.
-Xrt_set VDD ARM RESTORE_TIME VSS sg13_lv_nmos w=1u l=0.13u        ; charges the timer to VDD less a threshold while armed
-Xrt_leak RESTORE_TIME VB VSS VSS sg13_lv_nmos w=0.3u l=1u         ; as Xgate_down
-Xrt_cap VSS RESTORE_TIME VSS VSS sg13_lv_nmos w=4u l=8u           ; about 260 fF, so the restore ends well before MP1 turns on
-Xrtb_n RESTORE_TIMEB RESTORE_TIME VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; logic
-Xrtb_p RESTORE_TIMEB RESTORE_TIME VDD VDD sg13_lv_pmos w=1u l=0.13u ; logic
-Xrest_pa rest_mid RESTORE_TIMEB VDD VDD sg13_lv_pmos w=1u l=0.13u ; logic, light load
+* with EN low. The restore holds XI's mean at XO's, which lies up to 0.1 V under the regulated
+* mean at ff_hot, where leakage into XP flows through RF, so it ends early enough for RF to
+* take the last part. The timer is a strong-inversion current source into a capacitor, since
+* subthreshold timing spreads fivefold over the corners, and Xrt_fb_a snaps it past the NOR's
+* threshold. A switch that opens slowly, or chatters with the ring, shifts XI's mean.
+Xrt_src RESTORE_TIME VSS VDD VDD sg13_lv_pmos w=0.15u l=100u       ; 40 to 70 nA, as Xbias_src
+Xrt_reset RESTORE_TIME ARM VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; holds the timer at VSS while armed
+Xrt_cap VDD RESTORE_TIME VDD VDD sg13_lv_pmos w=8u l=11u          ; about 0.7 pF, inverted from VSS to 0.7 V
+Xrt_fb_a rt_fb REST VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; snaps the timer up once REST starts to fall
+Xrt_fb_b RESTORE_TIME ARM rt_fb VDD sg13_lv_pmos w=0.5u l=0.13u  ; off while armed, so the reset wins
+Xrt_fb_c VSS rt_fb VSS VSS sg13_lv_nmos w=2u l=2u                  ; series node capacitor
+Xrest_pa rest_mid RESTORE_TIME VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic, light load
 Xrest_pb REST ARM rest_mid VDD sg13_lv_pmos w=1u l=0.13u          ; logic, light load
 Xrest_c VSS rest_mid VSS VSS sg13_lv_nmos w=2u l=2u               ; series node capacitor
-Xrest_na REST RESTORE_TIMEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; logic
+Xrest_na REST RESTORE_TIME VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; logic
 Xrest_nb REST ARM VSS VSS sg13_lv_nmos w=0.5u l=0.13u             ; logic
 
 * host memory, for the squarer's mode only
@@ -70,7 +68,7 @@ Xrest_nb REST ARM VSS VSS sg13_lv_nmos w=0.5u l=0.13u             ; logic
 * squarer's AC-coupled input takes the next edge, and it must clear within a few microseconds
 * of the last host edge, so that a disturbance cannot stop the oscillator.
 Xset_h set_mid DETB VDD VDD sg13_lv_pmos w=1u l=0.13u              ; charges HOST within a few ns
-Xset_hb HOST SEENB set_mid VDD sg13_lv_pmos w=1u l=0.13u           ; only after an edge, as the keeper's arming
+Xset_hb HOST RECENTB set_mid VDD sg13_lv_pmos w=1u l=0.13u         ; only within the EN-low memory, as the keeper's arming
 Xset_hc VSS set_mid VSS VSS sg13_lv_nmos w=2u l=2u                 ; series node capacitor
 Xhost_leak_a HOST VDD host_leak VSS sg13_lv_nmos w=0.15u l=20u    ; two in series, weak
 Xhost_leak_b host_leak VDD VSS VSS sg13_lv_nmos w=0.15u l=20u     ; two in series, weak
@@ -131,7 +129,7 @@ Xwell_vdd FNW XI VDD FNW sg13_lv_pmos w=4u l=0.13u                 ; brings FNW 
 
 * gate of MP1: VSS with EN high and no host, otherwise the higher of VDD and XI
 * With EN high, each boost window tops GATE_LOW up to VDD, so Xgate_sw sees at most VDD while
-* XI is high, and GATE_LOW falls over about 10 us once the host stops or EN rises, which holds
+* XI is high, and GATE_LOW falls over 5 to 20 us once the host stops or EN rises, which holds
 * MP1 off until the restore has brought XI's tops below VDD. A refresh on KEEPB alone would hold
 * itself on through DET and the keeper.
 Xtrack GATE VDD XI FNW sg13_lv_pmos w=4u l=0.13u                   ; pulls GATE up with XI once XI passes VDD
@@ -143,7 +141,7 @@ Xgate_hold_b GATE_LOW BOOSTB gate_hold VDD sg13_lv_pmos w=1u l=0.13u ; refresh i
 Xgate_hold_c VSS gate_hold VSS VSS sg13_lv_nmos w=2u l=2u          ; series node capacitor
 Xgate_down_sw GATE_LOW EN gate_down VSS sg13_lv_nmos w=0.15u l=0.13u ; small, so EN's edge hardly moves GATE_LOW
 Xgate_down_pre gate_down EN GATE_LOW VDD sg13_lv_pmos w=0.3u l=0.13u ; small, keeps gate_down at GATE_LOW with EN low, so EN's rise shares no charge
-Xgate_down gate_down VB VSS VSS sg13_lv_nmos w=0.3u l=1u            ; a third of the bias current, so MP1 stays off about 10 us after a host or a pulse of EN
+Xgate_down gate_down VB VSS VSS sg13_lv_nmos w=0.5u l=1u            ; 5 to 20 us, long enough for the restore to bring XI's tops under VDD
 Xgate_down_c VSS gate_down VSS VSS sg13_lv_nmos w=2u l=2u          ; series node capacitor
 Xgate_low_c VSS GATE_LOW VSS VSS sg13_lv_nmos w=2u l=8u           ; about 130 fF, damps the ring's ripple on DET
 .ends husk_tolerant

@@ -584,8 +584,7 @@ def rail_bypass(core, x, y):
 
 def feedback_resistor(core, x, y):
     core.left = x
-    return core.row([("resistors", "xamp.xrf1", "xamp.xrf2", "xamp.xrf3", "xamp.xrf4"), ("resistors", "xamp.xrest_r")],
-                    y, "passive")
+    return core.row([("resistors", "xamp.xrf1", "xamp.xrf2", "xamp.xrf3", "xamp.xrf4")], y, "passive")
 
 
 def gain_pair(core, x, y):
@@ -685,6 +684,13 @@ def squarer(core, x, y):
     return core.row(["xsquarer.xcc"], y, "passive")
 
 
+def restore_resistor(core, x, y):
+    """Beside the squarer, near XP. In RF's row its tracks kicked RFO 0.34 V under VSS when XP
+    fell with EN low."""
+    core.left = x
+    return core.row([("resistors", "xamp.xrest_r")], y, "passive")
+
+
 def squarer_bias_resistor(core, x, y):
     core.left = x
     return core.row([("resistors", "xsquarer.xrb1", "xsquarer.xrb2", "xsquarer.xrb3", "xsquarer.xrb4")],
@@ -729,7 +735,7 @@ def build():
     y = beside(core, y, [regulation], [])
     y = beside(core, y, [regulation_passives], [])
     y = beside(core, y, [feedback_resistor], [])
-    y = beside(core, y, [gain_pair, tolerant], [squarer])
+    y = beside(core, y, [gain_pair, tolerant], [squarer, restore_resistor])
     beside(core, y, [squarer_bias_resistor], [])
     missing = sorted(set(core.devices) - core.drawn)
     if missing:
