@@ -83,11 +83,8 @@ Xrf_n RFO EN XO VSS sg13_lv_nmos w=0.5u l=0.13u
 Xrf_p RFO ENB XO VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * restore, XP tied to XO for about 8 us after a pulse of EN
-Xrest_n XP REST rest_r VSS sg13_lv_nmos w=1u l=0.13u             ; a full switch, so that the resistor alone sets the mean; on XP's side, which stays nearer VSS than XO
-Xrest_p XP RESTB rest_r VDD sg13_lv_pmos w=2u l=0.13u            ; a full switch, so that the resistor alone sets the mean
-Xrest_r rest_r XO VSS rhigh w=0.5u l=16u                        ; about 43 kOhm, XI's mean back within about 1 us through MN1
-Xrestb_n RESTB REST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-Xrestb_p RESTB REST VDD VDD sg13_lv_pmos w=1u l=0.13u
+Xrest_n XP REST rest_a VSS sg13_lv_nmos w=4u l=0.13u             ; wide, so that the resistor alone sets the mean; on XP's side, which stays nearer VSS than XO
+Xrest_r rest_a XO VSS rhigh w=0.5u l=16u                        ; about 43 kOhm, XI's mean back within about 1 us through MN1
 
 * XO held low in receive mode
 Xhold XO ENB VSS VSS sg13_lv_nmos w=1u l=0.13u

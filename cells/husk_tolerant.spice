@@ -33,12 +33,13 @@ Xbias_src VB VSS VDD VDD sg13_lv_pmos w=0.15u l=100u                ; 40 to 70 n
 Xbias_diode VB VB VSS VSS sg13_lv_nmos w=1u l=1u                   ; mirrored by Xgate_down
 Xbias_c VDD VB VDD VDD sg13_lv_pmos w=2u l=4u                      ; about 60 fF, holds VB against the kicks of the gates it feeds
 
-* EN-low memory, about 0.6 us past EN's rise
-* A host that is still clocking when EN rises keeps the keeper armed through this window, and
-* DET's refresh keeps it armed after. Past the window, the crystal's ring cannot arm the keeper.
+* EN-low memory, about 2 us past EN's rise
+* A host that is still clocking when EN rises keeps the keeper armed through this window, which
+* covers EN raised for 1 us during a host clock. Past the window, the crystal's ring cannot arm
+* the keeper, and a host above VDD with EN high is outside the datasheet's ratings.
 Xrecent_set RECENT_HOLD EN VDD VDD sg13_lv_pmos w=1u l=0.13u      ; charges the memory while EN is low
 Xrecent_leak RECENT_HOLD VDD VSS VSS sg13_lv_nmos w=0.15u l=80u    ; about 250 nA at every corner
-Xrecent_cap VSS RECENT_HOLD VSS VSS sg13_lv_nmos w=4u l=6u         ; about 190 fF
+Xrecent_cap VSS RECENT_HOLD VSS VSS sg13_lv_nmos w=8u l=10u        ; about 0.65 pF
 Xrecentb_n RECENTB RECENT_HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; logic
 Xrecentb_p RECENTB RECENT_HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u   ; logic
 Xrecent_n RECENT RECENTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; logic

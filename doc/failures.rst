@@ -592,3 +592,57 @@ the keeper fires too late (tt: -235.9 and -147.8 mV) or not at all with EN high,
 host memory stays clear and recv_modechange_stress fails (-336.9 mV). All on the schematic at
 tt, runs/host_start_control.md. The core keeps the landed tolerant input; a comparator against a
 held reference near 0.5 V is the next step.
+
+A single NMOS as the restore switch
+-----------------------------------
+
+The first restore tied XP to XO through one NMOS with its gate at VDD. Its conductance follows
+the lower of XP and XO, and XO swings 0.5 V against XP, so the switch rectified and held XI's
+mean 80 mV above XO's (scratch EN-pulse deck, schematic, tt). A full switch in series with
+43 kOhm of rhigh lets the resistor alone set the current.
+
+The restore's end taken from GATE_LOW
+-------------------------------------
+
+REST first ended when GATE_LOW drooped through DET's threshold. GATE_LOW carries the ring
+through MP1's gate, so DET and REST chattered at 4 MHz for about a microsecond and the switch
+sampled the sine, which stepped XI's mean by -65 mV (extracted, tt). A timer that ends slowly
+does the same, by 30 to 50 mV, while the switch is half open. The restore now has its own timer,
+a current source into a capacitor on a node that nothing couples to, and a feedback PMOS snaps
+it past the NOR's threshold.
+
+Timing from subthreshold mirrors
+--------------------------------
+
+A mirror of a 50 nA bias set GATE_LOW's droop and the restore's length. Over the corners the
+droop ran from about 5 us at ff_hot to 30 us at ss_cold, which left the restore either too short
+to bring XI's mean back or so long that it still loaded the oscillator when the envelope was
+judged (-99 Ohm at ss_cold, extracted). The restore's timer is now a strong-inversion PMOS into
+a capacitor (40 to 70 nA over the corners). GATE_LOW keeps the mirror, since it only has to
+outlast the first microseconds of the restore.
+
+An edge detector on a coupled node
+----------------------------------
+
+The keeper was first armed with EN high only after a fast edge at XI, seen through 14 fF onto a
+node held at a diode's gate level. A 2xVDD edge moved the node 0.22 V, which brings the detector
+only into moderate inversion, so its output never fell and the keeper was disarmed as EN rose
+in recv_enphase (-273.4 mV, tt, extracted). At ff_hot the detector's idle current was half its
+pull-up and its memory stuck set. A falling edge also took the node 0.22 V under its bias, about
+1.44 V against the detector's drain at ff_hot. The EN-low memory replaced it: with EN high the
+keeper arms only within about 0.3 us of EN's rise.
+
+The restore resistor in RF's row
+--------------------------------
+
+Placed beside RF's chain, the restore resistor brought XP's and its own node's tracks over the
+row, and when XP fell with EN low they kicked RFO 0.34 V under VSS, past the limit on RF's
+PMOS switch (recv_enphase -279.1 mV at tt, extracted). The resistor now has a row of its own
+beside the squarer.
+
+A timer node with two off devices in the operating point
+--------------------------------------------------------
+
+With the restore timer charged by a PMOS and discharged through the mirror, Gmin stepping failed
+on the extracted core at tt and ss_cold, and nres gave no figure. The timer's final form, a PMOS
+current source with the reset NMOS off at rest, converges directly at every corner.

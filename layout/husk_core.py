@@ -567,11 +567,10 @@ def tolerant(core, x, y):
 def amplifier_decode(core, x, y):
     core.left = x
     y = core.row(["xamp.xen_n", "xamp.xsel0_na", "xamp.xsel0_nb", "xamp.xsel1_na", "xamp.xsel1_nb",
-                  "xamp.xsel2_na", "xamp.xsel2_nb", "xamp.xhold", "xamp.xrf_n", "xamp.xrest_n",
-                  "xamp.xrestb_n"], y, "n")
+                  "xamp.xsel2_na", "xamp.xsel2_nb", "xamp.xhold", "xamp.xrf_n"], y, "n")
     return core.row(["xamp.xen_p", "xamp.xsel0_pa", "xamp.xsel0_pb", "xamp.xsel1_pa", "xamp.xsel1_pb",
                      "xamp.xsel2_pa", "xamp.xsel2_pb", "xamp.xsw_off", "xamp.xsw_1x", "xamp.xsw_2x",
-                     "xamp.xsw_4x", "xamp.xrf_p", "xamp.xrest_p", "xamp.xrestb_p"], y, "p", "VDD")
+                     "xamp.xsw_4x", "xamp.xrf_p"], y, "p", "VDD")
 
 
 def rail_bypass(core, x, y):
@@ -591,7 +590,7 @@ def gain_pair(core, x, y):
     """Each an even number of fingers with the XO drains inside and a dummy at each end, the
     NMOS under the PMOS so that XP and XO run straight."""
     core.left = x
-    y = core.row([("gap", 7.0), ("dummy", "5u", "0.13u"), "xamp.xmn", ("dummy", "5u", "0.13u")], y, "n")
+    y = core.row([("gap", 7.0), ("dummy", "5u", "0.13u"), "xamp.xmn", ("dummy", "5u", "0.13u"), "xamp.xrest_n"], y, "n")
     return core.row([("dummy", "20u", "0.13u"), "xamp.xmp", ("dummy", "20u", "0.13u")], y, "p", "xamp.VRAIL")
 
 
@@ -685,8 +684,8 @@ def squarer(core, x, y):
 
 
 def restore_resistor(core, x, y):
-    """Beside the squarer, near XP. In RF's row its tracks kicked RFO 0.34 V under VSS when XP
-    fell with EN low."""
+    """Above the gain pair, whose rows carry XP and XO. Beside the squarer its XP track loaded
+    XP and cost recv_edge_stress, and in RF's row its tracks kicked RFO when XP fell."""
     core.left = x
     return core.row([("resistors", "xamp.xrest_r")], y, "passive")
 
@@ -735,7 +734,7 @@ def build():
     y = beside(core, y, [regulation], [])
     y = beside(core, y, [regulation_passives], [])
     y = beside(core, y, [feedback_resistor], [])
-    y = beside(core, y, [gain_pair, tolerant], [squarer, restore_resistor])
+    y = beside(core, y, [gain_pair, restore_resistor, tolerant], [squarer])
     beside(core, y, [squarer_bias_resistor], [])
     missing = sorted(set(core.devices) - core.drawn)
     if missing:
