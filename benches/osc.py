@@ -53,6 +53,7 @@ IM_MIN_STEP = 1.02
 IM_CLOSE = 1.03
 R_CLOSE = 2.0
 MAX_BALANCE_POINTS = 8
+MAX_HOLDING_POINTS = 2
 
 # regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero,
 # then the nodes of husk_alc and the amplifier's rail that are carried from run to run and not
@@ -86,8 +87,9 @@ PAST_CUTOFF = 0.03
 RCOND = 1e-3
 
 # A mismatch sample takes the nominal run's state at the model's amplitude from the bench's
-# folder, where the nominal run publishes it under a lock. A sample that finds neither the
-# state nor the lock taken yet tries again, a bounded number of times.
+# folder, where the nominal run publishes it under a lock, and the enpulse and hostrelease
+# benches take its holding point from there. A reader that finds neither the record nor the
+# lock taken yet tries again, a bounded number of times.
 NOMINAL_TRIES = 90
 NOMINAL_POLL = 10
 
@@ -307,15 +309,50 @@ class StateSolver:
 
 
 def balance_amplitude(model_im, start, cutoff, publish=None):
-    """Motional current amplitude where the transistors' settled negative resistance equals Rm,
-    and the settled state and resistance at the model's amplitude, where the search starts.
+    """Motional current amplitude where the transistors' settled negative resistance equals Rm;
+    the settled state and resistance at the model's amplitude, where the search starts; and the
+    seed of the disturbed-oscillator benches (holding_point).
 
     The regulator makes R fall steeply through Rm (tt, code 4, extracted: 52 Ohm at 150 uA and
     under 0 Ohm with the DAC cut off at 167 uA), so the first step is short and the following
     ones are secants in log(Im), bounded by IM_STEP.
     """
     solver = StateSolver(cutoff)
-    settled, points, weight, last_kept = {}, [], {}, None
+    settled, points = {}, []
+    found = amplitude_search(solver, model_im, start, cutoff, publish, settled, points)
+
+    # A search that stops on a point just under Rm may have settled none at or above it. The
+    # holding point is then looked for below its lowest point, IM_MIN_STEP apart.
+    for _ in range(MAX_HOLDING_POINTS):
+        if holding_point(points, settled):
+            break
+        lowest = min(points)[0]
+        im = lowest / IM_MIN_STEP
+        try:
+            settled[im], resistance = solver.settle(im, settled[lowest])
+        except SimulationError as error:
+            print(f"balance: no holding point at {im * 1e6:.1f} uA: {error}")
+            break
+        points.append((im, resistance))
+        print(f"balance: im {im * 1e6:.1f} uA settled for a holding point, negative resistance {resistance:.1f} ohm")
+    return found, settled[model_im], points[0][1], holding_point(points, settled)
+
+
+def holding_point(points, settled):
+    """The settled point of highest amplitude whose negative resistance is at least Rm, as
+    (amplitude, state, resistance), or None. A run seeded there does not decay. A point taken
+    as above the steady amplitude without settling reads below Rm, so it is never chosen."""
+    holding = [point for point in points if point[1] >= RM]
+    if not holding:
+        return None
+    im, resistance = max(holding)
+    return im, settled[im], resistance
+
+
+def amplitude_search(solver, model_im, start, cutoff, publish, settled, points):
+    """The search of balance_amplitude, which fills settled ({amplitude: state}) and points
+    ([(amplitude, resistance)]) as it goes."""
+    weight, last_kept = {}, None
     im, preset = model_im, start
     for _ in range(MAX_BALANCE_POINTS):
         # The model's own point must settle, since the seeded run starts from its state. Past it,
@@ -334,14 +371,14 @@ def balance_amplitude(model_im, start, cutoff, publish=None):
         if im == model_im and publish:
             publish(state, resistance)
         if abs(resistance - RM) < R_CLOSE:
-            return im, settled[model_im], points[0][1]
+            return im
 
         above = [point for point in points if point[1] >= RM]
         below = [point for point in points if point[1] < RM]
         if above and below:
             high, low = max(above), min(below)
             if low[0] / high[0] < IM_CLOSE:
-                return bracket_estimate(high, low), settled[model_im], points[0][1]
+                return bracket_estimate(high, low)
             # Past the DAC's cut-off R flattens and says little of where it crosses Rm, so such an
             # end is met halfway. Otherwise false position with the Illinois rule: an end kept
             # twice in a row counts half as far from Rm.
@@ -381,7 +418,7 @@ def balance_amplitude(model_im, start, cutoff, publish=None):
     above = [point for point in points if point[1] >= RM]
     below = [point for point in points if point[1] < RM]
     if above and below:
-        return bracket_estimate(max(above), min(below)), settled[model_im], points[0][1]
+        return bracket_estimate(max(above), min(below))
     raise SimulationError(f"no amplitude within {MAX_BALANCE_POINTS} balance points brackets Rm: "
                           + ", ".join(f"{im * 1e6:.1f} uA {resistance:.1f} ohm" for im, resistance in points))
 
@@ -515,18 +552,32 @@ def stress_margin():
     return (VDD + STRESS_LIMIT_ABOVE_VDD - worst.worst_v) * 1e3
 
 
-class NominalState:
-    """The nominal run's settled state at the model's amplitude, shared with the mismatch samples
-    of the same corner and code through a file in the bench's folder."""
+def netlist_hash(path):
+    """The netlist's hash without its comment lines, since signoff heads each bench's copy with
+    the bench's name."""
+    lines = [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
 
-    def __init__(self):
+
+class Published:
+    """A record that the nominal run at one corner and code writes once, under a file lock, into
+    the osc bench's folder, for other runs of the same corner and code."""
+
+    def __init__(self, kind, folder=None):
         corner = os.environ.get("SIGNOFF_CORNER", "nominal")
-        self.record = RUN_DIR.resolve().parent / f"nominal_state_{corner}_trim_{TRIM}.json"
-        self.lock = open(self.record.with_suffix(".lock"), "a")
-        self.netlist = hashlib.sha256(Path(fixture.NETLIST).read_bytes()).hexdigest()
+        self.kind = kind
+        self.record = (folder or RUN_DIR.resolve().parent) / f"{kind}_{corner}_trim_{TRIM}.json"
+        self.lock = None
+        self.netlist = netlist_hash(fixture.NETLIST)
+
+    def open_lock(self):
+        """The lock file, once the osc bench's folder exists."""
+        if self.lock is None and self.record.parent.is_dir():
+            self.lock = open(self.record.with_suffix(".lock"), "a")
+        return self.lock
 
     def hold(self):
-        fcntl.flock(self.lock, fcntl.LOCK_EX)
+        fcntl.flock(self.open_lock(), fcntl.LOCK_EX)
 
     def publish(self, **entries):
         written = self.record.with_suffix(".part")
@@ -535,36 +586,73 @@ class NominalState:
         fcntl.flock(self.lock, fcntl.LOCK_UN)
 
     def take(self):
+        """The record's entries. The nominal run holds the lock until it publishes, so a reader
+        waits on it there; before that run has started, the reader polls, a bounded number of
+        times."""
         for _ in range(NOMINAL_TRIES):
-            fcntl.flock(self.lock, fcntl.LOCK_SH)
-            found = json.loads(self.record.read_text()) if self.record.exists() else None
-            fcntl.flock(self.lock, fcntl.LOCK_UN)
+            found = None
+            if self.open_lock():
+                fcntl.flock(self.lock, fcntl.LOCK_SH)
+                found = json.loads(self.record.read_text()) if self.record.exists() else None
+                fcntl.flock(self.lock, fcntl.LOCK_UN)
             if found:
                 break
             time.sleep(NOMINAL_POLL)
         else:
-            raise SimulationError(f"no nominal run published its state in {self.record.parent}")
+            raise SimulationError(f"no nominal run published its {self.kind} in {self.record.parent}")
         if "failed" in found:
             raise SimulationError(f"the nominal run failed: {found['failed']}")
         if found["netlist"] != self.netlist:
-            raise SimulationError("the nominal run's state is of another netlist")
+            raise SimulationError(f"the nominal run's {self.kind} is of another netlist")
+        return found
+
+
+class NominalState(Published):
+    """The nominal run's settled state at the model's amplitude, for the mismatch samples."""
+
+    def __init__(self):
+        super().__init__("nominal_state")
+
+    def take(self):
+        found = super().take()
         return found["im_model"], np.array(found["state"])
 
 
-def nominal_run(shared):
-    """The model's state, the balance's amplitude and the state settled at the model's amplitude."""
+class BalanceSeed(Published):
+    """The nominal run's holding point, for the benches that disturb a running oscillator. They
+    run in folders of their own beside the osc bench's, so they name its folder."""
+
+    def __init__(self, folder=None):
+        super().__init__("balance_seed", folder)
+
+    def take(self):
+        found = super().take()
+        return found["im"], np.array(found["state"]), found["resistance"]
+
+
+def nominal_run(shared, seed):
+    """The model's state, the balance's amplitude and the state settled at the model's amplitude;
+    the holding point is published for the disturbed-oscillator benches."""
     shared.hold()
+    seed.hold()
     try:
         state, cutoff = model_state()
         im_model = state.motional_current
         start = model_preset(state)
         print(f"model: steady amplitude {im_model * 1e6:.1f} uA, {show(start)}")
         publish = lambda settled, _: shared.publish(im_model=im_model, state=settled.tolist())
-        im_balance, settled, resistance = balance_amplitude(im_model, start, cutoff, publish)
+        im_balance, settled, resistance, holding = balance_amplitude(im_model, start, cutoff, publish)
     except (SimulationError, model.ModelError) as error:
-        if not shared.record.exists():
-            shared.publish(failed=str(error))
+        for record in (shared, seed):
+            if not record.record.exists():
+                record.publish(failed=str(error))
         raise
+    if holding:
+        im_seed, state_seed, resistance_seed = holding
+        print(f"balance: holding point {im_seed * 1e6:.1f} uA, negative resistance {resistance_seed:.1f} ohm")
+        seed.publish(im=im_seed, state=state_seed.tolist(), resistance=resistance_seed)
+    else:
+        seed.publish(failed=f"no settled balance point reached Rm; the search ended at {im_balance * 1e6:.1f} uA")
     figures = {
         "balance_model_im_ohm": resistance,
         "model_im_ua": im_model * 1e6,
@@ -584,7 +672,7 @@ def main():
         im_model, settled = shared.take()
         figures = {}
     else:
-        im_model, settled, figures = nominal_run(shared)
+        im_model, settled, figures = nominal_run(shared, BalanceSeed())
     print(f"seeded run from the state settled at {im_model * 1e6:.1f} uA: {show(settled, carried=True)}")
 
     figures |= seeded_run(im_model, settled)

@@ -130,9 +130,44 @@ def test_balance_amplitude_brackets_rm(monkeypatch):
     def run(im, preset, name):
         return 35 - 600 * np.log(im / 155e-6), boundaries(preset)
     monkeypatch.setattr(osc, "arm_resistance", run)
-    found, state, resistance = osc.balance_amplitude(205e-6, start(*SETTLED), cutoff=0.95)
+    found, state, resistance, holding = osc.balance_amplitude(205e-6, start(*SETTLED), cutoff=0.95)
     assert found == pytest.approx(155e-6, rel=0.002)
     assert resistance == pytest.approx(35 - 600 * np.log(205 / 155), rel=1e-6)
+    im, _, held = holding
+    assert held >= osc.RM
+    assert held == pytest.approx(35 - 600 * np.log(im / 155e-6), rel=1e-6)
+
+
+def test_a_search_that_stops_just_under_rm_settles_a_holding_point_below(monkeypatch):
+    # the first step lands 1 Ohm under Rm, which ends the search with no point at or above it
+    crossing = 205e-6 / osc.IM_FIRST_STEP * np.exp(-1 / 600)
+    tried = []
+
+    def run(im, preset, name):
+        tried.append(im)
+        return 35 - 600 * np.log(im / crossing), boundaries(preset)
+    monkeypatch.setattr(osc, "arm_resistance", run)
+    found, _, _, (im, _, resistance) = osc.balance_amplitude(205e-6, start(*SETTLED), cutoff=0.95)
+    assert found == pytest.approx(205e-6 / osc.IM_FIRST_STEP)
+    assert im == pytest.approx(found / osc.IM_MIN_STEP)
+    assert resistance == pytest.approx(35 - 600 * np.log(im / crossing))
+    assert resistance > osc.RM
+
+
+def test_holding_point_is_the_highest_amplitude_at_or_above_rm():
+    # the search's points in the order it settles them, as at tt, code 7 (extracted), with one
+    # more holding point below; a point exactly at Rm holds
+    points = [(209.4e-6, 23.0), (170.0e-6, 160.0), (190.3e-6, 114.7), (206.8e-6, 33.3), (200.0e-6, 35.0)]
+    settled = {im: np.full(4, im * 1e3) for im, _ in points}
+    im, state, resistance = osc.holding_point(points, settled)
+    assert im == 200.0e-6
+    assert resistance == 35.0
+    assert np.allclose(state, 0.2)
+
+
+def test_no_holding_point_when_every_point_is_below_rm():
+    points = [(184.1e-6, 34.1), (190.0e-6, 20.0)]
+    assert osc.holding_point(points, {im: np.zeros(4) for im, _ in points}) is None
 
 
 def test_run_out_of_range_is_not_used(monkeypatch):
