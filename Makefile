@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_1v32,ff_hot_1v08,ss_bcs_cold_1v08,ss_bcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ss_hot_1v08,ff_cold_1v32
-CROSSING_BENCHES ?= nres recv recv_edge padleak startup alc xcenlow hostrelease
+CROSSING_BENCHES ?= nres recv recv_edge padleak startup alc xcenlow
 
 .PHONY: sim crossings ratings check install test gds signoff pending padleak-devices layout-picture netlists latchup extracted datasheet datasheet-check clean
 
@@ -26,12 +26,13 @@ sim: install gds extracted
 	exit $$failed
 
 # the short benches and the oscillation stress benches at the crossing corners, outside CI, two runs
-# at a time; the seeded oscillation at codes 0 and 7 in a second pass
+# at a time; in a second pass the seeded oscillation at codes 0, 4 and 7, with the EN-pulse and
+# kick benches, which wait for the osc bench's holding point in the same run
 CROSSING_CORES ?= 2
 crossings:
 	@status=0; \
 	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_CORES) --out build/signoff/crossings || status=1; \
-	$(SIGNOFF) sim runs/crossings.toml osc --corner $(CROSSINGS) --samples 0 --at trim=0,7 -j $(CROSSING_CORES) --out build/signoff/crossings_osc || status=1; \
+	$(SIGNOFF) sim runs/crossings.toml osc enpulse hostrelease --corner $(CROSSINGS) --samples 0 -j $(CROSSING_CORES) --out build/signoff/crossings_osc || status=1; \
 	exit $$status
 
 # XI's ratings, outside CI: the receive and edge decks with the host's high level raised and its
