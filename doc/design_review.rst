@@ -143,7 +143,8 @@ bench, corner and netlist are named.
        cleared once XP falls met all three corners on the schematic, but its ff_hot receive
        runs start from an unstable DC state and miss recv_edge_stress, so it is not taken
        (runs/host_memory_release.md). Still open.
-     - hostrelease bench, row host_memory_release (at most 5 us, pending)
+     - hostrelease bench, rows host_memory_release (at most 5 us), host_release_mean and
+       host_release_residual (pending)
    * - R6
      - medium
      - A host clock that starts while EN is already high: in a scratch run of the tolerant
@@ -345,7 +346,8 @@ bench, corner and netlist are named.
        0.67 to 1.26 V 36 us later.
      - Not built yet. Keeper arming that the ring on a raised mean cannot reach, and a restore
        path for XP's and XI's mean after EN's rise, belong to the tolerant input's control.
-     - none yet; the EN-pulse bench comes with the control
+     - enpulse bench, rows en_pulse_mean, en_pulse_residual and en_pulse_stress (pending),
+       seeded at the osc bench's holding point (runs/en_pulse.md)
    * - DR24
      - medium
      - A host's first edge with EN high and XCEN low. HOLD ties the squarer's input to VSS, so
@@ -363,5 +365,7 @@ bench, corner and netlist are named.
        (about 65 s against 540 to 620 s before). The model step runs the large-signal points
        side by side and reads the detector's describing function from a shorter swept run, so
        it takes about 130 s against 375 s, and the model bench about 250 s a corner against
-       750 s (runs/model_speed.md). .ci/run prints each stage's time.
+       750 s (runs/model_speed.md). The enpulse and hostrelease benches take the osc
+       bench's holding point from the same folder and run only their disturbed transient, at a
+       150th of a period (about 180 s of simulator time a run). .ci/run prints each stage's time.
      - .ci/run's stage times

@@ -592,3 +592,54 @@ the keeper fires too late (tt: -235.9 and -147.8 mV) or not at all with EN high,
 host memory stays clear and recv_modechange_stress fails (-336.9 mV). All on the schematic at
 tt, runs/host_start_control.md. The core keeps the landed tolerant input; a comparator against a
 held reference near 0.5 V is the next step.
+
+Negative brace expression in the kick's PWL
+-------------------------------------------
+
+The first hostrelease run as a command bench stopped before its transient with "incomplete or
+empty netlist". The kick's return pulse was written as ``-{(vdd+0.1)*0.033}``, and ngspice
+does not take a sign in front of a brace expression in a PWL list. The sign now sits inside
+the braces, as ``{-(vdd+0.1)*0.033}``. The model step and the state solver of that run, about
+five minutes, were lost with it.
+
+EN pulse while oscillating
+--------------------------
+
+The first enpulse runs (code 7, extracted, seeded at the model's amplitude) miss all three
+rows at every corner: XI's mean is still 237 to 951 mV above its regulated level 50 us after
+EN's rise, the envelope decays at -111 to -952 Ohm, and the gain PMOS sees 1.28 to 1.54 V
+from XP to XO about 1 us after EN rises (runs/en_pulse.md). With EN low the keeper holds XP at VDD and MN1 lifts XI's mean
+towards VDD while the crystal keeps ringing. When EN rises MP1 passes XI's tops to XP, and
+XI's mean can only relax through RF, over 31 to 67 us. At ff_hot the ring's tops re-arm the
+keeper, which pumps XI up. The fix is in the tolerant input's control: keeper arming that the
+ring on a raised mean cannot reach, MP1's gate kept off until XI's tops are below VDD, and a
+restore path for XP's and XI's mean after EN's rise.
+
+Disturbed runs seeded where the balance already decays
+------------------------------------------------------
+
+The first enpulse and hostrelease benches ran the model and the state solver themselves and
+seeded the crystal at the model's amplitude. The transistors' balance there is 3 to 16 Ohm
+under Rm, so an undisturbed run from that seed decays too (-11.3 Ohm at tt, code 7,
+extracted), and a core that recovers fully from the pulse would still miss the residual rows.
+The benches now take the osc bench's holding point instead: the settled balance point of
+highest amplitude whose negative resistance is at least Rm, which the osc bench's nominal run
+publishes beside its state at the model's amplitude. They run no model or balance runs of
+their own.
+
+Holding point refused as another netlist
+----------------------------------------
+
+The first enpulse and hostrelease runs that waited for the osc bench's holding point failed
+with "the nominal run's balance_seed is of another netlist" (tt, extracted). signoff heads
+each bench's copy of the netlist with a comment naming the bench, so the hashes of the osc
+bench's copy and the enpulse bench's copy differ. The hash now leaves comment lines out.
+
+A disturbed bench that takes the only core
+------------------------------------------
+
+``signoff sim signoff/husk.toml osc enpulse -j 1`` started the enpulse bench first, which then
+waited for a holding point that the osc bench, queued behind it for the one core, could not
+publish. signoff's pool has at least two threads, so with one core the two benches race for
+it. With as many cores as threads (two or more) the runs start in the configuration's order,
+osc first, as they do in CI. The two are run with -j 2.
