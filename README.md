@@ -104,10 +104,18 @@ The project adds rows of its own, from the design review:
 | host_start_stress, 2xVDD host starting with EN high | recv_host | at least 0 mV | -783.0 | -842.6 | -743.9 |
 | host_burst_stress, 2xVDD bursts 6 us apart with EN high | recv_host | at least 0 mV | -779.1 | -841.0 | -697.5 |
 | alc_host_stress, husk_alc alone in the recv_host runs | recv_host | at least 0 mV | -227.3 | -297.6 | -120.3 |
-| host_memory_release, XC back after a 2 ns kick of XI | hostrelease | at most 5 us | 4.02 | 0.26 | no edge found |
+| host_memory_release, XC back after a 2 ns kick of XI, code 4 | hostrelease | at most 5 us | 4.65 | 0.16 | 41.15 |
+| host_release_mean, XI's mean 50 us after the kick less before it, code 4 | hostrelease | -20 to +20 mV | +290.6 | -0.12 | +600.9 |
+| host_release_residual, the envelope's residual 50 us after the kick, code 4 | hostrelease | at least 0 Ohm | -128.5 | +0.27 | -362.8 |
+| en_pulse_mean, XI's mean 50 us after a 3 us EN pulse less before it, code 7 | enpulse | -20 to +20 mV | +237.3 | +255.9 | +973.9 |
+| en_pulse_residual, the envelope's residual 50 us after the pulse, code 7 | enpulse | at least 0 Ohm | -63.1 | -55.9 | -712.8 |
+| en_pulse_stress, over the whole EN-pulse run, code 7 | enpulse | at least 0 mV | -79.3 | -90.6 | -112.9 |
 
-The last four rows are missed and listed in signoff/pending. In the same run the seeded
-oscillation drew 5.9 to 6.1 uA at tt (7.1 to 7.4 uW over codes 0, 4 and 7), 2.9 to 3.1 uA at
+The last nine rows are missed at one corner or more and listed in signoff/pending. The six of
+the hostrelease and enpulse benches are not from the sign-off run but from `signoff sim` runs of
+those benches beside the osc bench, seeded at its holding point (runs/en_pulse.md).
+
+In the sign-off run the seeded oscillation drew 5.9 to 6.1 uA at tt (7.1 to 7.4 uW over codes 0, 4 and 7), 2.9 to 3.1 uA at
 ss_cold and 15.0 to 16.2 uA at ff_hot, and XI stayed between -0.027 and 0.662 V at every corner
 and code. The crystal alone shows 0.17 Ohm of numerical loss under the seeded run's
 integration. In receive mode the core draws 19.1 uA at tt with XO held at 3.4 mV. The pad current at ff_hot splits into MN1 4.4 nA, MP1 40.0 nA,
@@ -206,7 +214,11 @@ below Rm, bounds the search from above. The amplitude where the settled R equals
 bracketed by false position. The seeded run starts from the state settled at the model's
 amplitude. A mismatch sample takes that state from the nominal run of its corner and code,
 which publishes it in the bench's folder, and runs only the seeded transient.
-runs/osc_balance_state.md records the solver.
+runs/osc_balance_state.md records the solver. The nominal run also publishes its holding
+point, the settled point of highest amplitude whose R is at least Rm, from which an undisturbed
+run does not decay. The enpulse and hostrelease benches, which pulse EN and kick XI while
+oscillating, start there and judge XI's mean and the envelope's residual 50 us later
+(runs/en_pulse.md).
 
 The crystal seeded at tt, code 4 from the balance's 201.1 uA and its state ran for 240 us at
 a residual of -0.59 Ohm over its last 100 us, with DET and PAMP within 0.4 mV. XI's mean rose
@@ -275,7 +287,9 @@ and ff transistors with wcs passives at both supply ends. The figures are in
 runs/crossings.md, on the final regulator's extracted core. Every osc row holds at every
 crossing (osc_stress 44.7 mV or more, model_amplitude within -0.73 to +2.36%, at most 20.7 uW).
 The project's own recv_edge_stress misses at two 1.08 V crossings, and host_memory_release
-misses at two and gives no figure at a third.
+misses at two and gives no figure at a third. Those hostrelease runs were of the earlier kick
+deck. `make crossings` now runs the kick and EN-pulse benches in its second pass, beside the
+osc bench at codes 0, 4 and 7, whose holding point they take; that pass has not been run.
 
 Three figures besides the negative resistance depend on matching. The amplifier's current at
 code 0 is set by the ratio-8 bias pair and the DAC's offset leg, so neg_res_mismatch runs the
