@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -111,3 +112,48 @@ def test_the_bench_names_at_the_netlist_head_do_not_count(tmp_path):
     other.write_text("* The cells of bench enpulse\nR1 a b 1.1k\n")
     assert osc.netlist_hash(ours) == osc.netlist_hash(theirs)
     assert osc.netlist_hash(ours) != osc.netlist_hash(other)
+
+
+def model_said(monkeypatch, holding):
+    state = SimpleNamespace(motional_current=209.4e-6, xi_mean=0.29, xo_mean=0.29, det=0.20, pamp=0.86)
+    monkeypatch.setattr(osc, "model_state", lambda: (state, 0.95))
+
+    def search(im, start, cutoff, publish):
+        publish(np.array([0.28, 0.28, 0.20, 0.87]), 23.0)
+        return 206.8e-6, np.array([0.28, 0.28, 0.20, 0.87]), 23.0, holding
+    monkeypatch.setattr(osc, "balance_amplitude", search)
+
+
+def test_the_nominal_run_publishes_its_holding_point(folders, monkeypatch, tmp_path):
+    run_in, _ = folders
+    model_said(monkeypatch, (190.3e-6, np.array([0.29, 0.27, 0.18, 0.83]), 114.7))
+    osc.nominal_run(run_in("osc/tt_trim_7"), osc.BalanceSeed())
+    im, state, resistance = osc.BalanceSeed(tmp_path / "osc").take()
+    assert (im, resistance) == (190.3e-6, 114.7)
+    assert np.allclose(state, [0.29, 0.27, 0.18, 0.83])
+    assert osc.NominalState().take()[0] == 209.4e-6
+
+
+def test_a_search_without_a_holding_point_fails_only_the_disturbed_benches(folders, monkeypatch, tmp_path):
+    run_in, _ = folders
+    model_said(monkeypatch, None)
+    figures = osc.nominal_run(run_in("osc/tt_trim_7"), osc.BalanceSeed())[2]
+    assert figures["balance_im_ua"] == pytest.approx(206.8)
+    with pytest.raises(osc.SimulationError, match="no settled balance point reached Rm"):
+        osc.BalanceSeed(tmp_path / "osc").take()
+    assert osc.NominalState().take()[0] == 209.4e-6
+
+
+def test_a_failed_search_fails_both_records(folders, monkeypatch, tmp_path):
+    run_in, _ = folders
+    state = SimpleNamespace(motional_current=209.4e-6, xi_mean=0.29, xo_mean=0.29, det=0.20, pamp=0.86)
+    monkeypatch.setattr(osc, "model_state", lambda: (state, 0.95))
+
+    def search(im, start, cutoff, publish):
+        raise osc.SimulationError("the regulated state at 209.4 uA did not settle")
+    monkeypatch.setattr(osc, "balance_amplitude", search)
+    with pytest.raises(osc.SimulationError):
+        osc.nominal_run(run_in("osc/tt_trim_7"), osc.BalanceSeed())
+    for record in (osc.NominalState(), osc.BalanceSeed(tmp_path / "osc")):
+        with pytest.raises(osc.SimulationError, match="did not settle"):
+            record.take()
