@@ -29,9 +29,10 @@ MEAN_CYCLES = 20
 RESIDUAL_WINDOW = 20e-6
 RELEASE_TOLERANCE = 0.01
 
-# Trapezoidal steps of a 150th of a period moved every figure by under 0.2 mV and 0.2 Ohm against
-# the osc bench's 300th, in the pulsed run and with EN held (tt, code 7, extracted); a 100th moved
-# XI's mean after the pulse by 14 mV
+# Trapezoidal steps of a 150th of a period, against the osc bench's 300th, moved the EN pulse's
+# figures by under 0.2 mV and 0.2 Ohm, pulsed and with EN held, and the kick's by about 2.5 mV and
+# 2.5 Ohm (tt, extracted, a core that does not recover); a 100th moved XI's mean after the pulse
+# by 14 mV
 STEP = osc.PERIOD / 150
 
 # The raw file for the stress extractor holds only the device terminals under xdut, at a 50th of
