@@ -115,9 +115,9 @@ The last nine rows are missed at one corner or more and listed in signoff/pendin
 the hostrelease and enpulse benches are not from the sign-off run but from `signoff sim` runs of
 those benches beside the osc bench, seeded at its holding point (runs/en_pulse.md).
 
-In the sign-off run the seeded oscillation drew 5.9 to 6.1 uA at tt (7.1 to 7.4 uW over codes 0, 4 and 7), 2.9 to 3.1 uA at
-ss_cold and 15.0 to 16.2 uA at ff_hot, and XI stayed between -0.027 and 0.662 V at every corner
-and code. The crystal alone shows 0.17 Ohm of numerical loss under the seeded run's
+In the sign-off run the seeded oscillation drew 5.9 to 6.1 uA at tt (7.1 to 7.4 uW over codes
+0, 4 and 7), 2.9 to 3.1 uA at ss_cold and 15.0 to 16.2 uA at ff_hot, and XI stayed between
+-0.027 and 0.662 V at every corner and code. The crystal alone shows 0.17 Ohm of numerical loss under the seeded run's
 integration. In receive mode the core draws 19.1 uA at tt with XO held at 3.4 mV. The pad current at ff_hot splits into MN1 4.4 nA, MP1 40.0 nA,
 the well and gate switches 22.5 nA and the ESD diode 0.003 nA (runs/padleak_devices.md,
 schematic, since device currents do not survive extraction). FNW's junction leakage is not
