@@ -125,6 +125,14 @@ The 300th row is a bench run before the change; the 150th and 100th rows are the
 function run by hand with the cap changed, and the 150th row agrees with the later bench run
 to every printed digit.
 
+## The osc bench after the change
+
+The osc bench's search is unchanged, and its figures at tt, ss_cold and ff_hot, codes 4 and 7,
+in the runs above equal those of the last CI run digit for digit (for example model_amplitude
++1.254% and osc_stress 71.8 mV at tt, code 7). Its mismatch samples still take the nominal
+state: `signoff sim signoff/husk.toml osc --corner tt --at trim=0 --samples 2 -j 2` gave duty
+50.94 and 55.40% in the two samples, against 50.54 to 55.40% over the eight of the CI run.
+
 ## First cut, seeded at the model's amplitude
 
 The first cut of these benches ran the model and the state solver itself and seeded the crystal
