@@ -125,6 +125,13 @@ The 300th row is a bench run before the change; the 150th and 100th rows are the
 function run by hand with the cap changed, and the 150th row agrees with the later bench run
 to every printed digit.
 
+## One run as CI orders it
+
+`signoff sim signoff/husk.toml osc enpulse hostrelease --corner ff_hot --samples 0 -j 2`, with
+each row at its own codes (osc at 0, 4 and 7, enpulse at 7, hostrelease at 4), ran the osc runs
+first and each disturbed bench on the holding point of its own code. It gave the ff_hot figures
+of both tables above to every printed digit, in about 14 minutes on two cores.
+
 ## The osc bench after the change
 
 The osc bench's search is unchanged, and its figures at tt, ss_cold and ff_hot, codes 4 and 7,
