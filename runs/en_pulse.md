@@ -155,8 +155,8 @@ The simulator times above were measured on the shared machine with other runs be
 Each seeded run takes 151 to 179 s of simulator time, and the stress extractor under a second.
 Over the three corners the enpulse bench takes about 530 s and the hostrelease bench about
 490 s, about 1020 core-seconds together. The hostrelease deck that the kick bench replaces took
-133 s at tt, so the two benches add about 620 core-seconds to a sign-off run, under 80 s on
-8 cores if they pack well. The osc bench's search costs nothing more, since the holding point
+133 s at tt, about 400 s over three corners if the other two are alike, so the two benches add
+about 620 core-seconds to a sign-off run, under 80 s on 8 cores if they pack well. The osc bench's search costs nothing more, since the holding point
 is one of the points it settles anyway; only a search that stops on a point just under Rm with
 none above settles one or two more.
 
