@@ -637,15 +637,20 @@ The restore resistor in RF's row
 
 Placed beside RF's chain, the restore resistor brought XP's and its own node's tracks over the
 row, and when XP fell with EN low they kicked RFO 0.34 V under VSS, past the limit on RF's
-PMOS switch (recv_enphase -279.1 mV at tt, extracted). The resistor now has a row of its own
-beside the squarer.
+PMOS switch (recv_enphase -279.1 mV at tt, extracted). Beside the squarer its XP track loaded
+XP instead and cost recv_edge_stress. The switch now sits in the gain pair's NMOS row, which
+carries XP and XO already, and the resistor in a row of its own just above.
 
-A timer node with two off devices in the operating point
---------------------------------------------------------
+Series nodes with both devices off in the operating point
+---------------------------------------------------------
 
-With the restore timer charged by a PMOS and discharged through the mirror, Gmin stepping failed
-on the extracted core at tt and ss_cold, and nres gave no figure. The timer's final form, a PMOS
-current source with the reset NMOS off at rest, converges directly at every corner.
+With the restore timer charged by a PMOS and discharged through the mirror, gmin stepping
+failed on the extracted core at tt and ss_cold, and nres gave no figure. Later, with the timer
+reworked, it failed at ss_cold alone and the operating point fell back to XI at 46 mV, which read
+103 Ohm of negative resistance. The keeper's arming NAND and the host memory's set path each have
+a series node between two devices that are both off at rest (DET and the EN-low memory both
+low), which leaves it at a few fA. Every bench now gives each node 0.1 pA/V to ground
+(benches/husk_bench.spice), and the operating point converges by gmin stepping at every corner.
 
 Negative brace expression in the kick's PWL
 -------------------------------------------
