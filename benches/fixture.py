@@ -261,7 +261,7 @@ def device_tables(name="devices"):
 
 
 PIN_STEP = 0.005
-PIN_HEADROOM = 0.25
+PIN_HEADROOM = 0.6
 
 
 def pin_loads(parameters, name="pins"):
@@ -271,8 +271,8 @@ def pin_loads(parameters, name="pins"):
     MN1. XO is swept on its pad alone, since the gain pair's tables carry its own junctions.
     Each is shifted to zero at the operating point.
     """
-    # Above VDD by a PMOS threshold the keeper and the host memory wake, and the DC sweep
-    # crawls through their switching at ss_cold, so the sweep stops short of that.
+    # With EN high the keeper arms only within the EN-low memory, which has run out at DC, so
+    # the sweep runs well past VDD. The model's largest trial swings at ff_hot take XI there.
     low, high = -1.5, VDD + PIN_HEADROOM
     body = fixture(f"Vsweep PXI 0 {parameters.xp_dc:.6g}\nVhold PXO 0 {parameters.xo_dc:.6g}", board=False)
     body += f"Xpad_alone PXA XA VDD VSS pad_xo\nVpad XA 0 {parameters.xo_dc:.6g}\n"

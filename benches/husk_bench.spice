@@ -1,11 +1,5 @@
 * HUSK bench models: crystal, pads, host clock and XC load
 
-* The core has series nodes between two devices that are both off at rest, such as the middle
-* of the keeper's arming NAND with DET and the EN-low memory both low. At ss_cold their
-* leakage is a few fA, and gmin stepping on the extracted core failed on them (nres bench), so
-* every node gets 0.1 pA/V to ground.
-.option rshunt=1e13
-
 * 4.000 MHz fundamental crystal, motional arm plus shunt capacitance
 * im0 seeds the motional current: the source circulates through Lm in the operating point and
 * is removed 1 ps into the run, which leaves Lm carrying im0. Vm reads the motional current.

@@ -50,18 +50,21 @@ Xrecent_p RECENT RECENTB VDD VDD sg13_lv_pmos w=1u l=0.13u         ; logic
 * with EN low. The restore holds XI's mean at XO's, which lies up to 0.1 V under the regulated
 * mean at ff_hot, where leakage into XP flows through RF, so it ends early enough for RF to
 * take the last part. The timer is a strong-inversion current source into a capacitor, since
-* subthreshold timing spreads fivefold over the corners, and Xrt_fb_a snaps it past the NOR's
-* threshold. A switch that opens slowly, or chatters with the ring, shifts XI's mean.
+* subthreshold timing spreads fivefold over the corners, and two inverters sharpen its slow ramp.
+* A switch that opens slowly, or chatters with the ring, shifts XI's mean. Feedback onto the
+* timer would snap it faster, but made a latch that the extracted core's operating point could
+* not find at ss_cold.
 Xrt_src RESTORE_TIME VSS VDD VDD sg13_lv_pmos w=0.15u l=100u       ; 40 to 70 nA, as Xbias_src
 Xrt_reset RESTORE_TIME ARM VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; holds the timer at VSS while armed
 Xrt_cap VDD RESTORE_TIME VDD VDD sg13_lv_pmos w=8u l=11u          ; about 0.7 pF, inverted from VSS to 0.7 V
-Xrt_fb_a rt_fb REST VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; snaps the timer up once REST starts to fall
-Xrt_fb_b RESTORE_TIME ARM rt_fb VDD sg13_lv_pmos w=0.5u l=0.13u  ; off while armed, so the reset wins
-Xrt_fb_c VSS rt_fb VSS VSS sg13_lv_nmos w=2u l=2u                  ; series node capacitor
-Xrest_pa rest_mid RESTORE_TIME VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic, light load
+Xrtb_n RESTORE_TIMEB RESTORE_TIME VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; two inverters, so that the NOR's input crosses its threshold in nanoseconds
+Xrtb_p RESTORE_TIMEB RESTORE_TIME VDD VDD sg13_lv_pmos w=1u l=0.13u  ; two inverters, so that the NOR's input crosses its threshold in nanoseconds
+Xrtd_n RESTORE_END RESTORE_TIMEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; logic
+Xrtd_p RESTORE_END RESTORE_TIMEB VDD VDD sg13_lv_pmos w=1u l=0.13u   ; logic
+Xrest_pa rest_mid RESTORE_END VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic, light load
 Xrest_pb REST ARM rest_mid VDD sg13_lv_pmos w=1u l=0.13u          ; logic, light load
 Xrest_c VSS rest_mid VSS VSS sg13_lv_nmos w=2u l=2u               ; series node capacitor
-Xrest_na REST RESTORE_TIME VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; logic
+Xrest_na REST RESTORE_END VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; logic
 Xrest_nb REST ARM VSS VSS sg13_lv_nmos w=0.5u l=0.13u             ; logic
 
 * host memory, for the squarer's mode only

@@ -641,16 +641,15 @@ PMOS switch (recv_enphase -279.1 mV at tt, extracted). Beside the squarer its XP
 XP instead and cost recv_edge_stress. The switch now sits in the gain pair's NMOS row, which
 carries XP and XO already, and the resistor in a row of its own just above.
 
-Series nodes with both devices off in the operating point
----------------------------------------------------------
+A latch on the restore's timer
+------------------------------
 
-With the restore timer charged by a PMOS and discharged through the mirror, gmin stepping
-failed on the extracted core at tt and ss_cold, and nres gave no figure. Later, with the timer
-reworked, it failed at ss_cold alone and the operating point fell back to XI at 46 mV, which read
-103 Ohm of negative resistance. The keeper's arming NAND and the host memory's set path each have
-a series node between two devices that are both off at rest (DET and the EN-low memory both
-low), which leaves it at a few fA. Every bench now gives each node 0.1 pA/V to ground
-(benches/husk_bench.spice), and the operating point converges by gmin stepping at every corner.
+A feedback PMOS first snapped the restore's timer past its NOR's threshold. With it, gmin and
+source stepping failed on the extracted core at ss_cold: nres read 103 Ohm of negative
+resistance from an operating point at XI = 46 mV, and the model's parameter runs and the osc
+bench at ss_cold gave no figure. A weak shunt on every node helped one deck and not the next.
+Without the feedback the operating point converges by dynamic gmin stepping at every corner,
+and two inverters between the timer and the NOR now sharpen its ramp instead.
 
 Negative brace expression in the kick's PWL
 -------------------------------------------

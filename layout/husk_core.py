@@ -545,12 +545,21 @@ class Core:
 
 # blocks; each places its rows from (x, y) up and returns the height above them
 
+# the EN-low memory, the restore's timer and logic and GATE_LOW's bias, drawn in rows of their
+# own above the rest of the tolerant input, so that the receive path's rows, and the order of
+# their tracks, stay as they were signed off
+TOLERANT_CONTROL = ("xtolerant.xarmb_pc", "xtolerant.xarmb_nc", "xtolerant.xarmb_d", "xtolerant.xbias_",
+                    "xtolerant.xrecent", "xtolerant.xrt_", "xtolerant.xrest_", "xtolerant.xset_hb",
+                    "xtolerant.xset_hc")
+
+
 def tolerant(core, x, y):
     """Tolerant input: MN1 in a ring of its own, the NMOS and VDD PMOS groups, the floating well
-    with a P+ ring outside it, then the passives."""
+    with a P+ ring outside it, the passives, then the control's NMOS and PMOS."""
     core.left = x
     devices = [name for name in core.devices if name.startswith("xtolerant.")]
     mos = {name: core.devices[name] for name in devices if "mos" in core.devices[name][0]}
+    control = {name: mos.pop(name) for name in list(mos) if name.startswith(TOLERANT_CONTROL)}
     y = core.row(["xtolerant.xmn1"], y, "n")
     y = core.row([name for name, (model, nets, _) in mos.items()
                   if "nmos" in model and name != "xtolerant.xmn1"], y, "n")
@@ -558,10 +567,13 @@ def tolerant(core, x, y):
                  y, "p", "VDD")
     y = core.row([name for name, (model, nets, _) in mos.items() if "pmos" in model and nets[3] != "VDD"],
                  y, "p", "xtolerant.FNW", outer=True)
-    passives = [name for name in devices if name not in mos]
+    passives = [name for name in devices if name not in mos and name not in control]
     chains = [("resistors", name) for name in passives if core.devices[name][0] == "rhigh"]
     caps = [name for name in passives if core.devices[name][0] == "cap_cmim"]
-    return core.row(chains + caps, y, "passive") if passives else y
+    if passives:
+        y = core.row(chains + caps, y, "passive")
+    y = core.row([name for name, (model, _, _) in control.items() if "nmos" in model], y, "n")
+    return core.row([name for name, (model, _, _) in control.items() if "pmos" in model], y, "p", "VDD")
 
 
 def amplifier_decode(core, x, y):
@@ -684,8 +696,8 @@ def squarer(core, x, y):
 
 
 def restore_resistor(core, x, y):
-    """Above the gain pair, whose rows carry XP and XO. Beside the squarer its XP track loaded
-    XP and cost recv_edge_stress, and in RF's row its tracks kicked RFO when XP fell."""
+    """In a row of its own above RF's, under the gain pair that carries XO. In RF's row its
+    tracks kicked RFO when XP fell, and beside the squarer its XP track loaded XP."""
     core.left = x
     return core.row([("resistors", "xamp.xrest_r")], y, "passive")
 
@@ -733,8 +745,8 @@ def build():
     y = beside(core, y, [rail_bypass], [amplifier_decode])
     y = beside(core, y, [regulation], [])
     y = beside(core, y, [regulation_passives], [])
-    y = beside(core, y, [feedback_resistor], [])
-    y = beside(core, y, [gain_pair, restore_resistor, tolerant], [squarer])
+    y = beside(core, y, [feedback_resistor, restore_resistor], [])
+    y = beside(core, y, [gain_pair, tolerant], [squarer])
     beside(core, y, [squarer_bias_resistor], [])
     missing = sorted(set(core.devices) - core.drawn)
     if missing:
