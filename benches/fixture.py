@@ -262,6 +262,7 @@ def device_tables(name="devices"):
 
 PIN_STEP = 0.005
 PIN_HEADROOM = 0.6
+TRIAL_HEADROOM = 0.25
 
 
 def pin_loads(parameters, name="pins"):
@@ -540,7 +541,9 @@ def regulated_model(parameters, tables, loads, detector_table, held, low=5e-6, s
         xp_dc, xo_dc = held.at(level, "xp_dc"), held.at(level, "xo_dc")
         amplifiers.append(amplifier_at(base, loads, tables, xp_dc, xo_dc))
     network = parameters.network()
-    headroom = VDD + PIN_HEADROOM - 0.05 - parameters.xp_dc
+    # the largest trial swing stays well inside the pin table, whose top is past it to leave room
+    # for XI's mean to rise at that swing
+    headroom = VDD + TRIAL_HEADROOM - 0.05 - parameters.xp_dc
     currents = np.geomspace(low, 2 * math.pi * FREQ * network.c1 * headroom, MOTIONAL_POINTS)
     curves = model.regulated_curves(network, amplifiers, parameters.pass_ratio, FREQ, currents, detector_table, settle_mean)
     return curves, model.regulated_steady_state(curves, held, CRYSTAL)
