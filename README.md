@@ -257,23 +257,39 @@ balance (about 0.4 Ohm per uA at code 7). At ss_cold, code 0 the model's own poi
 A host's edge is not ours to choose, so at the sign-off corners the stress rows hold for host
 edges from 0.3 ns to 5 ns. On a fast edge the keeper reacts too late to keep MN1 within its
 limit, so a 215 fF MIM capacitor from XI to XP lifts XP with the edge and MN1 never holds the
-whole step. The keeper, its boost and MP1's gate are armed by EN low or by XI above VDD, seen
-when the gate tracker lifts MP1's gate. The host memory only chooses the squarer's mode
-through RECV, and a weak leak clears it once no host clock is present.
+whole step. The keeper and its boost are armed by EN low, and with EN high by XI above VDD
+(seen when the gate tracker lifts MP1's gate) only within the EN-low memory, about 2 us past
+EN's rise. That window covers EN raised for 1 us during a host clock (recv_modechange_stress)
+and EN rising at any phase of it (recv_enphase_stress). The host memory only chooses the
+squarer's mode through RECV, is set within the same window, and a weak leak clears it once no
+host clock is present.
+
+An EN pulse while the crystal runs is the case the window exists for. With EN low the keeper
+holds XP at VDD on every top of the crystal's free ring, and MN1 lifts XI's mean by about 0.7 V
+in 3 us. If the keeper stayed armed after EN rose, the ring's tops would re-arm it every cycle,
+and MP1 would pass XI's raised tops to XP, past the gain pair's limit. Now, once the window has
+run out, REST ties XP to XO through one wide NMOS and 43 kOhm for about 8 us, and XI's mean
+follows through MN1 within a few microseconds. The restore's timer is a 0.15/100 um PMOS into
+0.7 pF, because subthreshold timing spread fivefold over the corners, and two inverters sharpen
+its ramp, since a switch that opens slowly shifts XI's mean. GATE_LOW droops through a mirror of
+a 40 to 70 nA bias over 5 to 20 us, so MP1 stays off until XI's tops are back under VDD. XO's
+mean sits up to 0.1 V under the regulated XI mean at ff_hot, where leakage into XP flows through
+RF, so the restore ends early enough for RF to take the last part. A kick of XI with EN high
+no longer arms the keeper, and XC keeps running. The design steps and their figures are in
+runs/en_pulse_control.md.
 
 EN raised while XI is high used to let GATE_LOW droop before the next falling edge, which
 overstressed MP1's gate switch. A small PMOS on EN now holds gate_down at GATE_LOW while EN is
 low, so EN's rise shares no charge with it, and gate_down runs on its row's lowest track, under
 the supply's and away from EN's (runs/recv_enphase_stress.md, recv_enphase_stress).
 
-Two cases stay open. A host that starts while EN is already high meets MP1 with its gate at
-VSS, so the first edge passes through MP1 to XP and the squarer's input reaches about 2 V before the gate tracker acts; a detector of XI above VDD
-is too late here by construction, because MP1's gate-source passes the limit once XI passes
-VDD by 0.1 V. And at ff_hot a 2 ns kick of XI while oscillating arms the keeper, which then
-pumps XI through MN1 and re-arms itself every cycle, so XC does not restart. The three
-recorded attempts at the input's control are in runs/recv_edge_stress.md, and three more at the
-release in runs/host_memory_release.md. The best of those met the release on the schematic,
-but its receive runs at ff_hot start from an unstable DC state, so it is not taken. The drawn core first
+One case stays open. A host that starts while EN is already high meets MP1 with its gate at
+VSS, so the first edge passes through MP1 to XP and the squarer's input reaches about 2 V before
+the gate tracker acts. A detector of XI above VDD is too late here by construction, because
+MP1's gate-source passes the limit once XI passes VDD by 0.1 V. Past the EN-low memory the
+keeper no longer arms for such a host at all, which the datasheet's usage rule already excludes.
+The three recorded attempts at the input's control are in runs/recv_edge_stress.md and
+runs/host_start_control.md. The drawn core first
 missed the receive rows by up to 60 mV, since the wiring couples the input's fast logic nodes,
 and the changes that closed them are in runs/extracted_receive.md.
 
