@@ -68,12 +68,10 @@ Xrest_na REST RESTORE_END VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; logic
 Xrest_nb REST ARM VSS VSS sg13_lv_nmos w=0.5u l=0.13u             ; logic
 
 * host memory, for the squarer's mode only
-* DET sets HOST and a weak leak clears it. It must outlast the low phase of a slow host, or the
-* squarer's AC-coupled input takes the next edge, and it must clear within a few microseconds
-* of the last host edge, so that a disturbance cannot stop the oscillator.
-Xset_h set_mid DETB VDD VDD sg13_lv_pmos w=1u l=0.13u              ; charges HOST within a few ns
-Xset_hb HOST RECENTB set_mid VDD sg13_lv_pmos w=1u l=0.13u         ; only within the EN-low memory, as the keeper's arming
-Xset_hc VSS set_mid VSS VSS sg13_lv_nmos w=2u l=2u                 ; series node capacitor
+* The keeper's arming sets HOST and a weak leak clears it. It must outlast the low phase of a
+* slow host, or the squarer's AC-coupled input takes the next edge, and it must clear within a
+* few microseconds of the last host edge, so that a disturbance cannot stop the oscillator.
+Xset_h HOST ARMB VDD VDD sg13_lv_pmos w=1u l=0.13u                 ; charges HOST within a few ns whenever the keeper is armed
 Xhost_leak_a HOST VDD host_leak VSS sg13_lv_nmos w=0.15u l=20u    ; two in series, weak
 Xhost_leak_b host_leak VDD VSS VSS sg13_lv_nmos w=0.15u l=20u     ; two in series, weak
 Xhost_leak_c VSS host_leak VSS VSS sg13_lv_nmos w=1u l=1u         ; series node capacitor

@@ -143,9 +143,11 @@ bench, corner and netlist are named.
        (hostrelease bench, extracted). A keeper latch that is set only in a boost window and
        cleared once XP falls met all three corners on the schematic, but its ff_hot receive
        runs start from an unstable DC state and miss recv_edge_stress, so it is not taken
-       (runs/host_memory_release.md). Still open.
+       (runs/host_memory_release.md). Closed by the tolerant input's control: with EN high a
+       kick no longer arms the keeper or sets the host memory, so XC runs again 0.14, 0.16 and
+       1.14 us after the kick at tt, ss_cold and ff_hot (hostrelease bench, extracted).
      - hostrelease bench, rows host_memory_release (at most 5 us), host_release_mean and
-       host_release_residual (pending)
+       host_release_residual at every corner
    * - R6
      - medium
      - A host clock that starts while EN is already high: in a scratch run of the tolerant
@@ -345,10 +347,17 @@ bench, corner and netlist are named.
      - EN low for 3 us while oscillating. XC edges after EN's rise are the squarer slicing
        the crystal's free ring; the envelope decays at -159 to -760 Ohm and XI's mean is still
        0.67 to 1.26 V 36 us later.
-     - Not built yet. Keeper arming that the ring on a raised mean cannot reach, and a restore
-       path for XP's and XI's mean after EN's rise, belong to the tolerant input's control.
-     - enpulse bench, rows en_pulse_mean, en_pulse_residual and en_pulse_stress (pending),
-       seeded at the osc bench's holding point (runs/en_pulse.md)
+     - With EN high the keeper arms only within the EN-low memory, about 2 us past EN's rise,
+       so the ring cannot keep it armed. Once it is disarmed, REST ties XP to XO through a wide
+       NMOS and 43 kOhm for about 8 us (a strong-inversion timer sharpened by two inverters),
+       and XI's mean follows through MN1. GATE_LOW droops over 5 to 20 us, which holds MP1 off
+       until XI's tops are under VDD. At tt, ss_cold and ff_hot XI's mean is within -0.1,
+       +4.9 and -12.8 mV of its regulated value 50 us after EN's rise, with residuals of +80.5,
+       +80.0 and +18.2 Ohm (enpulse bench, extracted, runs/en_pulse_control.md).
+     - enpulse bench, rows en_pulse_mean, en_pulse_residual and en_pulse_stress at every
+       corner, seeded at the osc bench's holding point (runs/en_pulse.md). The holding point
+       lies about 8% under the balance's amplitude at tt and ss_cold, so the residual row
+       there judges an envelope that is still growing.
    * - DR24
      - medium
      - A host's first edge with EN high and XCEN low. HOLD ties the squarer's input to VSS, so

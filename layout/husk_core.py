@@ -549,8 +549,7 @@ class Core:
 # own above the rest of the tolerant input, so that the receive path's rows, and the order of
 # their tracks, stay as they were signed off
 TOLERANT_CONTROL = ("xtolerant.xarmb_pc", "xtolerant.xarmb_nc", "xtolerant.xarmb_d", "xtolerant.xbias_",
-                    "xtolerant.xrecent", "xtolerant.xrt_", "xtolerant.xrest_", "xtolerant.xset_hb",
-                    "xtolerant.xset_hc")
+                    "xtolerant.xrecent", "xtolerant.xrt_", "xtolerant.xrest_")
 
 
 def tolerant(core, x, y):
