@@ -129,7 +129,7 @@ def stress_margin(name):
 
 def balance_seed():
     """The osc bench's holding point at this corner and code: the settled balance point of highest
-    amplitude whose negative resistance is at least Rm, published by its nominal run."""
+    amplitude whose negative resistance is at least Rm + 5 Ohm, published by its nominal run."""
     folder = RUN_DIR.resolve().parent.parent / "osc"
     im, state, resistance = osc.BalanceSeed(folder).take()
     print(f"seed: the osc bench's holding point, {im * 1e6:.1f} uA, negative resistance {resistance:.1f} ohm: "

@@ -54,6 +54,9 @@ IM_CLOSE = 1.03
 R_CLOSE = 2.0
 MAX_BALANCE_POINTS = 8
 MAX_HOLDING_POINTS = 2
+# A seed right at Rm neither grows nor decays, so a residual judged at 0 Ohm from it is decided
+# by the fit's noise (tt, code 4: +0.3 Ohm undisturbed, -0.1 Ohm after the kick).
+HOLDING_MARGIN = 5.0
 
 # regulated state: XI's mean, XO's mean, DET and PAMP, each read at the cosine's phase zero,
 # then the nodes of husk_alc and the amplifier's rail that are carried from run to run and not
@@ -321,7 +324,7 @@ def balance_amplitude(model_im, start, cutoff, publish=None):
     settled, points = {}, []
     found = amplitude_search(solver, model_im, start, cutoff, publish, settled, points)
 
-    # A search that stops on a point just under Rm may have settled none at or above it. The
+    # A search that stops on a point near Rm may have settled none at or above the margin. The
     # holding point is then looked for below its lowest point, IM_MIN_STEP apart.
     for _ in range(MAX_HOLDING_POINTS):
         if holding_point(points, settled):
@@ -339,10 +342,11 @@ def balance_amplitude(model_im, start, cutoff, publish=None):
 
 
 def holding_point(points, settled):
-    """The settled point of highest amplitude whose negative resistance is at least Rm, as
-    (amplitude, state, resistance), or None. A run seeded there does not decay. A point taken
-    as above the steady amplitude without settling reads below Rm, so it is never chosen."""
-    holding = [point for point in points if point[1] >= RM]
+    """The settled point of highest amplitude whose negative resistance is at least Rm plus
+    HOLDING_MARGIN, as (amplitude, state, resistance), or None. A run seeded there grows. A
+    point taken as above the steady amplitude without settling reads below Rm, so it is never
+    chosen."""
+    holding = [point for point in points if point[1] >= RM + HOLDING_MARGIN]
     if not holding:
         return None
     im, resistance = max(holding)

@@ -651,6 +651,23 @@ bench at ss_cold gave no figure. A weak shunt on every node helped one deck and 
 Without the feedback the operating point converges by dynamic gmin stepping at every corner,
 and two inverters between the timer and the NOR now sharpen its ramp instead.
 
+A floating node in the host memory's set path
+---------------------------------------------
+
+HOST was first set only within the EN-low memory, through two PMOS in series gated by DETB and
+the memory's complement. After an EN pulse both are off, and their middle node, with its MOS
+capacitor, was kicked about 0.1 V past VDD (en_pulse_stress -7.4 mV at ss_cold, extracted). HOST
+is now set by one PMOS on ARMB, which carries the same condition, and the middle node is gone
+(+4.9 mV).
+
+A holding point at Rm
+---------------------
+
+In the CI run the osc bench's holding point at tt, code 4 lay at 201.5 uA, 0.3 Ohm above Rm.
+A run seeded there neither grows nor decays, and after the kick host_release_residual read
+-0.09 Ohm, a figure decided by the envelope fit's noise. The holding point must now lie 5 Ohm
+above Rm, and where no settled point does, the bench settles up to two more below.
+
 Negative brace expression in the kick's PWL
 -------------------------------------------
 

@@ -154,14 +154,15 @@ def test_a_search_that_stops_just_under_rm_settles_a_holding_point_below(monkeyp
     assert resistance > osc.RM
 
 
-def test_holding_point_is_the_highest_amplitude_at_or_above_rm():
-    # the search's points in the order it settles them, as at tt, code 7 (extracted), with one
-    # more holding point below; a point exactly at Rm holds
-    points = [(209.4e-6, 23.0), (170.0e-6, 160.0), (190.3e-6, 114.7), (206.8e-6, 33.3), (200.0e-6, 35.0)]
+def test_holding_point_is_the_highest_amplitude_past_the_margin():
+    # the search's points in the order it settles them, as at tt, code 7 (extracted), with two
+    # more below; a point at Rm does not hold, one exactly at the margin does
+    points = [(209.4e-6, 23.0), (170.0e-6, 160.0), (190.3e-6, 114.7), (206.8e-6, 33.3), (203.0e-6, 35.0),
+              (200.0e-6, 40.0)]
     settled = {im: np.full(4, im * 1e3) for im, _ in points}
     im, state, resistance = osc.holding_point(points, settled)
     assert im == 200.0e-6
-    assert resistance == 35.0
+    assert resistance == 40.0
     assert np.allclose(state, 0.2)
 
 

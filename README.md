@@ -215,7 +215,7 @@ bracketed by false position. The seeded run starts from the state settled at the
 amplitude. A mismatch sample takes that state from the nominal run of its corner and code,
 which publishes it in the bench's folder, and runs only the seeded transient.
 runs/osc_balance_state.md records the solver. The nominal run also publishes its holding
-point, the settled point of highest amplitude whose R is at least Rm, from which an undisturbed
+point, the settled point of highest amplitude whose R is at least Rm + 5 Ohm, from which an undisturbed
 run does not decay. The enpulse and hostrelease benches, which pulse EN and kick XI while
 oscillating, start there and judge XI's mean and the envelope's residual 50 us later
 (runs/en_pulse.md).
@@ -449,11 +449,12 @@ signoff/pending is the one list of what is open, and CI prints it. In short:
 
 - A host that starts or resumes while EN is high overstresses the first edge
   (host_start_stress, host_burst_stress), since MP1's gate sits at VSS with EN high, and XP
-  then rises to about 2 V, which also overstresses husk_alc's pair (alc_host_stress, -227.3 mV
+  then rises to about 2 V, which also overstresses husk_alc's pair (alc_host_stress, -214.8 mV
   at tt). With XP held within VDD + 0.1 V husk_alc keeps about 99 mV at every corner
-  (runs/alc_coupling.md). At ff_hot the oscillator does not restart after a kick of XI within
-  the bench's run (host_memory_release). An EN pulse while oscillating has no bench yet. The
-  tolerant input's control, which is the next piece of work, covers all of these.
+  (runs/alc_coupling.md). Three attempts at the tolerant input's control missed these rows, so
+  the datasheet applies a host clock above VDD only with EN low.
+- The receive, kick and EN-pulse benches have not been run at the crossings on the core with the
+  EN-low memory and restore, nor XI's rating decks (control_crossings, xi_ratings_core).
 - recv_edge_stress misses at two 1.08 V crossings (runs/crossings.md), and the 3xVDD variant
   is not built.
 - The receive stress margin is short of the plan's 50 mV design target, and the bias start-up

@@ -50,7 +50,9 @@ replica's level, husk_alc takes current from the amplifier's DAC. At rest the DA
 trim code's full current, so the code sets the start-up margin. The squarer is
 AC-coupled to XP while oscillating, so XC's duty does not depend on XP's DC level, and DC-coupled
 in receive mode. RECV selects the squarer's mode. It is high with EN low, and also for a few
-microseconds after the tolerant input has seen XI above VDD.
+microseconds after a host clock that was still running when EN rose. After EN rises on a
+running crystal, the tolerant input ties XP to XO for about 8 us, which brings XI's mean back
+within a few microseconds of EN's rise.
 
 ## Operating conditions
 
@@ -226,18 +228,16 @@ model.
 The receive stress rows hold for host edges from 0.3 ns to 5 ns at the three sign-off corners
 (recv_edge_stress), EN may be raised for 1 us during a 2xVDD host clock
 (recv_modechange_stress), and EN may rise and fall at any phase of that clock
-(recv_enphase_stress). Some host sequences are not yet safe, and the rows that show them are
-missed:
+(recv_enphase_stress). EN may be pulsed low for 3 us while the crystal runs: 50 us after EN's
+rise XI's mean is back within 20 mV of its regulated value and the envelope grows
+(en_pulse_mean, en_pulse_residual, en_pulse_stress). A 2 ns kick of XI above VDD while
+oscillating leaves XC running (host_memory_release, host_release_mean, host_release_residual).
 
-- A 2xVDD host that starts, or resumes after a pause, while EN is high (host_start_stress,
-  host_burst_stress).
-- The same first edge also overstresses husk_alc's detector pair, since XP rises to about
-  2 V (alc_host_stress). With XP within VDD + 0.1 V husk_alc keeps about 99 mV of margin.
-- A kick of XI above VDD while oscillating, after which XC does not restart at ff_hot
-  (host_memory_release).
-
-Until these rows are met, a host clock above VDD must be applied only with EN low, as the
-absolute ratings below state. Each case is described under the table above.
+With EN high the keeper that protects XP from a 2xVDD clock arms only within about 2 us of EN's
+rise. A 2xVDD host that starts, or resumes after a pause, while EN is high therefore
+overstresses the core (host_start_stress, host_burst_stress), and XP's rise to about 2 V also
+overstresses husk_alc's detector pair (alc_host_stress). These rows are missed, and a host
+clock above VDD must be applied only with EN low, as the absolute ratings below state.
 
 ## Absolute ratings at XI
 
@@ -245,8 +245,9 @@ Every device of the core stays within VDD + 100 mV while the host's levels stay 
 table. The levels are the host's, overshoot and undershoot included, at its source behind
 50 Ohm. They come from the rating decks (runs/ratings_recv.sp, runs/ratings_edge.sp and
 runs/ratings_board.sp, `make ratings`, outside CI) at the three sign-off corners and the four
-1.08 V crossings, on the extracted core with the cells of this datasheet, one nominal sample
-each (runs/xi_ratings.md).
+1.08 V crossings, on the extracted core before the EN-low memory and the restore were added,
+one nominal sample each (runs/xi_ratings.md). They have not been run again on today's core,
+whose receive rows moved by under 3 mV at their worst corner.
 
 | Parameter | Min | Max | Condition |
 |---|---|---|---|

@@ -4,7 +4,7 @@ The enpulse and hostrelease benches (benches/enpulse.py) disturb a running oscil
 whether the amplifier has taken the crystal back 50 us later. XC edges do not show it, since
 the squarer slices the crystal's free ring for milliseconds. Both benches start from the osc
 bench's holding point at the same corner and code: the settled balance point of highest
-amplitude whose negative resistance is at least Rm. The osc bench's nominal run publishes it
+amplitude whose negative resistance is at least Rm + 5 Ohm. The osc bench's nominal run publishes it
 beside its state at the model's amplitude, and the two benches wait for it and run only their
 seeded transient, so they add no model or balance runs of their own.
 

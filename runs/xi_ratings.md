@@ -207,3 +207,5 @@ past the limit, while 150 Ohm keeps XI within a millivolt of 0 V and 2xVDD with 
 mV of margin (ratings_board, tt and ff_hot, extracted). A longer trace needs more, 2
 sqrt((L_trace + 2 nH) / 1.3 pF).
 
+These runs were made on the core before the tolerant input's EN-low memory and restore were
+added, and have not been repeated on today's core.
