@@ -145,7 +145,8 @@ bench, corner and netlist are named.
        runs start from an unstable DC state and miss recv_edge_stress, so it is not taken
        (runs/host_memory_release.md). Closed by the tolerant input's control: with EN high a
        kick no longer arms the keeper or sets the host memory, so XC runs again 0.14, 0.16 and
-       1.14 us after the kick at tt, ss_cold and ff_hot (hostrelease bench, extracted).
+       1.40 us after the kick at tt, ss_cold and ff_hot (hostrelease bench, extracted, CI run
+       at 79ba777).
      - hostrelease bench, rows host_memory_release (at most 5 us), host_release_mean and
        host_release_residual at every corner
    * - R6
@@ -351,13 +352,13 @@ bench, corner and netlist are named.
        so the ring cannot keep it armed. Once it is disarmed, REST ties XP to XO through a wide
        NMOS and 43 kOhm for about 8 us (a strong-inversion timer sharpened by two inverters),
        and XI's mean follows through MN1. GATE_LOW droops over 5 to 20 us, which holds MP1 off
-       until XI's tops are under VDD. At tt, ss_cold and ff_hot XI's mean is within -0.1,
-       +4.9 and -12.8 mV of its regulated value 50 us after EN's rise, with residuals of +80.5,
-       +80.0 and +18.2 Ohm (enpulse bench, extracted, runs/en_pulse_control.md).
+       until XI's tops are under VDD. At tt, ss_cold and ff_hot XI's mean is within +6.3,
+       +8.7 and -13.3 mV of its regulated value 50 us after EN's rise, with residuals of +80.9,
+       +79.9 and +19.8 Ohm and stress margins of 11.2, 4.9 and 35.6 mV (enpulse bench,
+       extracted, CI run at 79ba777; runs/en_pulse_control.md).
      - enpulse bench, rows en_pulse_mean, en_pulse_residual and en_pulse_stress at every
-       corner, seeded at the osc bench's holding point (runs/en_pulse.md). The holding point
-       lies about 8% under the balance's amplitude at tt and ss_cold, so the residual row
-       there judges an envelope that is still growing.
+       corner, seeded at the osc bench's holding point, at least 5 Ohm above Rm, so the residual
+       row judges a growing envelope (runs/en_pulse.md)
    * - DR24
      - medium
      - A host's first edge with EN high and XCEN low. HOLD ties the squarer's input to VSS, so

@@ -383,15 +383,17 @@ def model_curve(config, run, corner, curve):
 # stress classes
 
 RAILS = {"vdd", "0"}
-TOLERANT_GATE = {"xtolerant_gate", "xtolerant_gate_low", "xtolerant_gate_hold", "xtolerant_gate_down"}
+TOLERANT_GATE = {"xtolerant_gate", "xtolerant_gate_low", "xtolerant_gate_hold", "xtolerant_gate_down", "xtolerant_vb"}
 TOLERANT_KEEPER = {"xtolerant_keepb", "xtolerant_keepb_mid", "xtolerant_keepb_delay", "xtolerant_boost_end",
                    "xtolerant_end_mid", "xtolerant_boostb", "xtolerant_boostb_n", "xtolerant_boostb_mid",
                    "xtolerant_boost_mid"}
 TOLERANT_MODE = {"xtolerant_enb", "xtolerant_arm", "xtolerant_armb", "xtolerant_armb_mid", "xtolerant_det",
                  "xtolerant_detb", "xtolerant_host", "xtolerant_host_leak", "xtolerant_recvb",
-                 "xtolerant_recvb_mid", "recv"}
+                 "xtolerant_recvb_mid", "recv", "xtolerant_armb_low", "xtolerant_recent_hold",
+                 "xtolerant_recentb", "xtolerant_recent", "rest", "xtolerant_rest_mid", "xtolerant_restore_time",
+                 "xtolerant_restore_timeb", "xtolerant_restore_end"}
 STRESS_CLASSES = ("pass devices MN1, MP1", "well switches", "MP1 gate switches", "keeper and boost",
-                  "arming, detector, host memory", "amplifier and DAC", "amplitude regulation", "squarer", "bias")
+                  "arming, restore, host memory", "amplifier and DAC", "amplitude regulation", "squarer", "bias")
 
 
 def net_name(node):
@@ -423,7 +425,7 @@ def device_class(nodes):
     if nets & TOLERANT_KEEPER:
         return "keeper and boost"
     if nets & TOLERANT_MODE:
-        return "arming, detector, host memory"
+        return "arming, restore, host memory"
     if "xo" in nets or any(net.startswith("xamp_") for net in nets):
         return "amplifier and DAC"
     if "pamp" in nets or any(net.startswith("xalc_") for net in nets):

@@ -112,7 +112,7 @@ def test_extracted_check(tmp_path):
     (("xdut.xtolerant_fnw", "xi", "vdd", "xdut.xtolerant_fnw"), "well switches"),
     (("xdut.xtolerant_gate", "xi", "xdut.xtolerant_gate_low", "xdut.xtolerant_fnw"), "MP1 gate switches"),
     (("xdut.xp", "xdut.xtolerant_keepb", "vdd", "vdd"), "keeper and boost"),
-    (("xdut.xtolerant_detb", "xdut.xtolerant_gate_low", "0", "0"), "arming, detector, host memory"),
+    (("xdut.xtolerant_detb", "xdut.xtolerant_gate_low", "0", "0"), "arming, restore, host memory"),
     (("xo", "xdut.xp", "0", "0"), "amplifier and DAC"),
     (("0", "xdut.xamp_vrail", "0", "0"), "amplifier and DAC"),
     (("xdut.xp", "xdut.recv", "xdut.xsquarer_sqin", "0"), "squarer"),

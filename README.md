@@ -59,61 +59,62 @@ All pins are on Metal4 at the top edge of the core.
 ## Results
 
 The tables below are from the `signoff run signoff/husk.toml` of `.ci/run` on a clean clone at
-commit eebb001, on the extracted netlist of the drawn core (Magic's, with the floating well's
-capacitance added, see Layout). That run took 1382 s, 1332 s of it in sign-off, and ended
-SIGNOFF OPEN with the four rows below listed in signoff/pending; signoff/husk_core.toml said
-SIGNOFF PASS. The run of `.ci/run` at ca4bda8, which adds the receive mismatch rows, gave the
-same figures in 1302 s, and those rows were met.
+commit 79ba777, on the extracted netlist of the drawn core (Magic's, with the floating well's
+capacitance added, see Layout). Its sign-off stage took 1401 s and ended SIGNOFF OPEN with the
+three rows below listed in signoff/pending; signoff/husk_core.toml said SIGNOFF PASS. That run
+of `.ci/run` then stopped at the datasheet check, whose stress-class table lacked the tolerant
+input's new nets; the figures are unchanged by the fix.
 doc/datasheet.md's characteristics block is written by `make datasheet` from a sign-off run.
 Where a row runs at several codes, the cell gives the one nearest its limit. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| neg_res, code 0 | nres | at least 175 Ohm | 362.2 | 261.6 | 507.5 |
-| osc_power, code 4 | osc | at most 25 uW | 7.35 | | |
-| osc_duty, codes 0 and 7 | osc | 40 to 60% | 53.35 | 54.36 | 53.72 |
-| osc_duty_mismatch, code 0, 8 samples | osc | 40 to 60% | 50.54 to 55.40 | | |
+| neg_res, code 0 | nres | at least 175 Ohm | 361.6 | 261.1 | 506.6 |
+| osc_power, code 4 | osc | at most 25 uW | 7.30 | | |
+| osc_duty, codes 0 and 7 | osc | 40 to 60% | 52.96 | 53.87 | 53.68 |
+| osc_duty_mismatch, code 0, 8 samples | osc | 40 to 60% | 48.89 to 55.68 | | |
 | osc_frequency_typ, code 4 | osc | 3.998 to 4.002 MHz | 4.00059 | | |
-| osc_frequency, codes 0 and 7 | osc | 3.998 to 4.002 MHz | 4.00059 | 4.00065 | 4.00057 |
-| recv_duty_2x | recv | 45 to 55% | 50.91 | 50.82 | 51.06 |
-| recv_duty_1x | recv | 45 to 55% | 50.37 | 50.14 | 50.51 |
-| recv_stress, margin to VDD + 100 mV | recv | at least 0 mV | 21.9 | 22.8 | 31.2 |
+| osc_frequency, codes 0 and 7 | osc | 3.998 to 4.002 MHz | 4.00062 | 4.00065 | 4.00058 |
+| recv_duty_2x | recv | 45 to 55% | 50.89 | 50.81 | 51.04 |
+| recv_duty_1x | recv | 45 to 55% | 50.36 | 50.13 | 50.50 |
+| recv_stress, margin to VDD + 100 mV | recv | at least 0 mV | 22.4 | 25.5 | 33.2 |
 | pad_leakage | padleak | at most 1000 nA | | | 66.6 |
 | bias_startup | startup | at most 20 us | 0.28 | 0.16 | 0.65 |
-| model_agreement, code 0 | model | at most 15% | 1.38 | 1.53 | 1.51 |
-| jitter_estimate (stretch, an estimate) | model | at most 50 ps | 20.7 | 20.0 | 24.1 |
-| alc_phase_margin, codes 0 and 7 | model | at least 60 deg | 99.7 | 94.5 | 121.5 |
+| model_agreement, code 0 | model | at most 15% | 1.38 | 1.54 | 1.52 |
+| jitter_estimate (stretch, an estimate) | model | at most 50 ps | 20.8 | 20.0 | 24.2 |
+| alc_phase_margin, codes 0 and 7 | model | at least 60 deg | 99.8 | 94.5 | 121.7 |
 
 The project adds rows of its own, from the design review:
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| neg_res_mismatch, code 0, 8 samples | nres | at least 175 Ohm | 349.3 to 379.1 | | |
-| recv_duty_mismatch_2x and _1x, 8 samples (ca4bda8) | recv | 45 to 55% | 50.86 to 50.94, 50.35 to 50.39 | | |
-| recv_stress_mismatch, 8 samples (ca4bda8) | recv | at least 0 mV | 21.5 to 22.1 | | |
-| osc_stress, codes 0, 4 and 7 | osc | at least 0 mV | 70.4 | 48.2 | 58.3 |
-| osc_power_corners, code 4 | osc | at most 25 uW | 7.35 | 3.37 | 20.87 |
-| model_amplitude, codes 0, 4 and 7 | osc | -5 to +5% | +1.25 | +1.08 | +2.59 |
+| neg_res_mismatch, code 0, 8 samples | nres | at least 175 Ohm | 349.2 to 378.7 | | |
+| recv_duty_mismatch_2x and _1x, 8 samples | recv | 45 to 55% | 50.89 to 50.94, 50.34 to 50.39 | | |
+| recv_stress_mismatch, 8 samples | recv | at least 0 mV | 22.0 to 23.3 | | |
+| osc_stress, codes 0, 4 and 7 | osc | at least 0 mV | 71.2 | 49.7 | 58.5 |
+| osc_power_corners, code 4 | osc | at most 25 uW | 7.30 | 3.47 | 20.34 |
+| model_amplitude, codes 0, 4 and 7 | osc | -5 to +5% | +1.14 | +0.93 | +2.18 |
 | alc_rest, code 7 | alc | -10 to +10 mV | -0.43 | -0.10 | 3.10 |
-| alc_cut, code 7 | alc | at least 50 mV | 167.0 | 124.2 | 171.1 |
-| recv_edge_stress, 0.3 ns and 5 ns host edges | recv_edge | at least 0 mV | 20.4 | 28.5 | 18.5 |
-| recv_modechange_stress, EN raised for 1 us during a 2xVDD clock | recv | at least 0 mV | 21.4 | 22.8 | 31.1 |
-| recv_enphase_stress, EN raised and lowered at eleven phases of a 2xVDD clock | recv_enphase | at least 0 mV | 21.9 | 22.6 | 30.9 |
-| xcenlow_stress, EN high, XCEN low, 275 uA motional current | xcenlow | at least 0 mV | 54.5 | 58.2 | 50.9 |
-| host_start_stress, 2xVDD host starting with EN high | recv_host | at least 0 mV | -783.0 | -842.6 | -743.9 |
-| host_burst_stress, 2xVDD bursts 6 us apart with EN high | recv_host | at least 0 mV | -779.1 | -841.0 | -697.5 |
-| alc_host_stress, husk_alc alone in the recv_host runs | recv_host | at least 0 mV | -227.3 | -297.6 | -120.3 |
-| host_memory_release, XC back after a 2 ns kick of XI, code 4 | hostrelease | at most 5 us | 4.65 | 0.16 | 41.15 |
-| host_release_mean, XI's mean 50 us after the kick less before it, code 4 | hostrelease | -20 to +20 mV | +290.6 | -0.12 | +600.9 |
-| host_release_residual, the envelope's residual 50 us after the kick, code 4 | hostrelease | at least 0 Ohm | -128.5 | +0.27 | -362.8 |
-| en_pulse_mean, XI's mean 50 us after a 3 us EN pulse less before it, code 7 | enpulse | -20 to +20 mV | +237.3 | +255.9 | +973.9 |
-| en_pulse_residual, the envelope's residual 50 us after the pulse, code 7 | enpulse | at least 0 Ohm | -63.1 | -55.9 | -712.8 |
-| en_pulse_stress, over the whole EN-pulse run, code 7 | enpulse | at least 0 mV | -79.3 | -90.6 | -112.9 |
+| alc_cut, code 7 | alc | at least 50 mV | 167.0 | 124.2 | 171.0 |
+| recv_edge_stress, 0.3 ns and 5 ns host edges | recv_edge | at least 0 mV | 23.1 | 31.3 | 21.3 |
+| recv_modechange_stress, EN raised for 1 us during a 2xVDD clock | recv | at least 0 mV | 21.9 | 23.4 | 33.1 |
+| recv_enphase_stress, EN raised and lowered at eleven phases of a 2xVDD clock | recv_enphase | at least 0 mV | 22.2 | 25.3 | 32.9 |
+| xcenlow_stress, EN high, XCEN low, 275 uA motional current | xcenlow | at least 0 mV | 55.0 | 56.7 | 51.3 |
+| host_start_stress, 2xVDD host starting with EN high | recv_host | at least 0 mV | -793.7 | -844.2 | -764.3 |
+| host_burst_stress, 2xVDD bursts 6 us apart with EN high | recv_host | at least 0 mV | -780.7 | -843.2 | -704.1 |
+| alc_host_stress, husk_alc alone in the recv_host runs | recv_host | at least 0 mV | -222.9 | -280.5 | -124.1 |
+| host_memory_release, XC back after a 2 ns kick of XI, code 4 | hostrelease | at most 5 us | 0.14 | 0.16 | 1.40 |
+| host_release_mean, XI's mean 50 us after the kick less before it, code 4 | hostrelease | -20 to +20 mV | +0.20 | -0.64 | -2.68 |
+| host_release_residual, the envelope's residual 50 us after the kick, code 4 | hostrelease | at least 0 Ohm | +60.6 | +10.1 | +54.1 |
+| en_pulse_mean, XI's mean 50 us after a 3 us EN pulse less before it, code 7 | enpulse | -20 to +20 mV | +6.3 | +8.7 | -13.3 |
+| en_pulse_residual, the envelope's residual 50 us after the pulse, code 7 | enpulse | at least 0 Ohm | +80.9 | +79.9 | +19.8 |
+| en_pulse_stress, over the whole EN-pulse run, code 7 | enpulse | at least 0 mV | 11.2 | 4.9 | 35.6 |
 
-The last nine rows are missed at one corner or more and listed in signoff/pending. The six of
-the hostrelease and enpulse benches are not from the sign-off run but from `signoff sim` runs of
-those benches beside the osc bench, seeded at its holding point (runs/en_pulse.md).
+The host_start_stress, host_burst_stress and alc_host_stress rows are missed at every corner
+and listed in signoff/pending. The enpulse and hostrelease rows start from the osc bench's
+holding point, which lies 5 Ohm or more above Rm, so their residual rows judge a growing
+envelope (runs/en_pulse.md).
 
 In the sign-off run the seeded oscillation drew 5.9 to 6.1 uA at tt (7.1 to 7.4 uW over codes
 0, 4 and 7), 2.9 to 3.1 uA at ss_cold and 15.0 to 16.2 uA at ff_hot, and XI stayed between
@@ -449,7 +450,7 @@ signoff/pending is the one list of what is open, and CI prints it. In short:
 
 - A host that starts or resumes while EN is high overstresses the first edge
   (host_start_stress, host_burst_stress), since MP1's gate sits at VSS with EN high, and XP
-  then rises to about 2 V, which also overstresses husk_alc's pair (alc_host_stress, -214.8 mV
+  then rises to about 2 V, which also overstresses husk_alc's pair (alc_host_stress, -222.9 mV
   at tt). With XP held within VDD + 0.1 V husk_alc keeps about 99 mV at every corner
   (runs/alc_coupling.md). Three attempts at the tolerant input's control missed these rows, so
   the datasheet applies a host clock above VDD only with EN low.
