@@ -35,8 +35,10 @@ VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 FIGURE_INCHES = (6.4, 4.0)
 FIGURE_DPI = 100
 
-WHERE = re.compile(r"(?P<corner>[a-z][a-z0-9_]*?)(?: trim=(?P<trim>[0-9.]+))?(?: sample (?P<sample>[0-9]+))?")
-FOLDER = re.compile(r"(?P<corner>[a-z][a-z0-9_]*?)(?:_trim_(?P<trim>[0-9.]+))?(?:_sample_(?P<sample>[0-9]+))?")
+WHERE = re.compile(r"(?P<corner>[a-z][a-z0-9_]*?)(?: trim=(?P<trim>[0-9.]+))?(?: hold=(?P<hold>[0-9.]+[a-z]*))?"
+                   r"(?: sample (?P<sample>[0-9]+))?")
+FOLDER = re.compile(r"(?P<corner>[a-z][a-z0-9_]*?)(?:_trim_(?P<trim>[0-9.]+))?(?:_hold_(?P<hold>[0-9.]+[a-z]*))?"
+                    r"(?:_sample_(?P<sample>[0-9]+))?")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -160,19 +162,23 @@ class Value:
     def trim(self):
         return parse_where(self.where)["trim"]
 
+    @property
+    def hold(self):
+        return parse_where(self.where)["hold"]
+
 
 def parse_where(where):
-    """Corner, trim code and sample of signoff's 'where', such as 'tt trim=0 sample 5'."""
+    """Corner, trim code, receive hold and sample of signoff's 'where', such as 'tt trim=0 sample 5'."""
     match = _where(where)
     return {"corner": match["corner"], "trim": float(match["trim"]) if match["trim"] else None,
-            "sample": int(match["sample"]) if match["sample"] else None}
+            "hold": match["hold"], "sample": int(match["sample"]) if match["sample"] else None}
 
 
 def folder_name(where):
     """The run's folder under spec/BENCH for signoff's 'where'."""
     match = _where(where)
     return match["corner"] + (f"_trim_{match['trim']}" if match["trim"] else "") \
-        + (f"_sample_{match['sample']}" if match["sample"] else "")
+        + (f"_hold_{match['hold']}" if match["hold"] else "") + (f"_sample_{match['sample']}" if match["sample"] else "")
 
 
 def _where(where):
@@ -304,7 +310,7 @@ def find_run(run, bench, corner, trim=None):
     found = []
     for folder in sorted(base.iterdir()):
         match = FOLDER.fullmatch(folder.name)
-        if not folder.is_dir() or not match or match["sample"] or match["corner"] != corner:
+        if not folder.is_dir() or not match or match["sample"] or match["hold"] or match["corner"] != corner:
             continue
         code = float(match["trim"]) if match["trim"] else None
         if code == trim:
@@ -682,20 +688,25 @@ def runs_text(bench, values, netlist):
     corners = [corner for corner in CORNERS if any(value.corner == corner for value in values)]
     codes = sorted({value.trim for value in values if value.trim is not None})
     samples = {value.sample for value in values if value.sample is not None}
+    holds = sorted({value.hold for value in values if value.hold is not None})
     text = f"{bench}, {', '.join(corners)}"
     if codes:
         text += ", code" + ("s " if len(codes) > 1 else " ") + " and ".join(f"{code:g}" for code in codes)
     if samples:
         text += f", {len(samples)} samples"
+    if holds:
+        text += ", host runs of " + " and ".join(holds) + "s"
     return f"{text}, {netlist}"
 
 
 def typical(row, values, all_values, figures):
-    """The row's figure at tt. A mismatch row gives its nominal run, the same bench and code without a sample."""
+    """The row's figure at tt. A mismatch row gives its nominal run, the same bench, corner and code without a
+    sample, and at the bench's own hold where the samples' runs are shorter."""
     if row.samples:
-        wanted = {value.where.rsplit(" sample ", 1)[0] for value in values}
+        wanted = {(value.corner, value.trim) for value in values}
         nominal = [other.value for name, others in all_values.items() if figures.get(name) == row.figure
-                   for other in others if other.where in wanted]
+                   for other in others if other.sample is None and other.hold is None
+                   and (other.corner, other.trim) in wanted]
         if not nominal:
             return "no nominal run"
         return span(nominal, row.unit) + " (nominal)"

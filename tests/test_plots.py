@@ -69,10 +69,22 @@ def test_values_garbled_fails(tmp_path, old, new):
 
 @pytest.mark.parametrize("where, folder", [("ss_cold", "ss_cold"), ("tt trim=4", "tt_trim_4"),
                                            ("tt trim=4.0", "tt_trim_4.0"), ("tt trim=0 sample 5", "tt_trim_0_sample_5"),
-                                           ("tt sample 8", "tt_sample_8")])
+                                           ("tt sample 8", "tt_sample_8"),
+                                           ("tt hold=720n sample 3", "tt_hold_720n_sample_3")])
 def test_folder_names(where, folder):
     assert plots.folder_name(where) == folder
 
+
+
+def test_mismatch_row_takes_nominal_run_of_full_length():
+    row = plots.Row("recv_stress_mismatch", "recv.stress_margin_mv", "mV", "", 0, None, False, 8)
+    samples = [plots.Value(row.name, "tt hold=720n sample 1", 21.5, "mV"),
+               plots.Value(row.name, "tt hold=720n sample 2", 23.0, "mV")]
+    values = {row.name: samples, "recv_stress": [plots.Value("recv_stress", "ss_cold", 25.5, "mV"),
+                                                 plots.Value("recv_stress", "tt", 22.4, "mV")]}
+    figures = {row.name: row.figure, "recv_stress": row.figure}
+    assert plots.typical(row, samples, values, figures) == "22.4 (nominal)"
+    assert plots.runs_text("recv", samples, "extracted") == "recv, tt, 2 samples, host runs of 720ns, extracted"
 
 # waveform columns
 

@@ -316,7 +316,9 @@ eight samples, each seeded from the nominal run's state at the model's amplitude
 CI at tt, on the extracted core. The receive duty depends on the
 squarer's NAND and inverter and on the tolerant input's edges, and the receive stress margin on
 the keeper's race. recv_duty_mismatch_2x, recv_duty_mismatch_1x and recv_stress_mismatch run the
-recv bench over eight samples at tt in CI. Before they were added, a run of those samples at
+recv bench over eight samples at tt in CI, with each host run held for 720 ns (the bench's hold
+parameter) instead of the nominal 8 us. Those figures act from the first host edges, and REP's
+settling is judged by the nominal runs at every corner. Before they were added, a run of those samples at
 e1dac64 (same cells) gave duties of 50.86 to 50.94% and 50.35 to 50.39% and a margin of 21.5 to
 22.1 mV (runs/recv_mismatch.md). The
 DAC's steps depend on how its 29 unit devices match. Each unit is its own instance and draws
@@ -434,7 +436,7 @@ size when the file is opened and raises on anything cut or garbled.
 |---|---|---|
 | amp_offset_leg | seven offset-leg units wired to the 1x leg | neg_res; it also moves the model (below) |
 | bias_no_startup | the start-up injector disabled | bias_startup |
-| tolerant_gate_switch_on_vdd | MP1's gate switch with its gate on VDD | recv_stress |
+| tolerant_gate_switch_on_vdd | MP1's gate switch with its gate on VDD | recv_edge_stress |
 | alc_dead_zone_as_input | husk_alc's dead-zone device drawn at its mirror input's size | alc_cut |
 | ring_without_via | the tie rings' Via1 left out of the layout script | LVS of husk_core |
 
