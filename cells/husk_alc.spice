@@ -20,7 +20,7 @@ Xrb2 rb1 REP VSS rhigh w=0.5u l=184u
 Xrep_src rep_d PBIAS VDD VDD sg13_lv_pmos w=2u l=8u                ; about 120 nA, half of it into the divider
 Xrep_sw REP ENB rep_d VDD sg13_lv_pmos w=0.5u l=0.13u
 Xrep REP REP VSS VSS sg13_lv_nmos w=0.5u l=0.13u                    ; the gain NMOS's length, so REP follows its threshold
-Xrep_cap REP VDD VDD VDD sg13_lv_pmos w=5u l=5u                     ; about 0.3 pF, so a host's edges coupled onto G leave REP within 30 mV
+Xrep_cap REP VSS cap_cmim w=14u l=14u                               ; about 0.3 pF, which holds REP against G's receive swing
 
 * reference, 7/12 of REP
 * XP's mean in oscillation spreads about half as far over the corners as REP does, so the

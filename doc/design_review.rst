@@ -382,3 +382,9 @@ bench, corner and netlist are named.
        bench's holding point from the same folder and run only their disturbed transient, at a
        150th of a period (about 180 s of simulator time a run). .ci/run prints each stage's time.
      - .ci/run's stage times
+   * - R11
+     - medium
+     - Receive for 8 us at ff_hot pumps REP, which has no capacitor, to -0.11 V, so Xrep_sw's
+       gate-drain reaches 1.426 V (recv bench, extracted).
+     - Xrep_cap is 0.3 pF of MIM from REP to VSS.
+     - recv_stress, 8 us host runs

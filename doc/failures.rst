@@ -718,3 +718,26 @@ waited for a holding point that the osc bench, queued behind it for the one core
 publish. signoff's pool has at least two threads, so with one core the two benches race for
 it. With as many cores as threads (two or more) the runs start in the configuration's order,
 osc first, as they do in CI. The two are run with -j 2.
+
+REP without its capacitor in receive mode
+-----------------------------------------
+
+husk_alc's Xrep_cap was drawn with its gate and source on VDD and its drain on REP, so its
+channel was off and REP had only junction and overlap capacitance. With EN low REP's current
+source is off, and G, which follows XP's 0 to VDD receive swing through the 80 fF coupling,
+drives REP through the 2 MOhm of Xrb1 and Xrb2. The replica's diode conducts on REP's tops
+only, so REP's mean is pumped down over about 5 us. At ff_hot REP then swung by 0.23 V peak to
+peak with its lowest level at -0.11 V, and Xrep_sw's gate-drain (ENB at VDD against REP)
+reached 1.426 V against 1.420 V: recv_stress -6.2 mV over an 8 us run (recv bench, ff_hot,
+extracted). The receive benches ended after 720 ns or less, when the margin there was still
+positive, so no row saw it. The recv bench now holds each host run for 8 us.
+
+The first fix turned the same PMOS into a MOS capacitor, gate on REP and drain, source and well
+on VDD, about 0.3 pF in inversion. It held REP at a lowest level of +0.034 V with 35 mV of
+ripple (recv_stress 33.2 mV at ff_hot, set elsewhere in the core), but the osc bench's pin
+sweep at ss_cold then found no operating point at its first point, XI at -1.5 V, and ran into
+the bench's time-out. The same sweep converged in 11 s with an ideal 0.3 pF capacitor in the
+device's place, so the MOS capacitor's gate on REP is what broke it. Xrep_cap is now 0.3 pF of
+MIM from REP to VSS, which adds nothing at DC. REP's lowest level is now -5.5 mV with 38 mV of
+ripple, Xrep_sw keeps 94 mV, and recv_stress is 33.3 mV at ff_hot, set by the boost's end
+device in the tolerant input (recv bench, ff_hot, extracted).

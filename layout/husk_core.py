@@ -666,7 +666,7 @@ def regulation(core, x, y):
                   "xalc.xcopy_cas_out"], y, "n")
     # Xcopy_src and Xpamp_diode set PAMP against PBIAS, and the pair sets the swing, so each
     # pair is matched
-    y = core.row(["xalc.xen_p", "xalc.xrep_cap", "xalc.xrep_src", "xalc.xrep_sw", "xalc.xtail_sw",
+    y = core.row(["xalc.xen_p", "xalc.xrep_src", "xalc.xrep_sw", "xalc.xtail_sw",
                   "xalc.xcopy_sw", "xalc.xpamp_off", "xalc.xtail_src", ("dummy", "2u", "16u"), "xalc.xcopy_src",
                   "xalc.xpamp_diode", ("dummy", "2u", "16u")], y, "p", "VDD")
     return core.row(["xalc.xcas_xp", ("dummy", "1u", "0.5u"), "xalc.xpair_xp", "xalc.xpair_ref",
@@ -676,10 +676,11 @@ def regulation(core, x, y):
 def regulation_passives(core, x, y):
     """REP's divider as one chain of like segments, so that VREF's share of REP holds at every
     corner, then the coupling capacitor left of G's bias resistor, so that G's track ends at the
-    resistor's near end. Run past the 184 um chain, it put 14 fF on G."""
+    resistor's near end. Run past the 184 um chain, it put 14 fF on G. REP's capacitor sits at
+    the chain's far end, which is REP."""
     core.left = x
     y = core.row([("resistors",) + tuple(f"xalc.xvr{index}" for index in range(1, 13))], y, "passive")
-    return core.row(["xalc.xcc", ("resistors", "xalc.xrb1", "xalc.xrb2")], y, "passive")
+    return core.row(["xalc.xcc", ("resistors", "xalc.xrb1", "xalc.xrb2"), "xalc.xrep_cap"], y, "passive")
 
 
 def squarer(core, x, y):

@@ -195,7 +195,10 @@ it. A PMOS pair compares G with VREF, 7/12 of REP, and the current of its G side
 DET past a dead zone, steals from the mirror's input, so PAMP rises and the DAC current falls.
 Each branch of the pair has a cascode, since a host's first edge with EN high lifts G well
 above VDD less DET. REP follows the inverter's trip point over the corners, which keeps XI's lowest level
-near 0.1 V, and a change of the DAC's current does not reach G. The first version compared XP
+near 0.1 V, and a change of the DAC's current does not reach G. A 14 x 14 um MIM capacitor holds
+about 0.3 pF from REP to VSS. In receive mode, with REP's current source off, G follows XP's
+swing through 2 MOhm and the replica's diode conducts on REP's tops only, so without that
+capacitor REP would be pumped below VSS. The first version compared XP
 itself with a fixed VREF and latched, because cutting the DAC lowers XP's mean through RF
 (doc/failures.rst, design review R9).
 
@@ -330,7 +333,7 @@ its own mismatch, but no row judges the steps and they have not been run over mi
 
 layout/husk_core.py draws husk_core from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rhigh,
 cap_cmim) and writes build/gds/husk_core.gds (`make gds`). The picture above was made by
-`make layout-picture` (layout/picture.py) from that file; it is 245 x 421 um (103 090 um2 of bounding box, signoff's area figure). Devices sit in rows, each with its own ring: NMOS rows
+`make layout-picture` (layout/picture.py) from that file; it is 262.4 x 478.5 um (125 525 um2 of bounding box, signoff's area figure). Devices sit in rows, each with its own ring: NMOS rows
 in a P+ ring on VSS, PMOS rows in an N-well with an N+ ring on their bulk net (VDD, VRAIL for
 the gain PMOS, FNW for the floating well, which also has a P+ ring on VSS outside it).
 Resistors and MIM capacitors sit in rows of their own over field oxide. The script reads the

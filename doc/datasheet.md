@@ -356,8 +356,8 @@ Osc bench, extracted netlist, from /work/husk-clean6/build/signoff/husk.
 
 ## Area
 
-The core's bounding box is 262.4 x 474.0 um, or 124 360 um2. We read it from the GDS written by
-`make gds` (build/gds/husk_core.gds) at commit 79ba777, with KLayout's Python module.
+The core's bounding box is 262.4 x 478.5 um, or 125 525 um2. We read it from the GDS written by
+`make gds` (build/gds/husk_core.gds) with REP's MIM capacitor drawn, with KLayout's Python module.
 
 ## Layout
 
