@@ -716,6 +716,13 @@ def typical(row, values, all_values, figures):
     return span(at_tt, row.unit)
 
 
+# what a row's locked wording leaves out
+ROW_NOTES = {
+    "jitter_estimate": "It covers the sine's crossing at the squarer's input and the oscillator, and leaves out the "
+                       "noise of the squarer's own NAND and output inverter",
+}
+
+
 def row_lines(config, run, pending, configuration_key):
     """Table lines and notes for every row of a configuration, from its run folder."""
     values = read_values(Path(run) / "spec/values.csv")
@@ -769,7 +776,8 @@ def row_lines(config, run, pending, configuration_key):
             else:
                 status, said = "not in this run", "the run folder has no item for this row, so the run predates it"
 
-        lines.append(f"| {name} | {cell(row.about)} | {row.limit()} | {least} | {middle} | {greatest} | {row.unit} "
+        condition = row.about + (f". {ROW_NOTES[row.name]}" if row.name in ROW_NOTES else "")
+        lines.append(f"| {name} | {cell(condition)} | {row.limit()} | {least} | {middle} | {greatest} | {row.unit} "
                      f"| {source} | {status} |")
         if status != "met":
             reason = pending.get(f"{configuration_key}:spec:{row.name}")
@@ -853,9 +861,12 @@ MODEL_FIGURES = (
     ("phase_noise_100k_code4_dbc", "dBc/Hz", "Phase noise at 100 kHz, code 4 (estimate)"),
     ("noise_factor_code4", "", "Leeson noise factor F, code 4 (estimate)"),
     ("flicker_corner_code4_khz", "kHz", "Gain pair's flicker corner, code 4"),
-    ("jitter_code0_ps", "ps", "RMS period jitter at XC, code 0 (estimate)"),
-    ("jitter_code4_ps", "ps", "RMS period jitter at XC, code 4 (estimate)"),
-    ("jitter_code7_ps", "ps", "RMS period jitter at XC, code 7 (estimate)"),
+    ("jitter_code0_ps", "ps",
+     "RMS period jitter at XC from SQIN and the oscillator, code 0 (estimate, NAND and inverter left out)"),
+    ("jitter_code4_ps", "ps",
+     "RMS period jitter at XC from SQIN and the oscillator, code 4 (estimate, NAND and inverter left out)"),
+    ("jitter_code7_ps", "ps",
+     "RMS period jitter at XC from SQIN and the oscillator, code 7 (estimate, NAND and inverter left out)"),
     ("rhigh_noise_ratio", "", "rhigh noise density over 4 k T R in .noise"),
 )
 

@@ -109,12 +109,14 @@ The project adds rows of its own, from the design review:
 | host_release_residual, the envelope's residual 50 us after the kick, code 4 | hostrelease | at least 0 Ohm | +60.6 | +10.1 | +54.1 |
 | en_pulse_mean, XI's mean 50 us after a 3 us EN pulse less before it, code 7 | enpulse | -20 to +20 mV | +6.3 | +8.7 | -13.3 |
 | en_pulse_residual, the envelope's residual 50 us after the pulse, code 7 | enpulse | at least 0 Ohm | +80.9 | +79.9 | +19.8 |
-| en_pulse_stress, over the whole EN-pulse run, code 7 | enpulse | at least 0 mV | 11.2 | 4.9 | 35.6 |
+| en_pulse_stress, over the whole EN-pulse run from the holding point, code 7 | enpulse | at least 0 mV | 11.2 | 4.9 | 35.6 |
 
 The host_start_stress, host_burst_stress and alc_host_stress rows are missed at every corner
 and listed in signoff/pending. The enpulse and hostrelease rows start from the osc bench's
 holding point, which lies 5 Ohm or more above Rm, so their residual rows judge a growing
-envelope (runs/en_pulse.md).
+envelope (runs/en_pulse.md). The holding point is a smaller sine than the regulated one, and
+from the regulated amplitude an EN pulse at ss_cold takes the restore switch past VDD + 100 mV,
+so the datasheet lists the EN pulse among the exceptions to the stress limit.
 
 In the sign-off run the seeded oscillation drew 5.9 to 6.1 uA at tt (7.1 to 7.4 uW over codes
 0, 4 and 7), 2.9 to 3.1 uA at ss_cold and 15.0 to 16.2 uA at ff_hot, and XI stayed between
@@ -161,9 +163,11 @@ corner, so nothing is typed in from another run:
   resistor, KLU off, and a check that rhigh makes 4 k T R), the power that the steady current
   dissipates in Rm, the crystal's Q and the gain pair's flicker corner from .noise at its
   operating point. ngspice has no periodic noise analysis and its devices are silent in
-  transient, so the figures are estimates. The period jitter at XC adds the oscillator's
-  white-FM jitter to what the .noise spectrum at the squarer's input gives over the sine's
-  slope there, and the squarer's part is nearly all of it.
+  transient, so the figures are estimates. The period jitter estimate at XC covers the sine's
+  crossing at the squarer's input, from the .noise spectrum at SQIN over the sine's slope
+  there, and the oscillator's white-FM jitter. It leaves out the noise of the squarer's own
+  NAND and output inverter, which reaches NDO and XC without passing SQIN, so the jitter at XC
+  is larger than the estimate.
 
 The model's negative resistance at code 0 agrees with the transistors' .ac figure within
 1.6% at every corner (model_agreement). The figures below are from the model bench at commit
@@ -177,7 +181,7 @@ regulated by husk_alc:
 | regulated steady amplitude at codes 0, 4 and 7 (uA) | 183.0, 202.2, 208.2 | 184.1, 203.9, 209.3 | 181.0, 209.8, 220.6 |
 | start-up to 90%, codes 0, 4 and 7 (ms) | 30.5, 15.0, 12.6 | 47.5, 21.0, 16.8 | 20.8, 12.2, 10.4 |
 | phase noise at 1 kHz and 100 kHz, code 4 (dBc/Hz, estimate) | -101.9, -121.3 | -103.7, -123.0 | -96.7, -116.3 |
-| RMS period jitter at XC, codes 0, 4 and 7 (ps, estimate) | 20.7, 18.8, 18.3 | 20.0, 18.2, 17.7 | 24.1, 20.9, 19.9 |
+| RMS period jitter at XC from the squarer's input and the oscillator, codes 0, 4 and 7 (ps, estimate, NAND and inverter left out) | 20.7, 18.8, 18.3 | 20.0, 18.2, 17.7 | 24.1, 20.9, 19.9 |
 
 The model bench measures the detector and the pin loads at code 0 and uses them at codes 4
 and 7, while the osc bench measures them at its own code, so the two give code 4's amplitude
@@ -259,9 +263,12 @@ balance (about 0.4 Ohm per uA at code 7). At ss_cold, code 0 the model's own poi
 ## Receive robustness
 
 A host's edge is not ours to choose, so at the sign-off corners the stress rows hold for host
-edges from 0.3 ns to 5 ns. On a fast edge the keeper reacts too late to keep MN1 within its
-limit, so a 215 fF MIM capacitor from XI to XP lifts XP with the edge and MN1 never holds the
-whole step. The keeper and its boost are armed by EN low, and with EN high by XI above VDD
+edges from 0.3 ns to 5 ns. XC's duty rows hold with 1 ns and 0.3 ns edges and fail with 5 ns
+edges, where XC's duty is 55.7 to 56.6% (recv_edge bench's duty_slow_pct, tt, ss_cold and
+ff_hot, extracted, at commit 2091446), because XP clips at VDD and the squarer switches at a
+quarter of a 2xVDD host's swing. On a fast edge the keeper reacts too late to keep MN1 within
+its limit, so a 215 fF MIM capacitor from XI to XP lifts XP with the edge and MN1 never holds
+the whole step. The keeper and its boost are armed by EN low, and with EN high by XI above VDD
 (seen when the gate tracker lifts MP1's gate) only within the EN-low memory, about 2 us past
 EN's rise. That window covers EN raised for 1 us during a host clock (recv_modechange_stress)
 and EN rising at any phase of it (recv_enphase_stress). The host memory only chooses the
