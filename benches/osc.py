@@ -73,7 +73,7 @@ SOLVED = len(SOLVED_NAMES)
 # cycles 5 and 10.
 BOUNDARY_CYCLES = (5, 10, 15, BALANCE_CYCLES)
 SETTLED = 0.002
-MAX_SETTLE_RUNS = 12
+MAX_SETTLE_RUNS = 16
 MAX_MEASUREMENTS = 3
 # runs in a row whose step is settled while their boundaries are not, before a point is given up
 MAX_STUCK_RUNS = 3

@@ -2,8 +2,9 @@ HUSK receive mode with a 20 MHz host clock on XI
 * XC duty with 0 to 2xVDD and 0 to VDD clocks, receive supply current and XO's highest level,
 * then EN raised for 1 us during the 2xVDD clock. Each run is written to its own raw file for
 * the stress extractor in benches/stress_margin.py.
-* Each host run lasts hold, 8 us by default, because husk_alc's REP takes about 5 us to settle
-* once EN is low, and the receive state is judged after that as well as on the first edges.
+* Each host run lasts hold, 8 us by default, because husk_alc's REP moves for several
+* microseconds once EN is low, and the receive state is judged late in the run as well as on
+* the first edges.
 
 .include benches/husk_bench.spice
 

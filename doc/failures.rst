@@ -741,3 +741,14 @@ device's place, so the MOS capacitor's gate on REP is what broke it. Xrep_cap is
 MIM from REP to VSS, which adds nothing at DC. REP's lowest level is now -5.5 mV with 38 mV of
 ripple, Xrep_sw keeps 94 mV, and recv_stress is 33.3 mV at ff_hot, set by the boost's end
 device in the tolerant input (recv bench, ff_hot, extracted).
+
+Balance at ss_cold, code 0 short of runs
+----------------------------------------
+
+With REP's MIM capacitor drawn, the osc bench's state solver at ss_cold, code 0 (187.4 uA)
+stopped after its 12 balance runs with the four states back within 0.7 to 1.9 mV but XO's step
+still 4.0 mV. Twice a Gauss-Newton step moved XI's mean by 33 to 55 mV from a residual of
+4 mV, XI being the direction that a 20-cycle run shows least, and each such step cost about
+four runs to undo. The solver now has 16 runs. The same point settled at its 14th run,
+36.3 Ohm at 187.4 uA, with osc_stress 57.3 mV and model_amplitude 0.0% (osc bench, ss_cold,
+code 0, extracted).
