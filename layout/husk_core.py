@@ -676,8 +676,8 @@ def regulation(core, x, y):
 def regulation_passives(core, x, y):
     """REP's divider as one chain of like segments, so that VREF's share of REP holds at every
     corner, then the coupling capacitor left of G's bias resistor, so that G's track ends at the
-    resistor's near end. Run past the 184 um chain, it put 14 fF on G. REP's capacitor sits at
-    the chain's far end, which is REP."""
+    resistor's near end. Run past the 184 um chain, it put 14 fF on G. REP's capacitor sits beside
+    the bias resistor's far end, which is REP."""
     core.left = x
     y = core.row([("resistors",) + tuple(f"xalc.xvr{index}" for index in range(1, 13))], y, "passive")
     return core.row(["xalc.xcc", ("resistors", "xalc.xrb1", "xalc.xrb2"), "xalc.xrep_cap"], y, "passive")

@@ -59,57 +59,56 @@ All pins are on Metal4 at the top edge of the core.
 ## Results
 
 The tables below are from the `signoff run signoff/husk.toml` of `.ci/run` on a clean clone at
-commit 79ba777, on the extracted netlist of the drawn core (Magic's, with the floating well's
-capacitance added, see Layout). Its sign-off stage took 1401 s and ended SIGNOFF OPEN with the
-three rows below listed in signoff/pending; signoff/husk_core.toml said SIGNOFF PASS. That run
-of `.ci/run` then stopped at the datasheet check, whose stress-class table lacked the tolerant
-input's new nets; the figures are unchanged by the fix.
+commit 0fc3654, on the extracted netlist of the drawn core (Magic's, with the floating well's
+capacitance added, see Layout). That run of `.ci/run` passed in 3887 s. Its sign-off stage took
+3796 s and ended SIGNOFF OPEN with the three rows below listed in signoff/pending, and
+signoff/husk_core.toml said SIGNOFF PASS.
 doc/datasheet.md's characteristics block is written by `make datasheet` from a sign-off run.
 Where a row runs at several codes, the cell gives the one nearest its limit. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| neg_res, code 0 | nres | at least 175 Ohm | 361.6 | 261.1 | 506.6 |
-| osc_power, code 4 | osc | at most 25 uW | 7.30 | | |
-| osc_duty, codes 0 and 7 | osc | 40 to 60% | 52.96 | 53.87 | 53.68 |
-| osc_duty_mismatch, code 0, 8 samples | osc | 40 to 60% | 48.89 to 55.68 | | |
-| osc_frequency_typ, code 4 | osc | 3.998 to 4.002 MHz | 4.00059 | | |
-| osc_frequency, codes 0 and 7 | osc | 3.998 to 4.002 MHz | 4.00062 | 4.00065 | 4.00058 |
-| recv_duty_2x | recv | 45 to 55% | 50.89 | 50.81 | 51.04 |
-| recv_duty_1x | recv | 45 to 55% | 50.36 | 50.13 | 50.50 |
-| recv_stress, margin to VDD + 100 mV | recv | at least 0 mV | 22.4 | 25.5 | 33.2 |
+| neg_res, code 0 | nres | at least 175 Ohm | 361.4 | 261.0 | 506.5 |
+| osc_power, code 4 | osc | at most 25 uW | 7.55 | | |
+| osc_duty, codes 0 and 7 | osc | 40 to 60% | 52.90 | 53.82 | 53.52 |
+| osc_duty_mismatch, code 0, 8 samples | osc | 40 to 60% | 50.16 to 55.66 | | |
+| osc_frequency_typ, code 4 | osc | 3.998 to 4.002 MHz | 4.00060 | | |
+| osc_frequency, codes 0 and 7 | osc | 3.998 to 4.002 MHz | 4.00059 | 4.00065 | 4.00057 |
+| recv_duty_2x | recv | 45 to 55% | 50.91 | 50.80 | 51.05 |
+| recv_duty_1x | recv | 45 to 55% | 50.36 | 50.10 | 50.52 |
+| recv_stress, margin to VDD + 100 mV | recv | at least 0 mV | 22.3 | 25.5 | 33.3 |
 | pad_leakage | padleak | at most 1000 nA | | | 66.6 |
-| bias_startup | startup | at most 20 us | 0.28 | 0.16 | 0.65 |
-| model_agreement, code 0 | model | at most 15% | 1.38 | 1.54 | 1.52 |
-| jitter_estimate (stretch, an estimate) | model | at most 50 ps | 20.8 | 20.0 | 24.2 |
-| alc_phase_margin, codes 0 and 7 | model | at least 60 deg | 99.8 | 94.5 | 121.7 |
+| bias_startup | startup | at most 20 us | 0.29 | 0.16 | 0.65 |
+| model_agreement, code 0 | model | at most 15% | 1.42 | 1.59 | 1.53 |
+| jitter_estimate (stretch, an estimate) | model | at most 50 ps | 20.2 | 19.7 | 23.4 |
+| alc_phase_margin, codes 0 and 7 | model | at least 60 deg | 103.4 | 95.7 | 116.5 |
 
 The project adds rows of its own, from the design review:
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| neg_res_mismatch, code 0, 8 samples | nres | at least 175 Ohm | 349.2 to 378.7 | | |
-| recv_duty_mismatch_2x and _1x, 8 samples | recv | 45 to 55% | 50.89 to 50.94, 50.34 to 50.39 | | |
-| recv_stress_mismatch, 8 samples | recv | at least 0 mV | 22.0 to 23.3 | | |
-| osc_stress, codes 0, 4 and 7 | osc | at least 0 mV | 71.2 | 49.7 | 58.5 |
-| osc_power_corners, code 4 | osc | at most 25 uW | 7.30 | 3.47 | 20.34 |
-| model_amplitude, codes 0, 4 and 7 | osc | -5 to +5% | +1.14 | +0.93 | +2.18 |
+| neg_res_mismatch, code 0, 8 samples | nres | at least 175 Ohm | 343.9 to 380.2 | | |
+| recv_duty_mismatch_2x and _1x, 8 samples | recv | 45 to 55% | 50.88 to 50.94, 50.33 to 50.38 | | |
+| recv_stress_mismatch, 8 samples | recv | at least 0 mV | 22.1 to 22.7 | | |
+| osc_stress, codes 0, 4 and 7 | osc | at least 0 mV | 70.2 | 48.7 | 56.6 |
+| osc_power_corners, code 4 | osc | at most 25 uW | 7.55 | 3.44 | 21.16 |
+| model_amplitude, codes 0, 4 and 7 | osc | -5 to +5% | +1.10 | +0.83 | +2.27 |
 | alc_rest, code 7 | alc | -10 to +10 mV | -0.43 | -0.10 | 3.10 |
-| alc_cut, code 7 | alc | at least 50 mV | 167.0 | 124.2 | 171.0 |
-| recv_edge_stress, 0.3 ns and 5 ns host edges | recv_edge | at least 0 mV | 23.1 | 31.3 | 21.3 |
-| recv_modechange_stress, EN raised for 1 us during a 2xVDD clock | recv | at least 0 mV | 21.9 | 23.4 | 33.1 |
-| recv_enphase_stress, EN raised and lowered at eleven phases of a 2xVDD clock | recv_enphase | at least 0 mV | 22.2 | 25.3 | 32.9 |
-| xcenlow_stress, EN high, XCEN low, 275 uA motional current | xcenlow | at least 0 mV | 55.0 | 56.7 | 51.3 |
-| host_start_stress, 2xVDD host starting with EN high | recv_host | at least 0 mV | -793.7 | -844.2 | -764.3 |
-| host_burst_stress, 2xVDD bursts 6 us apart with EN high | recv_host | at least 0 mV | -780.7 | -843.2 | -704.1 |
-| alc_host_stress, husk_alc alone in the recv_host runs | recv_host | at least 0 mV | -222.9 | -280.5 | -124.1 |
-| host_memory_release, XC back after a 2 ns kick of XI, code 4 | hostrelease | at most 5 us | 0.14 | 0.16 | 1.40 |
-| host_release_mean, XI's mean 50 us after the kick less before it, code 4 | hostrelease | -20 to +20 mV | +0.20 | -0.64 | -2.68 |
-| host_release_residual, the envelope's residual 50 us after the kick, code 4 | hostrelease | at least 0 Ohm | +60.6 | +10.1 | +54.1 |
-| en_pulse_mean, XI's mean 50 us after a 3 us EN pulse less before it, code 7 | enpulse | -20 to +20 mV | +6.3 | +8.7 | -13.3 |
-| en_pulse_residual, the envelope's residual 50 us after the pulse, code 7 | enpulse | at least 0 Ohm | +80.9 | +79.9 | +19.8 |
-| en_pulse_stress, over the whole EN-pulse run from the holding point, code 7 | enpulse | at least 0 mV | 11.2 | 4.9 | 35.6 |
+| alc_cut, code 7 | alc | at least 50 mV | 167.0 | 124.3 | 168.5 |
+| recv_edge_stress, 0.3 ns and 5 ns host edges | recv_edge | at least 0 mV | 23.1 | 30.3 | 21.3 |
+| recv_modechange_stress, EN raised for 1 us during a 2xVDD clock | recv | at least 0 mV | 21.8 | 24.0 | 33.1 |
+| recv_enphase_stress, EN raised and lowered at eleven phases of a 2xVDD clock | recv_enphase | at least 0 mV | 22.1 | 25.7 | 32.9 |
+| xcenlow_stress, EN high, XCEN low, 275 uA motional current | xcenlow | at least 0 mV | 55.1 | 56.7 | 52.1 |
+| host_start_stress, 2xVDD host starting with EN high | recv_host | at least 0 mV | -793.0 | -844.1 | -764.1 |
+| host_burst_stress, 2xVDD bursts 6 us apart with EN high | recv_host | at least 0 mV | -780.6 | -843.1 | -704.2 |
+| alc_host_stress, husk_alc alone in the recv_host runs | recv_host | at least 0 mV | -203.9 | -263.5 | -103.7 |
+| host_memory_release, XC back after a 2 ns kick of XI, code 4 | hostrelease | at most 5 us | 0.14 | 0.16 | 1.14 |
+| host_release_mean, XI's mean 50 us after the kick less before it, code 4 | hostrelease | -20 to +20 mV | -2.18 | -1.00 | +0.02 |
+| host_release_residual, the envelope's residual 50 us after the kick, code 4 | hostrelease | at least 0 Ohm | +57.3 | +53.2 | +51.0 |
+| en_pulse_mean, XI's mean 50 us after a 3 us EN pulse less before it, code 7 | enpulse | -20 to +20 mV | +8.6 | +8.4 | -14.8 |
+| en_pulse_residual, the envelope's residual 50 us after the pulse, code 7 | enpulse | at least 0 Ohm | +77.4 | +78.7 | +59.0 |
+| en_pulse_stress, over the whole EN-pulse run from the holding point, code 7 | enpulse | at least 0 mV | 10.7 | 2.3 | 32.5 |
 
 The host_start_stress, host_burst_stress and alc_host_stress rows are missed at every corner
 and listed in signoff/pending. The enpulse and hostrelease rows start from the osc bench's
@@ -118,12 +117,13 @@ envelope (runs/en_pulse.md). The holding point is a smaller sine than the regula
 from the regulated amplitude an EN pulse at ss_cold takes the restore switch past VDD + 100 mV,
 so the datasheet lists the EN pulse among the exceptions to the stress limit.
 
-In the sign-off run the seeded oscillation drew 5.9 to 6.1 uA at tt (7.1 to 7.4 uW over codes
-0, 4 and 7), 2.9 to 3.1 uA at ss_cold and 15.0 to 16.2 uA at ff_hot, and XI stayed between
--0.027 and 0.662 V at every corner and code. The crystal alone shows 0.17 Ohm of numerical loss under the seeded run's
-integration. In receive mode the core draws 19.1 uA at tt with XO held at 3.4 mV. The pad current at ff_hot splits into MN1 4.4 nA, MP1 40.0 nA,
-the well and gate switches 22.5 nA and the ESD diode 0.003 nA (runs/padleak_devices.md,
-schematic, since device currents do not survive extraction). FNW's junction leakage is not
+In the sign-off run the seeded oscillation drew 5.9 to 6.3 uA at tt (7.0 to 7.5 uW over codes
+0, 4 and 7), 3.1 to 3.2 uA at ss_cold and 14.9 to 16.3 uA at ff_hot, and XI stayed between
+-0.017 and 0.684 V at every corner and code. The crystal alone shows 0.17 Ohm of numerical loss
+under the seeded run's integration. In receive mode the core draws 19.5 uA at tt over the last
+ten host cycles of the 8 us run, with XO held within 3.8 mV of VSS. The pad current at ff_hot
+splits into MN1 4.4 nA, MP1 40.0 nA, the well and gate switches 22.5 nA and the ESD diode
+0.003 nA (runs/padleak_devices.md, schematic, since device currents do not survive extraction). FNW's junction leakage is not
 included, because the kit has no N-well to substrate diode model.
 
 signoff's table for this configuration (spec/table.md) calls these rows "on the schematic".
@@ -265,7 +265,7 @@ balance (about 0.4 Ohm per uA at code 7). At ss_cold, code 0 the model's own poi
 A host's edge is not ours to choose, so at the sign-off corners the stress rows hold for host
 edges from 0.3 ns to 5 ns. XC's duty rows hold with 1 ns and 0.3 ns edges and fail with 5 ns
 edges, where XC's duty is 55.7 to 56.6% (recv_edge bench's duty_slow_pct, tt, ss_cold and
-ff_hot, extracted, at commit 2091446), because XP clips at VDD and the squarer switches at a
+ff_hot, extracted, in the sign-off run), because XP clips at VDD and the squarer switches at a
 quarter of a 2xVDD host's swing. On a fast edge the keeper reacts too late to keep MN1 within
 its limit, so a 215 fF MIM capacitor from XI to XP lifts XP with the edge and MN1 never holds
 the whole step. The keeper and its boost are armed by EN low, and with EN high by XI above VDD
@@ -462,7 +462,7 @@ signoff/pending is the one list of what is open, and CI prints it. In short:
 
 - A host that starts or resumes while EN is high overstresses the first edge
   (host_start_stress, host_burst_stress), since MP1's gate sits at VSS with EN high, and XP
-  then rises to about 2 V, which also overstresses husk_alc's pair (alc_host_stress, -222.9 mV
+  then rises to about 2 V, which also overstresses husk_alc's pair (alc_host_stress, -203.9 mV
   at tt). With XP held within VDD + 0.1 V husk_alc keeps about 99 mV at every corner
   (runs/alc_coupling.md). Three attempts at the tolerant input's control missed these rows, so
   the datasheet applies a host clock above VDD only with EN low.
