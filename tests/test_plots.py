@@ -75,7 +75,6 @@ def test_folder_names(where, folder):
     assert plots.folder_name(where) == folder
 
 
-
 def test_mismatch_row_takes_nominal_run_of_full_length():
     row = plots.Row("recv_stress_mismatch", "recv.stress_margin_mv", "mV", "", 0, None, False, 8)
     samples = [plots.Value(row.name, "tt hold=720n sample 1", 21.5, "mV"),
@@ -85,6 +84,7 @@ def test_mismatch_row_takes_nominal_run_of_full_length():
     figures = {row.name: row.figure, "recv_stress": row.figure}
     assert plots.typical(row, samples, values, figures) == "22.4 (nominal)"
     assert plots.runs_text("recv", samples, "extracted") == "recv, tt, 2 samples, host runs of 720ns, extracted"
+
 
 # waveform columns
 
